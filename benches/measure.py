@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit benches, from the waveforms a deck writes.
+
+Run by signoff after a deck as `python3 benches/measure.py BENCH`; it reads
+$SIGNOFF_DIR/waves and prints `name = value` lines. Any missing or garbled
+input ends it with a non-zero exit and no figure.
+"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+CLOCK_PERIOD = 1e-6
+# V2 and the input are both final just before p2 falls, which is at each rising CLK edge.
+SAMPLE_OFFSET = -10e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORMS
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+    if len(header) < 2 or header[0] != "time" or len(rows) < 2:
+        raise MeasureError(f"{path}: no time column or no data")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    for key in (name, f"v({name})"):
+        if key in waves:
+            return waves[key]
+    raise MeasureError(f"no column {name}")
+
+
+def clock_samples(time, value, start, stop, period=CLOCK_PERIOD, offset=SAMPLE_OFFSET):
+    """Values at k*period + offset for every instant in [start, stop)."""
+    first = math.ceil((start - offset) / period - 1e-9)
+    last = math.ceil((stop - offset) / period - 1e-9)
+    instants = np.arange(first, last) * period + offset
+    if len(instants) == 0 or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    return instants, np.interp(instants, time, value)
+
+
+# DISCRETE-TIME FIGURES
+
+def tone_phasor(samples, frequency, rate=1 / CLOCK_PERIOD):
+    """Complex amplitude of one tone over a whole number of its periods."""
+    periods = len(samples) * frequency / rate
+    if len(samples) < 4 or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"{len(samples)} samples hold {periods:g} periods, not a whole number")
+    index = np.arange(len(samples))
+    basis = np.exp(-2j * math.pi * frequency / rate * index)
+    return 2 * np.sum(samples * basis) / len(samples)
+
+
+def edge_times(time, value, threshold, rising=True):
+    """Crossing times of a threshold, by linear interpolation."""
+    above = value > threshold
+    if rising:
+        where = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        where = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - value[where]) / (value[where + 1] - value[where])
+    return time[where] + fraction * (time[where + 1] - time[where])
+
+
+def mean_period(edges, count=4):
+    """Average period over the last `count` periods of a list of like edges."""
+    if len(edges) < count + 1:
+        raise MeasureError(f"{len(edges)} edges, need {count + 1} for {count} periods")
+    return (edges[-1] - edges[-1 - count]) / count
+
+
+def settling_time(instants, values, final, tolerance, start):
+    """Time from `start` until the values stay within tolerance*|final| of final."""
+    if final == 0 or tolerance <= 0:
+        raise MeasureError("settling needs a non-zero final value and a positive tolerance")
+    band = abs(final) * tolerance
+    after = instants >= start
+    outside = np.nonzero(after & (np.abs(values - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(values) - 1:
+        raise MeasureError("still outside the band at the end of the window")
+    return instants[outside[-1] + 1] - start
+
+
+def parameter(path, name):
+    """A .param value from a generated ngspice include."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no include {path}")
+    text = open(path).read()
+    match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise MeasureError(f"{path} has no {name}")
+    return float(match.group(1))
+
+
+# BENCHES
+
+def differential(waves, positive, negative):
+    return column(waves, positive) - column(waves, negative)
+
+
+def gain_figures(waves, timing):
+    time = waves["time"]
+    output = differential(waves, "outp", "outn")
+    source = differential(waves, "inp", "inn")
+    _, out_high = clock_samples(time, output, *timing["dc_high"])
+    _, out_low = clock_samples(time, output, *timing["dc_low"])
+    _, in_high = clock_samples(time, source, *timing["dc_high"])
+    _, in_low = clock_samples(time, source, *timing["dc_low"])
+    dc_gain = (out_high.mean() - out_low.mean()) / (in_high.mean() - in_low.mean())
+    if dc_gain <= 0:
+        raise MeasureError(f"DC gain {dc_gain:g} is not positive")
+    _, out_tone = clock_samples(time, output, *timing["tone"])
+    _, in_tone = clock_samples(time, source, *timing["tone"])
+    frequency = timing["frequency"]
+    tone_gain = abs(tone_phasor(out_tone, frequency)) / abs(tone_phasor(in_tone, frequency))
+    return {
+        "dc_db": 20 * math.log10(dc_gain),
+        "rel_20k_db": 20 * math.log10(tone_gain / dc_gain),
+        "offset_mv": 1e3 * (out_high.mean() + out_low.mean()) / 2,
+    }
+
+
+def selftest_figures(waves, formula_hz, start):
+    time = waves["time"]
+    osc = column(waves, "osc")
+    swing = osc.max() - osc.min()
+    if swing < 0.5:
+        raise MeasureError(f"OSC swings {swing:.3f} V, no oscillation")
+    threshold = osc.min() + swing / 2
+    edges = edge_times(time, osc, threshold, rising=True)
+    edges = edges[edges >= start]
+    period = mean_period(edges, 4)
+    return {
+        "fosc_khz": 1e-3 / period,
+        "period_clocks": period / CLOCK_PERIOD,
+        "fosc_err_pct": 100 * (1 / period - formula_hz) / formula_hz,
+    }
+
+
+def wakeup_figures(waves, cases):
+    time = waves["time"]
+    output = differential(waves, "outp", "outn")
+    figures = {}
+    for name, (wake, final_start, final_stop) in cases.items():
+        _, final = clock_samples(time, output, final_start, final_stop)
+        instants, values = clock_samples(time, output, wake, final_stop)
+        figures[f"t_{name}_us"] = 1e6 * settling_time(instants, values, final.mean(), 0.01, wake)
+    figures["t_us"] = max(figures.values())
+    return figures
+
+
+GAIN_TIMING = {
+    "dc_high": (90e-6, 110e-6),
+    "dc_low": (180e-6, 200e-6),
+    "tone": (260e-6, 360e-6),
+    "frequency": 20e3,
+}
+SELFTEST_START = 50e-6
+WAKEUP_CASES = {
+    "powerup": (2e-6, 100e-6, 120e-6),
+    "duty": (130e-6, 270e-6, 290e-6),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("gain", "selftest", "wakeup"):
+        print("usage: measure.py gain|selftest|wakeup", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        waves = read_waves(os.path.join(folder, "waves"))
+        if argv[1] == "gain":
+            figures = gain_figures(waves, GAIN_TIMING)
+        elif argv[1] == "selftest":
+            root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+            formula = parameter(os.path.join(root, "benches", "ratios.inc"), "formula_freq_hz")
+            figures = selftest_figures(waves, formula, SELFTEST_START)
+        else:
+            figures = wakeup_figures(waves, WAKEUP_CASES)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,278 @@
+.subckt core inp inn v1p v1n v2p v2n vref ib1 ib2
++ p1 p1b p1e p2 p2b p2e gs gsb gse gx gxb gxe rp rpb rn rnb rst rstb vdd vss
+
+* OTAS
+* OTA1 integrates in p1 and OTA2 in p2; each output feeds back to the opposite input
+xota1 vg1p vg1n v1p v1n vdd vss ib1 vref p1 p1b p2 p2b rst ota
+xota2 vg2p vg2n v2p v2n vdd vss ib2 vref p2 p2b p1 p1b rst ota
+
+* INTEGRATING CAPACITORS
+* D = 30 and B = 32 units of 100 fF a side
+xcdp1 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp2 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp3 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp4 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp5 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp6 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp7 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp8 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp9 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp10 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp11 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp12 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp13 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp14 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp15 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp16 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp17 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp18 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp19 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp20 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp21 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp22 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp23 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp24 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp25 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp26 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp27 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp28 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp29 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdp30 vg1p v1n cap_cmim w=8.2u l=8.2u
+xcdn1 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn2 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn3 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn4 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn5 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn6 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn7 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn8 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn9 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn10 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn11 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn12 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn13 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn14 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn15 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn16 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn17 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn18 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn19 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn20 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn21 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn22 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn23 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn24 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn25 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn26 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn27 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn28 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn29 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcdn30 vg1n v1p cap_cmim w=8.2u l=8.2u
+xcbp1 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp2 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp3 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp4 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp5 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp6 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp7 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp8 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp9 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp10 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp11 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp12 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp13 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp14 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp15 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp16 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp17 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp18 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp19 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp20 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp21 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp22 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp23 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp24 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp25 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp26 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp27 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp28 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp29 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp30 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp31 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbp32 vg2p v2n cap_cmim w=8.2u l=8.2u
+xcbn1 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn2 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn3 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn4 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn5 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn6 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn7 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn8 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn9 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn10 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn11 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn12 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn13 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn14 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn15 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn16 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn17 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn18 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn19 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn20 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn21 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn22 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn23 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn24 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn25 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn26 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn27 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn28 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn29 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn30 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn31 vg2n v2p cap_cmim w=8.2u l=8.2u
+xcbn32 vg2n v2p cap_cmim w=8.2u l=8.2u
+
+* G, INPUT BRANCH
+* Samples the input in p2 and delivers it in p1, inverting. In test the sampling
+* switches stay open, the top plate stays on the virtual ground and the bottom
+* plate follows the relay (VREF or VSS, crossed between the sides).
+xcgp1 tgp bgp cap_cmim w=8.2u l=8.2u
+xcgp2 tgp bgp cap_cmim w=8.2u l=8.2u
+xcgp3 tgp bgp cap_cmim w=8.2u l=8.2u
+xcgp4 tgp bgp cap_cmim w=8.2u l=8.2u
+xnginp bgp inp gs vss sg13_lv_nmos w=3u l=0.13u
+xpginp bgp inp gsb vdd sg13_lv_pmos w=6u l=0.13u
+xngrefp bgp vref gx vss sg13_lv_nmos w=3u l=0.13u
+xpgrefp bgp vref gxb vdd sg13_lv_pmos w=6u l=0.13u
+xngssp tgp vss gse vss sg13_lv_nmos w=0.5u l=0.13u
+xngvgp tgp vg1p gxe vss sg13_lv_nmos w=0.5u l=0.13u
+xngrhp bgp vref rp vss sg13_lv_nmos w=3u l=0.13u
+xpgrhp bgp vref rpb vdd sg13_lv_pmos w=6u l=0.13u
+xngrlp bgp vss rn vss sg13_lv_nmos w=2u l=0.13u
+xcgn1 tgn bgn cap_cmim w=8.2u l=8.2u
+xcgn2 tgn bgn cap_cmim w=8.2u l=8.2u
+xcgn3 tgn bgn cap_cmim w=8.2u l=8.2u
+xcgn4 tgn bgn cap_cmim w=8.2u l=8.2u
+xnginn bgn inn gs vss sg13_lv_nmos w=3u l=0.13u
+xpginn bgn inn gsb vdd sg13_lv_pmos w=6u l=0.13u
+xngrefn bgn vref gx vss sg13_lv_nmos w=3u l=0.13u
+xpgrefn bgn vref gxb vdd sg13_lv_pmos w=6u l=0.13u
+xngssn tgn vss gse vss sg13_lv_nmos w=0.5u l=0.13u
+xngvgn tgn vg1n gxe vss sg13_lv_nmos w=0.5u l=0.13u
+xngrhn bgn vref rn vss sg13_lv_nmos w=3u l=0.13u
+xpgrhn bgn vref rnb vdd sg13_lv_pmos w=6u l=0.13u
+xngrln bgn vss rp vss sg13_lv_nmos w=2u l=0.13u
+
+* C, FEEDBACK BRANCH
+* Samples V2 in p2 and delivers it in p1, non-inverting through the crossing.
+* It keeps its own switches so that it still switches in test.
+xccp1 tcp bcp cap_cmim w=8.2u l=8.2u
+xccp2 tcp bcp cap_cmim w=8.2u l=8.2u
+xccp3 tcp bcp cap_cmim w=8.2u l=8.2u
+xccp4 tcp bcp cap_cmim w=8.2u l=8.2u
+xncinp bcp v2n p2 vss sg13_lv_nmos w=3u l=0.13u
+xpcinp bcp v2n p2b vdd sg13_lv_pmos w=6u l=0.13u
+xncrefp bcp vref p1 vss sg13_lv_nmos w=3u l=0.13u
+xpcrefp bcp vref p1b vdd sg13_lv_pmos w=6u l=0.13u
+xncssp tcp vss p2e vss sg13_lv_nmos w=0.5u l=0.13u
+xncvgp tcp vg1p p1e vss sg13_lv_nmos w=0.5u l=0.13u
+xccn1 tcn bcn cap_cmim w=8.2u l=8.2u
+xccn2 tcn bcn cap_cmim w=8.2u l=8.2u
+xccn3 tcn bcn cap_cmim w=8.2u l=8.2u
+xccn4 tcn bcn cap_cmim w=8.2u l=8.2u
+xncinn bcn v2p p2 vss sg13_lv_nmos w=3u l=0.13u
+xpcinn bcn v2p p2b vdd sg13_lv_pmos w=6u l=0.13u
+xncrefn bcn vref p1 vss sg13_lv_nmos w=3u l=0.13u
+xpcrefn bcn vref p1b vdd sg13_lv_pmos w=6u l=0.13u
+xncssn tcn vss p2e vss sg13_lv_nmos w=0.5u l=0.13u
+xncvgn tcn vg1n p1e vss sg13_lv_nmos w=0.5u l=0.13u
+
+* A, COUPLING BRANCH
+* Connects V1 to OTA2's virtual ground in p2, inverting through the crossing.
+xcap1 tap bap cap_cmim w=8.2u l=8.2u
+xcap2 tap bap cap_cmim w=8.2u l=8.2u
+xcap3 tap bap cap_cmim w=8.2u l=8.2u
+xcap4 tap bap cap_cmim w=8.2u l=8.2u
+xnainp bap v1n p2 vss sg13_lv_nmos w=3u l=0.13u
+xpainp bap v1n p2b vdd sg13_lv_pmos w=6u l=0.13u
+xnarefp bap vref p1 vss sg13_lv_nmos w=3u l=0.13u
+xparefp bap vref p1b vdd sg13_lv_pmos w=6u l=0.13u
+xnavgp tap vg2p p2e vss sg13_lv_nmos w=0.5u l=0.13u
+xnassp tap vss p1e vss sg13_lv_nmos w=0.5u l=0.13u
+xcan1 tan ban cap_cmim w=8.2u l=8.2u
+xcan2 tan ban cap_cmim w=8.2u l=8.2u
+xcan3 tan ban cap_cmim w=8.2u l=8.2u
+xcan4 tan ban cap_cmim w=8.2u l=8.2u
+xnainn ban v1p p2 vss sg13_lv_nmos w=3u l=0.13u
+xpainn ban v1p p2b vdd sg13_lv_pmos w=6u l=0.13u
+xnarefn ban vref p1 vss sg13_lv_nmos w=3u l=0.13u
+xparefn ban vref p1b vdd sg13_lv_pmos w=6u l=0.13u
+xnavgn tan vg2n p2e vss sg13_lv_nmos w=0.5u l=0.13u
+xnassn tan vss p1e vss sg13_lv_nmos w=0.5u l=0.13u
+
+* F, DAMPING BRANCH
+* Across B in p2, discharged in p1.
+xcfp1 tfp bfp cap_cmim w=8.2u l=8.2u
+xcfp2 tfp bfp cap_cmim w=8.2u l=8.2u
+xcfp3 tfp bfp cap_cmim w=8.2u l=8.2u
+xcfp4 tfp bfp cap_cmim w=8.2u l=8.2u
+xcfp5 tfp bfp cap_cmim w=8.2u l=8.2u
+xcfp6 tfp bfp cap_cmim w=8.2u l=8.2u
+xnfinp bfp v2n p2 vss sg13_lv_nmos w=3u l=0.13u
+xpfinp bfp v2n p2b vdd sg13_lv_pmos w=6u l=0.13u
+xnfrefp bfp vref p1 vss sg13_lv_nmos w=3u l=0.13u
+xpfrefp bfp vref p1b vdd sg13_lv_pmos w=6u l=0.13u
+xnfvgp tfp vg2p p2e vss sg13_lv_nmos w=0.5u l=0.13u
+xnfssp tfp vss p1e vss sg13_lv_nmos w=0.5u l=0.13u
+xcfn1 tfn bfn cap_cmim w=8.2u l=8.2u
+xcfn2 tfn bfn cap_cmim w=8.2u l=8.2u
+xcfn3 tfn bfn cap_cmim w=8.2u l=8.2u
+xcfn4 tfn bfn cap_cmim w=8.2u l=8.2u
+xcfn5 tfn bfn cap_cmim w=8.2u l=8.2u
+xcfn6 tfn bfn cap_cmim w=8.2u l=8.2u
+xnfinn bfn v2p p2 vss sg13_lv_nmos w=3u l=0.13u
+xpfinn bfn v2p p2b vdd sg13_lv_pmos w=6u l=0.13u
+xnfrefn bfn vref p1 vss sg13_lv_nmos w=3u l=0.13u
+xpfrefn bfn vref p1b vdd sg13_lv_pmos w=6u l=0.13u
+xnfvgn tfn vg2n p2e vss sg13_lv_nmos w=0.5u l=0.13u
+xnfssn tfn vss p1e vss sg13_lv_nmos w=0.5u l=0.13u
+
+* RESET
+* Virtual grounds to VSS and each output pair shorted, so B and D hold only
+* their common-mode charge and every wake starts from zero.
+xnr1p vg1p vss rst vss sg13_lv_nmos w=0.5u l=0.13u
+xnr2p vg2p vss rst vss sg13_lv_nmos w=0.5u l=0.13u
+xnr1n vg1n vss rst vss sg13_lv_nmos w=0.5u l=0.13u
+xnr2n vg2n vss rst vss sg13_lv_nmos w=0.5u l=0.13u
+xnrv1 v1p v1n rst vss sg13_lv_nmos w=1u l=0.13u
+xprv1 v1p v1n rstb vdd sg13_lv_pmos w=2u l=0.13u
+xnrv2 v2p v2n rst vss sg13_lv_nmos w=1u l=0.13u
+xprv2 v2p v2n rstb vdd sg13_lv_pmos w=2u l=0.13u
+
+* WIRE ESTIMATES
+cw1 vg1p vss 15f
+cw2 vg1n vss 15f
+cw3 vg2p vss 15f
+cw4 vg2n vss 15f
+cw5 v1p vss 30f
+cw6 v1n vss 30f
+cw7 v2p vss 30f
+cw8 v2n vss 30f
+cw9 bgp vss 5f
+cw10 tgp vss 3f
+cw11 bgn vss 5f
+cw12 tgn vss 3f
+cw13 bcp vss 5f
+cw14 tcp vss 3f
+cw15 bcn vss 5f
+cw16 tcn vss 3f
+cw17 bap vss 5f
+cw18 tap vss 3f
+cw19 ban vss 5f
+cw20 tan vss 3f
+cw21 bfp vss 5f
+cw22 tfp vss 3f
+cw23 bfn vss 5f
+cw24 tfn vss 3f
+.ends core

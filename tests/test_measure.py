@@ -1,0 +1,190 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def held(time, instants, values):
+    """A staircase that takes each value at its instant, as a sampled-data output does."""
+    index = np.searchsorted(instants, time, side="right") - 1
+    return np.where(index >= 0, values[np.clip(index, 0, None)], 0.0)
+
+
+# FILE READING
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(tmp_path / "waves"))
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "waves"
+    path.write_text("time v(outp)\n0 1\n1e-9 abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(path))
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "waves"
+    path.write_text("time v(outp) v(outn)\n0 1 2\n1e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(path))
+
+
+def test_columns_are_read(tmp_path):
+    path = tmp_path / "waves"
+    write_waves(path, {"time": [0, 1e-6, 2e-6], "v(outp)": [0.5, 0.6, 0.7]})
+    waves = measure.read_waves(str(path))
+    assert measure.column(waves, "outp")[2] == pytest.approx(0.7)
+    with pytest.raises(measure.MeasureError):
+        measure.column(waves, "osc")
+
+
+# SAMPLING AND TONES
+
+def test_samples_fall_before_rising_clock():
+    time = np.linspace(0, 10e-6, 10001)
+    instants, values = measure.clock_samples(time, time * 1e6, 2e-6, 5e-6)
+    assert instants[0] == pytest.approx(3e-6 - 10e-9)
+    assert len(instants) == 3
+    assert values[1] == pytest.approx(3.99, abs=1e-6)
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_samples(time, time, 5e-6, 20e-6)
+
+
+def test_tone_amplitude_and_phase():
+    index = np.arange(100)
+    samples = 0.3 * np.cos(2 * math.pi * 20e3 * index * 1e-6 - 0.5) + 0.1
+    phasor = measure.tone_phasor(samples, 20e3)
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-9)
+    assert np.angle(phasor) == pytest.approx(-0.5, abs=1e-9)
+
+
+def test_tone_needs_whole_periods():
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(np.ones(75), 20e3)
+
+
+# EDGES AND PERIODS
+
+def square(time, period, high_first):
+    phase = (time % period) < period / 2
+    return np.where(phase == high_first, 1.2, 0.0)
+
+
+def test_rising_and_falling_edges_differ():
+    time = np.linspace(0, 100e-6, 100001)
+    wave = square(time, 20e-6, high_first=False)
+    rising = measure.edge_times(time, wave, 0.6, rising=True)
+    falling = measure.edge_times(time, wave, 0.6, rising=False)
+    assert rising[0] == pytest.approx(10e-6, abs=2e-9)
+    assert falling[0] == pytest.approx(20e-6, abs=2e-9)
+
+
+def test_mean_period_uses_last_four():
+    edges = np.array([0, 10, 30, 50, 70, 90]) * 1e-6
+    assert measure.mean_period(edges, 4) == pytest.approx(20e-6)
+    assert measure.mean_period(edges[::-1][::-1][:5], 4) == pytest.approx(17.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_period(edges[:4], 4)
+
+
+def test_settling_time_of_an_exponential():
+    instants = np.arange(0, 200) * 1e-6
+    values = 1 - np.exp(-instants / 10e-6)
+    settle = measure.settling_time(instants, values, 1.0, 0.01, 0.0)
+    assert settle == pytest.approx(10e-6 * math.log(100), abs=1.1e-6)
+
+
+def test_settling_that_never_ends_fails():
+    instants = np.arange(0, 50) * 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(instants, instants, 100.0, 0.01, 0.0)
+
+
+# BENCH FIGURES
+
+def filter_waves(dc_gain, tone_gain, tone_frequency=20e3):
+    time = np.arange(0, 360e-6, 5e-9)
+    instants = np.arange(0, 361) * 1e-6 - 10e-9
+    source = np.where(instants < 110e-6, 0.1, -0.1)
+    tone = instants >= 200e-6
+    source = np.where(tone, 0.1 * np.sin(2 * math.pi * tone_frequency * (instants - 200e-6)), source)
+    output = np.where(tone, tone_gain * 0.1 * np.sin(2 * math.pi * tone_frequency * (instants - 200e-6) - 1.0),
+                      dc_gain * source)
+    half_in = held(time, instants, source) / 2
+    half_out = held(time, instants, output) / 2
+    return {"time": time, "v(inp)": 0.55 + half_in, "v(inn)": 0.55 - half_in,
+            "v(outp)": 0.55 + half_out, "v(outn)": 0.55 - half_out}
+
+
+def test_gain_figures_of_a_known_filter():
+    figures = measure.gain_figures(filter_waves(0.5, 0.5 / math.sqrt(2)), measure.GAIN_TIMING)
+    assert figures["dc_db"] == pytest.approx(-6.021, abs=0.01)
+    assert figures["rel_20k_db"] == pytest.approx(-3.010, abs=0.01)
+
+
+def test_inverted_filter_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_figures(filter_waves(-1.0, 0.7), measure.GAIN_TIMING)
+
+
+def test_selftest_frequency_error():
+    time = np.linspace(0, 320e-6, 320001)
+    osc = square(time, 53e-6, high_first=False)
+    figures = measure.selftest_figures({"time": time, "v(osc)": osc}, 1e6 / 52.0, measure.SELFTEST_START)
+    assert figures["period_clocks"] == pytest.approx(53.0, abs=0.01)
+    assert figures["fosc_err_pct"] == pytest.approx(100 * (52.0 / 53.0 - 1), abs=0.01)
+
+
+def test_stuck_osc_fails():
+    time = np.linspace(0, 290e-6, 2901)
+    with pytest.raises(measure.MeasureError):
+        measure.selftest_figures({"time": time, "v(osc)": np.zeros_like(time)}, 18.9e3, 60e-6)
+
+
+def wake_waves(first_tau, second_tau):
+    time = np.arange(0, 291e-6, 10e-9)
+    output = np.where(time < 122e-6, -0.4 * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / first_tau)),
+                      0.04 * (1 - np.exp(-np.clip(time - 130e-6, 0, None) / second_tau)))
+    return {"time": time, "v(outp)": 0.55 + output / 2, "v(outn)": 0.55 - output / 2}
+
+
+def test_wakeup_takes_the_worse_case_in_either_order():
+    first = measure.wakeup_figures(wake_waves(5e-6, 10e-6), measure.WAKEUP_CASES)
+    second = measure.wakeup_figures(wake_waves(10e-6, 5e-6), measure.WAKEUP_CASES)
+    assert first["t_us"] == pytest.approx(46.05, abs=1.1)
+    assert second["t_us"] == pytest.approx(46.05, abs=1.1)
+    assert first["t_powerup_us"] < first["t_duty_us"]
+    assert second["t_powerup_us"] > second["t_duty_us"]
+
+
+def test_parameter_from_include(tmp_path):
+    path = tmp_path / "ratios.inc"
+    path.write_text("* generated\n.param formula_freq_hz=18866.09 band_low=206\n")
+    assert measure.parameter(str(path), "formula_freq_hz") == pytest.approx(18866.09)
+    with pytest.raises(measure.MeasureError):
+        measure.parameter(str(path), "formula_period_clocks")
+
+
+def test_main_without_waves_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "gain"]) == 1
+    assert measure.main(["measure.py", "noise"]) == 2
