@@ -11,15 +11,6 @@ xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends clkgen_nand2
 
-.subckt clkgen_nand3 a b c y vdd vss
-xna y a m1 vss sg13_lv_nmos w=1u l=0.13u
-xnb m1 b m2 vss sg13_lv_nmos w=1u l=0.13u
-xnc m2 c vss vss sg13_lv_nmos w=1u l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u
-.ends clkgen_nand3
-
 .subckt clkgen_nor2 a b y vdd vss
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -36,34 +27,42 @@ xpb m2 b m1 vdd sg13_lv_pmos w=3u l=0.13u
 xpc y c m2 vdd sg13_lv_pmos w=3u l=0.13u
 .ends clkgen_nor3
 
-* Rising-edge flip-flop with active-low set and clear, six NAND3s.
-.subckt clkgen_dff d ck q qb setb clrb vdd vss
-x1 setb n4 n2 n1 vdd vss clkgen_nand3
-x2 n1 clrb ck n2 vdd vss clkgen_nand3
-x3 n2 ck n4 n3 vdd vss clkgen_nand3
-x4 n3 clrb d n4 vdd vss clkgen_nand3
-x5 setb n2 qb q vdd vss clkgen_nand3
-x6 q clrb n3 qb vdd vss clkgen_nand3
+.subckt clkgen_tg a b g gb vdd vss
+xn a g b vss sg13_lv_nmos w=0.5u l=0.13u
+xp a gb b vdd sg13_lv_pmos w=1u l=0.13u
+.ends clkgen_tg
+
+* Rising-edge master-slave flip-flop with an active-high asynchronous clear.
+.subckt clkgen_dff d ck q clr clrb vdd vss
+xck ck ckb vdd vss clkgen_inv wn=0.3u wp=0.6u
+xt1 d m ckb ck vdd vss clkgen_tg
+xm1 m clrb mb vdd vss clkgen_nand2
+xm2 mb mf vdd vss clkgen_inv wn=0.3u wp=0.6u
+xt2 mf m ck ckb vdd vss clkgen_tg
+xt3 mb sl ck ckb vdd vss clkgen_tg
+xs1 sl clr q vdd vss clkgen_nor2
+xs2 q sf vdd vss clkgen_inv wn=0.3u wp=0.6u
+xt4 sf sl ckb ck vdd vss clkgen_tg
 .ends clkgen_dff
 
 * Slow stage for the non-overlap and early-to-late delays. Long channels and a
-* gate load set about 3 ns at typical, so the gap stays above 10 ns at slow.
+* gate load set about 6 ns at typical, so the gap stays above 10 ns at slow.
 .subckt clkgen_delay a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.3u l=2u
-xp y a vdd vdd sg13_lv_pmos w=0.6u l=2u
-xcn vss y vss vss sg13_lv_nmos w=1u l=2u
+xn y a vss vss sg13_lv_nmos w=0.3u l=4u
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=4u
+xcn vss y vss vss sg13_lv_nmos w=1u l=3u
 .ends clkgen_delay
 
-* Phase driver: the early copy comes out two delay stages before the late one.
+* Phase driver: the early copy comes out one delay stage before the late one.
 .subckt clkgen_phase x early earlyb late lateb vdd vss
 xd1 x d1 vdd vss clkgen_delay
 xd2 d1 d2 vdd vss clkgen_delay
-xd3 d2 d3 vdd vss clkgen_delay
-xd4 d3 d4 vdd vss clkgen_delay
-xbe1 d2 earlyb vdd vss clkgen_inv wn=1u wp=2u
-xbe2 earlyb early vdd vss clkgen_inv wn=2u wp=4u
-xbl1 d4 lateb vdd vss clkgen_inv wn=1u wp=2u
-xbl2 lateb late vdd vss clkgen_inv wn=2u wp=4u
+xbe1 d1 e1 vdd vss clkgen_inv wn=0.5u wp=1u
+xbe2 e1 earlyb vdd vss clkgen_inv wn=1u wp=2u
+xbe3 earlyb early vdd vss clkgen_inv wn=2u wp=4u
+xbl1 d2 l1 vdd vss clkgen_inv wn=0.5u wp=1u
+xbl2 l1 late vdd vss clkgen_inv wn=2u wp=4u
+xbl3 late lateb vdd vss clkgen_inv wn=2u wp=4u
 .ends clkgen_phase
 
 .subckt clkgen clk pd test biasok dec
@@ -88,15 +87,14 @@ cw1 p1 vss 20f $ wire estimate
 cw2 p2 vss 20f $ wire estimate
 
 * RESET
-* Cleared while pd or the bias is not good, then released at the fourth
-* falling clock edge (a phase boundary) so the CMFB has settled with clocks running.
+* Cleared while pd or the bias is not good, then released at the second falling
+* clock edge, a phase boundary.
 xbok biasok biasokb vdd vss clkgen_inv
 xclr pd biasokb rclrb vdd vss clkgen_nor2
-xr1 vdd clkgb r1 r1b vdd rclrb vdd vss clkgen_dff
-xr2 r1 clkgb r2 r2b vdd rclrb vdd vss clkgen_dff
-xr3 r2 clkgb r3 r3b vdd rclrb vdd vss clkgen_dff
-xr4 r3 clkgb r4 r4b vdd rclrb vdd vss clkgen_dff
-xrs1 r4 rst vdd vss clkgen_inv wn=1u wp=2u
+xclri rclrb rclr vdd vss clkgen_inv
+xr1 vdd clkgb r1 rclr rclrb vdd vss clkgen_dff
+xr2 r1 clkgb rstb0 rclr rclrb vdd vss clkgen_dff
+xrs1 rstb0 rst vdd vss clkgen_inv wn=1u wp=2u
 xrs2 rst rstb vdd vss clkgen_inv wn=1u wp=2u
 
 * TEST DECODE
@@ -110,17 +108,19 @@ xgxe p1eb testb gxe vdd vss clkgen_nand2
 xen testb rst en vdd vss clkgen_nor2
 
 * RELAY
-* The relay register is set during reset and its first update after release is
-* forced low, a full reversal that starts the loop even from rest. It then takes
-* the inverted decision at p2 rising, half a clock after the latch.
+* The relay register holds its inverse, cleared to relay high during reset. Its
+* first update after release is forced low, a full reversal that starts the loop
+* even from rest, and it then takes the inverted decision at p2 rising, half a
+* clock after the latch. Its clock runs only in test.
 xdb1 dec decbuf_b vdd vss clkgen_inv
 xdb2 decbuf_b osc vdd vss clkgen_inv wn=1u wp=2u
-xkick vdd p2 kick kickb vdd rstb vdd vss clkgen_dff
+xrck p2b testb relayck vdd vss clkgen_nor2
+xkick vdd relayck kick rst rstb vdd vss clkgen_dff
 xrd kick decbuf_b rdb vdd vss clkgen_nand2
-xrdi rdb rd vdd vss clkgen_inv
-xrel rd p2 relay relayb rstb vdd vdd vss clkgen_dff
+xrel rdb relayck relayb rst rstb vdd vss clkgen_dff
 xrp testb relayb rp vdd vss clkgen_nor2
 xrpi rp rpb vdd vss clkgen_inv wn=1u wp=2u
+xrli relayb relay vdd vss clkgen_inv
 xrn testb relay rn vdd vss clkgen_nor2
 xrni rn rnb vdd vss clkgen_inv wn=1u wp=2u
 .ends clkgen
