@@ -1,6 +1,7 @@
 * SUPPLIES AND REFERENCE
-vdd vdd 0 {vdd}
-vrefsrc vrefs 0 0.55
+* Every run powers up from zero (tran ... uic), so supply and reference ramp in 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrefsrc vrefs 0 pwl(0 0 1u 0.55)
 rref vrefs vref 1k
 
 * CLOCK

@@ -127,37 +127,41 @@ def differential(waves, positive, negative):
 
 
 def gain_figures(waves, timing):
+    """DC and tone gain from one record in which a DC level and a tone are applied together.
+
+    Over a whole number of tone periods the mean holds the DC part alone and the tone's bin
+    holds the tone alone, so one window gives both gains.
+    """
     time = waves["time"]
     output = differential(waves, "outp", "outn")
     source = differential(waves, "inp", "inn")
-    _, out_high = clock_samples(time, output, *timing["dc_high"])
-    _, out_low = clock_samples(time, output, *timing["dc_low"])
-    _, in_high = clock_samples(time, source, *timing["dc_high"])
-    _, in_low = clock_samples(time, source, *timing["dc_low"])
-    dc_gain = (out_high.mean() - out_low.mean()) / (in_high.mean() - in_low.mean())
+    _, out_samples = clock_samples(time, output, *timing["window"])
+    _, in_samples = clock_samples(time, source, *timing["window"])
+    frequency = timing["frequency"]
+    out_tone = tone_phasor(out_samples, frequency)
+    in_tone = tone_phasor(in_samples, frequency)
+    dc_gain = out_samples.mean() / in_samples.mean()
     if dc_gain <= 0:
         raise MeasureError(f"DC gain {dc_gain:g} is not positive")
-    _, out_tone = clock_samples(time, output, *timing["tone"])
-    _, in_tone = clock_samples(time, source, *timing["tone"])
-    frequency = timing["frequency"]
-    tone_gain = abs(tone_phasor(out_tone, frequency)) / abs(tone_phasor(in_tone, frequency))
+    tone_gain = abs(out_tone) / abs(in_tone)
     return {
         "dc_db": 20 * math.log10(dc_gain),
         "rel_20k_db": 20 * math.log10(tone_gain / dc_gain),
-        "offset_mv": 1e3 * (out_high.mean() + out_low.mean()) / 2,
     }
 
 
 def selftest_figures(waves, formula_hz, start):
+    """Mean period over four periods of OSC, from eight alternate edges after `start`."""
     time = waves["time"]
     osc = column(waves, "osc")
     swing = osc.max() - osc.min()
     if swing < 0.5:
         raise MeasureError(f"OSC swings {swing:.3f} V, no oscillation")
     threshold = osc.min() + swing / 2
-    edges = edge_times(time, osc, threshold, rising=True)
+    edges = np.sort(np.concatenate([edge_times(time, osc, threshold, rising=True),
+                                    edge_times(time, osc, threshold, rising=False)]))
     edges = edges[edges >= start]
-    period = mean_period(edges, 4)
+    period = 2 * mean_period(edges, 8)
     return {
         "fosc_khz": 1e-3 / period,
         "period_clocks": period / CLOCK_PERIOD,
@@ -178,15 +182,13 @@ def wakeup_figures(waves, cases):
 
 
 GAIN_TIMING = {
-    "dc_high": (90e-6, 110e-6),
-    "dc_low": (180e-6, 200e-6),
-    "tone": (260e-6, 360e-6),
+    "window": (90e-6, 140e-6),
     "frequency": 20e3,
 }
-SELFTEST_START = 50e-6
+SELFTEST_START = 10e-6
 WAKEUP_CASES = {
-    "powerup": (2e-6, 100e-6, 120e-6),
-    "duty": (130e-6, 270e-6, 290e-6),
+    "powerup": (2e-6, 70e-6, 80e-6),
+    "duty": (86e-6, 180e-6, 200e-6),
 }
 
 

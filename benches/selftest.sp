@@ -4,8 +4,8 @@ ERMOT self-test: wake from power-down with TEST already high
 
 * STIMULUS
 * TEST is high before PD falls, so the loop starts from rest
-vpdsrc pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-vtestsrc tests 0 {vdd}
+vpdsrc pds 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0)
+vtestsrc tests 0 pwl(0 0 1u {vdd})
 vinpsrc inps 0 0.55
 vinnsrc inns 0 0.55
 
@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc)
-tran 10n 320u 0 20n
+tran 10n 240u 0 20n uic
 wrdata waves v(osc)
 rusage totcputime
 .endc

@@ -76,6 +76,19 @@ xmen ib enb ibd vdd sg13_lv_pmos w=2u l=0.13u            ; opens the bias path w
 xmib ibd ibd vdd vdd sg13_lv_pmos w=2u l=2u
 xmbo ibd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u          ; turns the tails off when disabled
 
+* DISABLED STATE
+* Every preamplifier node is clamped to a rail while disabled, so nothing floats
+* with the bias path open.
+xcls1 s1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcls2 s2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcls3 s3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xclo1p o1p enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclo1n o1n enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclo2p o2p enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclo2n o2n enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclo3p o3p enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclo3n o3n enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
 * PREAMPLIFIER STAGE 1
 xm1t s1 ibd vdd vdd sg13_lv_pmos w=2u l=2u               ; 2 uA tail
 xm1p o1n tp s1 vdd sg13_lv_pmos w=4u l=0.5u

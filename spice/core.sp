@@ -250,6 +250,11 @@ xprv1 v1p v1n rstb vdd sg13_lv_pmos w=2u l=0.13u
 xnrv2 v2p v2n rst vss sg13_lv_nmos w=1u l=0.13u
 xprv2 v2p v2n rstb vdd sg13_lv_pmos w=2u l=0.13u
 
+* REFERENCE DECOUPLING
+* VREF arrives through about 1 kOhm and every phase edge kicks charge into it from a
+* dozen bottom plates, so it gets 1 pF of its own here.
+xcvref vref vss cap_cmim w=26u l=26u
+
 * WIRE ESTIMATES
 cw1 vg1p vss 15f
 cw2 vg1n vss 15f

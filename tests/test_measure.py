@@ -121,14 +121,12 @@ def test_settling_that_never_ends_fails():
 
 # BENCH FIGURES
 
-def filter_waves(dc_gain, tone_gain, tone_frequency=20e3):
-    time = np.arange(0, 360e-6, 5e-9)
-    instants = np.arange(0, 361) * 1e-6 - 10e-9
-    source = np.where(instants < 110e-6, 0.1, -0.1)
-    tone = instants >= 200e-6
-    source = np.where(tone, 0.1 * np.sin(2 * math.pi * tone_frequency * (instants - 200e-6)), source)
-    output = np.where(tone, tone_gain * 0.1 * np.sin(2 * math.pi * tone_frequency * (instants - 200e-6) - 1.0),
-                      dc_gain * source)
+def filter_waves(dc_gain, tone_gain, offset=0.0, tone_frequency=20e3):
+    time = np.arange(0, 140e-6, 5e-9)
+    instants = np.arange(0, 141) * 1e-6 - 10e-9
+    tone = np.sin(2 * math.pi * tone_frequency * instants)
+    source = 0.15 + 0.05 * tone
+    output = offset + dc_gain * 0.15 + tone_gain * 0.05 * np.sin(2 * math.pi * tone_frequency * instants - 1.0)
     half_in = held(time, instants, source) / 2
     half_out = held(time, instants, output) / 2
     return {"time": time, "v(inp)": 0.55 + half_in, "v(inn)": 0.55 - half_in,
@@ -141,13 +139,21 @@ def test_gain_figures_of_a_known_filter():
     assert figures["rel_20k_db"] == pytest.approx(-3.010, abs=0.01)
 
 
+def test_tone_does_not_leak_into_dc():
+    low = measure.gain_figures(filter_waves(1.0, 0.2), measure.GAIN_TIMING)
+    high = measure.gain_figures(filter_waves(1.0, 2.0), measure.GAIN_TIMING)
+    assert low["dc_db"] == pytest.approx(0.0, abs=1e-6)
+    assert high["dc_db"] == pytest.approx(0.0, abs=1e-6)
+    assert high["rel_20k_db"] - low["rel_20k_db"] == pytest.approx(20.0, abs=1e-6)
+
+
 def test_inverted_filter_fails():
     with pytest.raises(measure.MeasureError):
         measure.gain_figures(filter_waves(-1.0, 0.7), measure.GAIN_TIMING)
 
 
 def test_selftest_frequency_error():
-    time = np.linspace(0, 320e-6, 320001)
+    time = np.linspace(0, 240e-6, 240001)
     osc = square(time, 53e-6, high_first=False)
     figures = measure.selftest_figures({"time": time, "v(osc)": osc}, 1e6 / 52.0, measure.SELFTEST_START)
     assert figures["period_clocks"] == pytest.approx(53.0, abs=0.01)
@@ -161,9 +167,9 @@ def test_stuck_osc_fails():
 
 
 def wake_waves(first_tau, second_tau):
-    time = np.arange(0, 291e-6, 10e-9)
-    output = np.where(time < 122e-6, -0.4 * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / first_tau)),
-                      0.04 * (1 - np.exp(-np.clip(time - 130e-6, 0, None) / second_tau)))
+    time = np.arange(0, 201e-6, 10e-9)
+    output = np.where(time < 80e-6, -0.4 * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / first_tau)),
+                      0.04 * (1 - np.exp(-np.clip(time - 86e-6, 0, None) / second_tau)))
     return {"time": time, "v(outp)": 0.55 + output / 2, "v(outn)": 0.55 - output / 2}
 
 

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second reading of the plan and specification
+followed. Each finding is listed with its failing case, severity, fix and the test or run that
+covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 30 38
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A DC error of 0.6% of the relay amplitude at the comparator stops the self-test, and an
+       un-zeroed 1 um2 pair has about 5.5 mV sigma.
+     - blocks self-test rows
+     - DC error budget at the sense point of 0.3% of Vr (1.65 mV, 3 sigma); auto-zeroed
+       preamplifier; counter time-out.
+     - `design/ratios.py` DC-error sweep (locks to 0.40% of Vr, 0.65% at nominal loss);
+       `selftest` bench at every corner and on 10 seeds; comparator block bench (flip point within
+       0.12 mV); the 0.3% case on the bench and the counter cases are pending.
+   * - The +-3% window holds only one even period when the formula period is 52.2 clocks.
+     - blocks corners
+     - Counts A = C = G = 4, B = 32, D = 30, F = 6 give a formula period of 53.0 clocks, so both
+       even neighbours are inside at +-1.9%; decision timing fixed by the clock; weight from the
+       calculator.
+     - `tests/test_ratios.py` (53.0 clocks, loop within +-3%); calculator delay, weight, loss and
+       DC-error sweeps; `selftest` bench.
+   * - One clock of extra decision delay lets a wrong decision lock the loop at 500 kHz.
+     - blocks self-test pass
+     - The latch strobes as p2 falls and the relay moves at the next p2 rising edge, half a
+       clock later. One clock later already fails in the calculator.
+     - Calculator relay-edge table (54 of 54 wrong decisions recover at the chosen edge, 4 of 54
+       one clock later); TEST entry at several phases on the bench is pending.
+   * - Wake-up from power-down restarts from the old state of B and D, 107 us in the duty-cycled
+       case.
+     - blocks wake-up
+     - Power-down and reset tie the virtual grounds to VSS and short each output pair; reset is
+       released at the second falling clock edge after biasok.
+     - `wakeup` bench, the worse of a start from power-up at -0.4 V and a wake to +0.04 V after
+       filtering -0.4 V.
+   * - The plan's example unit counts give -4.13 dB at 20 kHz.
+     - minor
+     - Counts chosen by the calculator.
+     - `tests/test_ratios.py` known answers.
+   * - CI time of about 40 whole-circuit transients was not budgeted.
+     - costs margin
+     - Caps on simulated time per bench; CPU time recorded per run.
+     - `rusage` in every whole-circuit deck; CPU times in the README.
+   * - beta times GBW was set at typical and falls by about 1.46 at slow.
+     - minor
+     - beta*GBW >= 3 MHz at slow with the wcs resistor and real load.
+     - `stability` bench prints `bgbw1_mhz` and `bgbw2_mhz` (13.9 and 7.7 MHz at slow).
+   * - OTA offsets alone put about 1.8 Vos1 + 2.5 Vos2 at the sense point in test, about 2.9 mV
+       sigma with the present OTA (0.93 mV sigma), above the 0.55 mV sigma budget. Auto-zeroing
+       the comparator removes none of it.
+     - blocks self-test under mismatch
+     - Still open. Offset-storing integrators in the core are the planned fix.
+     - `selftest` bench on 10 seeds (row `selftest_freq_mismatch`, pending).
+   * - TEST set during power-down: the loop wakes at rest, and a DC error of the decision's sign
+       holds it there.
+     - blocks self-test pass
+     - The relay register is set during reset and its first update after release is forced low,
+       a full reversal, before the comparator takes over.
+     - Calculator start-from-reset cases (stuck without the reversal, 216 clocks with it);
+       `selftest` bench wakes from power-down with TEST already high.
+   * - The counter's time-out runs during power-down and reports a failure before the channel
+       wakes.
+     - blocks self-test pass
+     - The counter must be held clear until TEST = 1, PD = 0 and reset is released. The clock
+       generator already forms that condition as the comparator enable.
+     - Counter and its bench are not built yet (pending).

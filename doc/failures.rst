@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each failure met while building the first whole circuit, with its cause and fix. Figures are
+from schematic simulations unless a line says otherwise.
+
+OTA
+---
+
+Open-loop gain short at slow
+   A plain folded cascode gave 56 to 58 dB at slow, because the lv NMOS output conductance stays
+   high even at L = 8 um. The NMOS cascodes are now regulated by small PMOS-input boosters, which
+   gives 78 to 81 dB at slow.
+
+Loop gain flattened at slow
+   A 1u/2u transmission gate at VREF is about 116 kOhm at slow and cold. In series with the output
+   load it added a zero, and the loop crossed at 67 MHz. Switches at mid-rail are sized 3u/6u or
+   larger (about 30 kOhm at slow).
+
+Booster loop margin
+   The booster loops had 25 to 35 degrees of phase margin, invisible in the main-loop margins. A
+   1 um mirror and 55 fF on each booster output brought them to 64 degrees.
+
+Operating point of the stability bench
+   After the booster change the typical operating point did not converge and the bench printed
+   nothing. A `.nodeset` near the balanced state fixed it.
+
+Bias and comparator
+-------------------
+
+Start-up kick never released at slow
+   The device that discharges the start-up node was too weak at -40 C, so the kick stayed on and
+   the core sat at 3.4 uA. A weaker long-channel kick device and a 4u/4u discharge device fixed it.
+
+Power-down leakage of the bias block
+   The block leaked 118 nA at fast, because long-channel lv NMOS leak more than short ones in this
+   kit. Series switches driven by the inverted power-down signal and short logic devices brought
+   it to 14 nA.
+
+biasok during the current overshoot
+   biasok rose 12 ns after power-down was released, while the current was still overshooting.
+   It is now gated by the start-up node and delayed by about 1 us.
+
+Comparator gain
+   One mismatch seed gave over 0.25 mV of residual offset, with a preamplifier gain of only 2.5 a
+   stage. A stronger cross-coupled load and a larger third stage raised the total gain to about 96.
+
+Clock generator
+---------------
+
+Overlapping phases
+   The first netlist fed each non-overlap gate with the inverse of the other phase, and its phase
+   drivers had an odd number of inversions, so p1 and p2 overlapped by 2 ns. Each gate now takes
+   the other phase itself, and every path to a phase has an even number of inversions.
+
+Simulation time of the whole circuit
+   The first whole-circuit runs needed about 10 CPU seconds for each simulated microsecond, over
+   the CI budget. Each clock edge cost about 250 timepoints in the clock generator alone. The
+   six-NAND flip-flops were replaced by transmission-gate flip-flops, the reset synchroniser went
+   from four stages to two, each delay chain from four stages to two longer ones, and the relay
+   register is clocked only in test. That halved the clock generator's cost.
+
+Self-test sense polarity
+   The plan's sense point was V1 - 0.3 V2. With the filter's charge equations the calculator
+   found that the loop locks only with V2 added, at a weight of 0.16, and that the relay must
+   take the inverted decision. The comparator's V2 capacitors are no longer crossed and are
+   82 fF against 511 fF.
+
+Whole circuit
+-------------
+
+Transient operating point
+   In power-down every switched-capacitor top plate floats, so the transient's operating point
+   was singular and the run stopped. The simulator option `rshunt=1e12` gives every node a path
+   to ground with a time constant of seconds, far longer than any bench.
+
+Timestep failures at VREF
+   With looser step control the runs stopped at the VREF net, which in the schematic had almost
+   no capacitance of its own but took charge from a dozen bottom plates at each phase edge. The
+   core now decouples VREF with 1 pF of MIM.

@@ -1,0 +1,64 @@
+# ERMOT
+
+ERMOT is a fully differential switched-capacitor low-pass biquad with a built-in oscillation
+self-test, for the photodiode monitor channel of an optical-link transceiver on IHP SG13G2. It is
+a Fleischer-Laker biquad (LP3) with a 20 kHz Butterworth corner and unity DC gain set by capacitor
+ratios, untrimmed, clocked at 1 MHz from 1.08 to 1.32 V and -40 to 85 C. In test the low-pass
+rule of Kac and Novak ("Reconfiguration Schemes of SC Biquad Filters for Oscillation Based Test",
+section 2.2) turns the filter into an oscillator whose period checks the capacitor ratios.
+
+Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cmim capacitors.
+
+## Block diagram
+
+```
+           +--------------------------------- core -----------------------------------+
+ INP/INN --+-[G]--> OTA1 (integrates on D, p1) --V1--[A]--> OTA2 (integrates on B, p2) -+--> OUTP/OUTN
+           |  ^                   ^                                      |  [F] damping  |
+           |  | relay in test     +-------------[C] own switches <-------+               |
+           +--|------------------------------------------------------------------------+
+              |                        V1, V2
+              +-- clkgen relay <-- comparator (sense V1 + 0.16 V2, auto-zeroed) --> OSC
+ CLK, PD, TEST --> clkgen: p1/p2, early copies, reset, test decode --> every switch
+ bias: beta multiplier, start-up, biasok --> OTA1, OTA2, comparator;  VREF --> common mode
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | input | differential input, common mode at VREF |
+| OUTP, OUTN | output | differential output V2 |
+| VREF | input | 0.55 V from the system, signal and output common mode, relay level in test |
+| CLK | input | 1 MHz, 50% duty; p1 while high |
+| PD | input | 1 = power-down: no current, filter state reset |
+| TEST | input | 1 = oscillation self-test |
+| OSC | output | comparator decision, one per clock, to the self-test counter |
+
+## Design
+
+- The filter counts are A = C = G = 4, B = 32, D = 30 and F = 6 units of 100 fF a side. The ideal
+  z-domain gain is -2.99 dB at 20 kHz and the formula period of the self-test is 53.0 clocks
+  (`python3 design/ratios.py` prints these and the loop sweeps).
+- The OTA inputs sit at VSS, so every top-plate switch is an NMOS and the OTAs have PMOS input
+  pairs. Bottom plates switch between the signal and VREF through transmission gates.
+- In test, G's switches hold it as an unswitched capacitor between the relay and OTA1, C keeps
+  its own switches, and the relay drives G's bottom plates to VREF or VSS from the inverted
+  decision. The comparator decides as p2 falls and the relay moves at the next p2 rising edge.
+- Power-down and reset tie the virtual grounds to VSS and short each output pair, so every wake
+  starts from zero. The relay register is set during reset and its first update is forced low, so
+  the self-test starts even when TEST is already high at wake-up.
+
+## Commands
+
+- `make` runs the whole circuit at the typical corner and prints the gain and self-test figures.
+- `make test` regenerates the calculator's include, runs the unit tests and `signoff run` on each
+  configuration in `signoff/`, and prints `signoff/pending`.
+
+`signoff` is a tool this project needs: it is the project's sign-off and is installed on the
+machine (`signoff help` is its manual). Only a last line of `SIGNOFF PASS` is signed off. While any
+row or part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+
+The project also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
+and pytest, which `.ci/run` installs.
