@@ -69,12 +69,23 @@ Self-test sense polarity
 Whole circuit
 -------------
 
+Core switches wired with gate and source exchanged
+   The first core netlist wrote every switch as drain, source, gate. The gates of all 62
+   switches sat on signal nodes, the virtual grounds stayed near 0.6 V and the output did not
+   follow the input (-9.9 dB at DC, no 20 kHz response). The pin order is now drain, gate,
+   source, bulk throughout.
+
 Transient operating point
    In power-down every switched-capacitor top plate floats, so the transient's operating point
-   was singular and the run stopped. The simulator option `rshunt=1e12` gives every node a path
-   to ground with a time constant of seconds, far longer than any bench.
+   was singular and the run stopped. A NaN also came out of the disabled comparator, whose
+   preamplifier nodes floated with its bias path open. The comparator now clamps every
+   preamplifier node to a rail while disabled, and every whole-circuit bench powers up from zero
+   with a 1 us supply and reference ramp and `uic`, so no operating point is needed.
 
-Timestep failures at VREF
-   With looser step control the runs stopped at the VREF net, which in the schematic had almost
-   no capacitance of its own but took charge from a dozen bottom plates at each phase edge. The
-   core now decouples VREF with 1 pF of MIM.
+Timestep failures in the whole circuit
+   Runs stopped with "timestep too small" a few nanoseconds after a clock edge, always naming
+   VREF, which is only the first free node of the matrix. The failing step never recovered even
+   at 1e-20 s, and removing any one block made the short case pass, which points at a Newton
+   excursion from a large step rather than at one device. Looser tolerances, a stronger
+   `rshunt`, the other matrix solver and a 1 pF decoupling capacitor on VREF (kept, because the
+   reference arrives through about 1 kOhm) did not cure it.

@@ -141,28 +141,28 @@ xcgp1 tgp bgp cap_cmim w=8.2u l=8.2u
 xcgp2 tgp bgp cap_cmim w=8.2u l=8.2u
 xcgp3 tgp bgp cap_cmim w=8.2u l=8.2u
 xcgp4 tgp bgp cap_cmim w=8.2u l=8.2u
-xnginp bgp inp gs vss sg13_lv_nmos w=3u l=0.13u
-xpginp bgp inp gsb vdd sg13_lv_pmos w=6u l=0.13u
-xngrefp bgp vref gx vss sg13_lv_nmos w=3u l=0.13u
-xpgrefp bgp vref gxb vdd sg13_lv_pmos w=6u l=0.13u
-xngssp tgp vss gse vss sg13_lv_nmos w=0.5u l=0.13u
-xngvgp tgp vg1p gxe vss sg13_lv_nmos w=0.5u l=0.13u
-xngrhp bgp vref rp vss sg13_lv_nmos w=3u l=0.13u
-xpgrhp bgp vref rpb vdd sg13_lv_pmos w=6u l=0.13u
-xngrlp bgp vss rn vss sg13_lv_nmos w=2u l=0.13u
+xnginp bgp gs inp vss sg13_lv_nmos w=3u l=0.13u
+xpginp bgp gsb inp vdd sg13_lv_pmos w=6u l=0.13u
+xngrefp bgp gx vref vss sg13_lv_nmos w=3u l=0.13u
+xpgrefp bgp gxb vref vdd sg13_lv_pmos w=6u l=0.13u
+xngssp tgp gse vss vss sg13_lv_nmos w=0.5u l=0.13u
+xngvgp tgp gxe vg1p vss sg13_lv_nmos w=0.5u l=0.13u
+xngrhp bgp rp vref vss sg13_lv_nmos w=3u l=0.13u
+xpgrhp bgp rpb vref vdd sg13_lv_pmos w=6u l=0.13u
+xngrlp bgp rn vss vss sg13_lv_nmos w=2u l=0.13u
 xcgn1 tgn bgn cap_cmim w=8.2u l=8.2u
 xcgn2 tgn bgn cap_cmim w=8.2u l=8.2u
 xcgn3 tgn bgn cap_cmim w=8.2u l=8.2u
 xcgn4 tgn bgn cap_cmim w=8.2u l=8.2u
-xnginn bgn inn gs vss sg13_lv_nmos w=3u l=0.13u
-xpginn bgn inn gsb vdd sg13_lv_pmos w=6u l=0.13u
-xngrefn bgn vref gx vss sg13_lv_nmos w=3u l=0.13u
-xpgrefn bgn vref gxb vdd sg13_lv_pmos w=6u l=0.13u
-xngssn tgn vss gse vss sg13_lv_nmos w=0.5u l=0.13u
-xngvgn tgn vg1n gxe vss sg13_lv_nmos w=0.5u l=0.13u
-xngrhn bgn vref rn vss sg13_lv_nmos w=3u l=0.13u
-xpgrhn bgn vref rnb vdd sg13_lv_pmos w=6u l=0.13u
-xngrln bgn vss rp vss sg13_lv_nmos w=2u l=0.13u
+xnginn bgn gs inn vss sg13_lv_nmos w=3u l=0.13u
+xpginn bgn gsb inn vdd sg13_lv_pmos w=6u l=0.13u
+xngrefn bgn gx vref vss sg13_lv_nmos w=3u l=0.13u
+xpgrefn bgn gxb vref vdd sg13_lv_pmos w=6u l=0.13u
+xngssn tgn gse vss vss sg13_lv_nmos w=0.5u l=0.13u
+xngvgn tgn gxe vg1n vss sg13_lv_nmos w=0.5u l=0.13u
+xngrhn bgn rn vref vss sg13_lv_nmos w=3u l=0.13u
+xpgrhn bgn rnb vref vdd sg13_lv_pmos w=6u l=0.13u
+xngrln bgn rp vss vss sg13_lv_nmos w=2u l=0.13u
 
 * C, FEEDBACK BRANCH
 * Samples V2 in p2 and delivers it in p1, non-inverting through the crossing.
@@ -171,22 +171,22 @@ xccp1 tcp bcp cap_cmim w=8.2u l=8.2u
 xccp2 tcp bcp cap_cmim w=8.2u l=8.2u
 xccp3 tcp bcp cap_cmim w=8.2u l=8.2u
 xccp4 tcp bcp cap_cmim w=8.2u l=8.2u
-xncinp bcp v2n p2 vss sg13_lv_nmos w=3u l=0.13u
-xpcinp bcp v2n p2b vdd sg13_lv_pmos w=6u l=0.13u
-xncrefp bcp vref p1 vss sg13_lv_nmos w=3u l=0.13u
-xpcrefp bcp vref p1b vdd sg13_lv_pmos w=6u l=0.13u
-xncssp tcp vss p2e vss sg13_lv_nmos w=0.5u l=0.13u
-xncvgp tcp vg1p p1e vss sg13_lv_nmos w=0.5u l=0.13u
+xncinp bcp p2 v2n vss sg13_lv_nmos w=3u l=0.13u
+xpcinp bcp p2b v2n vdd sg13_lv_pmos w=6u l=0.13u
+xncrefp bcp p1 vref vss sg13_lv_nmos w=3u l=0.13u
+xpcrefp bcp p1b vref vdd sg13_lv_pmos w=6u l=0.13u
+xncssp tcp p2e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xncvgp tcp p1e vg1p vss sg13_lv_nmos w=0.5u l=0.13u
 xccn1 tcn bcn cap_cmim w=8.2u l=8.2u
 xccn2 tcn bcn cap_cmim w=8.2u l=8.2u
 xccn3 tcn bcn cap_cmim w=8.2u l=8.2u
 xccn4 tcn bcn cap_cmim w=8.2u l=8.2u
-xncinn bcn v2p p2 vss sg13_lv_nmos w=3u l=0.13u
-xpcinn bcn v2p p2b vdd sg13_lv_pmos w=6u l=0.13u
-xncrefn bcn vref p1 vss sg13_lv_nmos w=3u l=0.13u
-xpcrefn bcn vref p1b vdd sg13_lv_pmos w=6u l=0.13u
-xncssn tcn vss p2e vss sg13_lv_nmos w=0.5u l=0.13u
-xncvgn tcn vg1n p1e vss sg13_lv_nmos w=0.5u l=0.13u
+xncinn bcn p2 v2p vss sg13_lv_nmos w=3u l=0.13u
+xpcinn bcn p2b v2p vdd sg13_lv_pmos w=6u l=0.13u
+xncrefn bcn p1 vref vss sg13_lv_nmos w=3u l=0.13u
+xpcrefn bcn p1b vref vdd sg13_lv_pmos w=6u l=0.13u
+xncssn tcn p2e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xncvgn tcn p1e vg1n vss sg13_lv_nmos w=0.5u l=0.13u
 
 * A, COUPLING BRANCH
 * Connects V1 to OTA2's virtual ground in p2, inverting through the crossing.
@@ -194,22 +194,22 @@ xcap1 tap bap cap_cmim w=8.2u l=8.2u
 xcap2 tap bap cap_cmim w=8.2u l=8.2u
 xcap3 tap bap cap_cmim w=8.2u l=8.2u
 xcap4 tap bap cap_cmim w=8.2u l=8.2u
-xnainp bap v1n p2 vss sg13_lv_nmos w=3u l=0.13u
-xpainp bap v1n p2b vdd sg13_lv_pmos w=6u l=0.13u
-xnarefp bap vref p1 vss sg13_lv_nmos w=3u l=0.13u
-xparefp bap vref p1b vdd sg13_lv_pmos w=6u l=0.13u
-xnavgp tap vg2p p2e vss sg13_lv_nmos w=0.5u l=0.13u
-xnassp tap vss p1e vss sg13_lv_nmos w=0.5u l=0.13u
+xnainp bap p2 v1n vss sg13_lv_nmos w=3u l=0.13u
+xpainp bap p2b v1n vdd sg13_lv_pmos w=6u l=0.13u
+xnarefp bap p1 vref vss sg13_lv_nmos w=3u l=0.13u
+xparefp bap p1b vref vdd sg13_lv_pmos w=6u l=0.13u
+xnavgp tap p2e vg2p vss sg13_lv_nmos w=0.5u l=0.13u
+xnassp tap p1e vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcan1 tan ban cap_cmim w=8.2u l=8.2u
 xcan2 tan ban cap_cmim w=8.2u l=8.2u
 xcan3 tan ban cap_cmim w=8.2u l=8.2u
 xcan4 tan ban cap_cmim w=8.2u l=8.2u
-xnainn ban v1p p2 vss sg13_lv_nmos w=3u l=0.13u
-xpainn ban v1p p2b vdd sg13_lv_pmos w=6u l=0.13u
-xnarefn ban vref p1 vss sg13_lv_nmos w=3u l=0.13u
-xparefn ban vref p1b vdd sg13_lv_pmos w=6u l=0.13u
-xnavgn tan vg2n p2e vss sg13_lv_nmos w=0.5u l=0.13u
-xnassn tan vss p1e vss sg13_lv_nmos w=0.5u l=0.13u
+xnainn ban p2 v1p vss sg13_lv_nmos w=3u l=0.13u
+xpainn ban p2b v1p vdd sg13_lv_pmos w=6u l=0.13u
+xnarefn ban p1 vref vss sg13_lv_nmos w=3u l=0.13u
+xparefn ban p1b vref vdd sg13_lv_pmos w=6u l=0.13u
+xnavgn tan p2e vg2n vss sg13_lv_nmos w=0.5u l=0.13u
+xnassn tan p1e vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * F, DAMPING BRANCH
 * Across B in p2, discharged in p1.
@@ -219,36 +219,36 @@ xcfp3 tfp bfp cap_cmim w=8.2u l=8.2u
 xcfp4 tfp bfp cap_cmim w=8.2u l=8.2u
 xcfp5 tfp bfp cap_cmim w=8.2u l=8.2u
 xcfp6 tfp bfp cap_cmim w=8.2u l=8.2u
-xnfinp bfp v2n p2 vss sg13_lv_nmos w=3u l=0.13u
-xpfinp bfp v2n p2b vdd sg13_lv_pmos w=6u l=0.13u
-xnfrefp bfp vref p1 vss sg13_lv_nmos w=3u l=0.13u
-xpfrefp bfp vref p1b vdd sg13_lv_pmos w=6u l=0.13u
-xnfvgp tfp vg2p p2e vss sg13_lv_nmos w=0.5u l=0.13u
-xnfssp tfp vss p1e vss sg13_lv_nmos w=0.5u l=0.13u
+xnfinp bfp p2 v2n vss sg13_lv_nmos w=3u l=0.13u
+xpfinp bfp p2b v2n vdd sg13_lv_pmos w=6u l=0.13u
+xnfrefp bfp p1 vref vss sg13_lv_nmos w=3u l=0.13u
+xpfrefp bfp p1b vref vdd sg13_lv_pmos w=6u l=0.13u
+xnfvgp tfp p2e vg2p vss sg13_lv_nmos w=0.5u l=0.13u
+xnfssp tfp p1e vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcfn1 tfn bfn cap_cmim w=8.2u l=8.2u
 xcfn2 tfn bfn cap_cmim w=8.2u l=8.2u
 xcfn3 tfn bfn cap_cmim w=8.2u l=8.2u
 xcfn4 tfn bfn cap_cmim w=8.2u l=8.2u
 xcfn5 tfn bfn cap_cmim w=8.2u l=8.2u
 xcfn6 tfn bfn cap_cmim w=8.2u l=8.2u
-xnfinn bfn v2p p2 vss sg13_lv_nmos w=3u l=0.13u
-xpfinn bfn v2p p2b vdd sg13_lv_pmos w=6u l=0.13u
-xnfrefn bfn vref p1 vss sg13_lv_nmos w=3u l=0.13u
-xpfrefn bfn vref p1b vdd sg13_lv_pmos w=6u l=0.13u
-xnfvgn tfn vg2n p2e vss sg13_lv_nmos w=0.5u l=0.13u
-xnfssn tfn vss p1e vss sg13_lv_nmos w=0.5u l=0.13u
+xnfinn bfn p2 v2p vss sg13_lv_nmos w=3u l=0.13u
+xpfinn bfn p2b v2p vdd sg13_lv_pmos w=6u l=0.13u
+xnfrefn bfn p1 vref vss sg13_lv_nmos w=3u l=0.13u
+xpfrefn bfn p1b vref vdd sg13_lv_pmos w=6u l=0.13u
+xnfvgn tfn p2e vg2n vss sg13_lv_nmos w=0.5u l=0.13u
+xnfssn tfn p1e vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * RESET
 * Virtual grounds to VSS and each output pair shorted, so B and D hold only
 * their common-mode charge and every wake starts from zero.
-xnr1p vg1p vss rst vss sg13_lv_nmos w=0.5u l=0.13u
-xnr2p vg2p vss rst vss sg13_lv_nmos w=0.5u l=0.13u
-xnr1n vg1n vss rst vss sg13_lv_nmos w=0.5u l=0.13u
-xnr2n vg2n vss rst vss sg13_lv_nmos w=0.5u l=0.13u
-xnrv1 v1p v1n rst vss sg13_lv_nmos w=1u l=0.13u
-xprv1 v1p v1n rstb vdd sg13_lv_pmos w=2u l=0.13u
-xnrv2 v2p v2n rst vss sg13_lv_nmos w=1u l=0.13u
-xprv2 v2p v2n rstb vdd sg13_lv_pmos w=2u l=0.13u
+xnr1p vg1p rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnr2p vg2p rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnr1n vg1n rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnr2n vg2n rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnrv1 v1p rst v1n vss sg13_lv_nmos w=1u l=0.13u
+xprv1 v1p rstb v1n vdd sg13_lv_pmos w=2u l=0.13u
+xnrv2 v2p rst v2n vss sg13_lv_nmos w=1u l=0.13u
+xprv2 v2p rstb v2n vdd sg13_lv_pmos w=2u l=0.13u
 
 * REFERENCE DECOUPLING
 * VREF arrives through about 1 kOhm and every phase edge kicks charge into it from a

@@ -62,3 +62,24 @@ row or part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 The project also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
 and pytest, which `.ci/run` installs.
+
+## Results
+
+Figures from the schematic (no layout is drawn yet), typical corner, from
+`signoff sim signoff/ermot.toml BENCH --corner typical --samples 0` unless said.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 dB (-0.002 at -40 C, -0.005 at 85 C) | gain, typical |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.984 dB (-2.985 at -40 C, -2.987 at 85 C) | gain, typical |
+| supply current while filtering (`power.idd_ua`) | 200 uA | 223 uA, missed | power, typical |
+| power-down current (`power.ipd_ua`) | 1 uA at fast | 141 uA at typical, missed | power, typical |
+| self-test frequency error (`selftest.fosc_err_pct`) | +-3% | not measured: the run stops with "timestep too small" at 130 us | selftest, typical |
+| OTA phase margins (`stability.pm1_deg`, `pm2_deg`, `pm_cm_deg`) | 60, 60, 50 deg | 84.9, 85.5, 90.2 deg (slow 115.3, 91.8, 91.6; fast 79.4, 82.4, 90.3) | stability, every corner |
+| beta*GBW of OTA1, OTA2 | 3 MHz at slow | 13.9, 7.7 MHz at slow | stability, slow |
+| bias start-up (`startup.t_us`) | 20 us | 1.01 us (slow 1.05, fast 0.85) | startup, every corner |
+| output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 146 uVrms (87 kT/C, 117 OTA) | noise, typical |
+
+The gain record takes about 17 CPU minutes for 140 us of simulated time, the power record
+about 8 minutes for 80 us. The whole-circuit rows at slow and fast and under mismatch are run by
+`make test`; rows not met are listed in `signoff/pending` with their reasons.
