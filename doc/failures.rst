@@ -88,4 +88,19 @@ Timestep failures in the whole circuit
    at 1e-20 s, and removing any one block made the short case pass, which points at a Newton
    excursion from a large step rather than at one device. Looser tolerances, a stronger
    `rshunt`, the other matrix solver and a 1 pF decoupling capacitor on VREF (kept, because the
-   reference arrives through about 1 kOhm) did not cure it.
+   reference arrives through about 1 kOhm) did not cure it. After the core's switch pins were
+   corrected the gain, wake-up and power records at typical finish, but the self-test record and
+   the gain record at slow (-40 and 85 C) and fast (-40 C) still stop this way. Open.
+
+Open failures
+-------------
+
+Static supply current
+   The power bench draws 223 uA while filtering and 141 uA in power-down at typical, against
+   about 90 uA expected from the block benches. About 130 uA flows in both modes, so some path
+   stays on whatever PD does. It is not traced yet.
+
+Self-test transient stops
+   With the corrected core the self-test run at typical stops with "timestep too small" at
+   130 us, so no oscillation period is measured on transistors yet. The gain, wake-up and power
+   records of the same circuit finish with the same options.

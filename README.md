@@ -70,8 +70,9 @@ Figures from the schematic (no layout is drawn yet), typical corner, from
 
 | figure | limit | result | run |
 |---|---|---|---|
-| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 dB (-0.002 at -40 C, -0.005 at 85 C) | gain, typical |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.984 dB (-2.985 at -40 C, -2.987 at 85 C) | gain, typical |
+| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 dB (-0.002 at -40 C, -0.005 at 85 C); fast -0.010 dB; slow at 27 C -0.004 dB | gain, typical; fast and slow from `make test` |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.984 dB (-2.985 at -40 C, -2.987 at 85 C); fast -2.990 dB (27 C -2.986); slow at 27 C -2.984 dB; slow at -40 and 85 C and fast at -40 C stop with "timestep too small" | gain, typical; other corners from `make test` |
+| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 us (power-up at -0.4 V), 56.0 us (duty-cycled to +0.04 V) | wakeup, typical |
 | supply current while filtering (`power.idd_ua`) | 200 uA | 223 uA, missed | power, typical |
 | power-down current (`power.ipd_ua`) | 1 uA at fast | 141 uA at typical, missed | power, typical |
 | self-test frequency error (`selftest.fosc_err_pct`) | +-3% | not measured: the run stops with "timestep too small" at 130 us | selftest, typical |
