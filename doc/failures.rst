@@ -97,8 +97,12 @@ Open failures
 
 Static supply current
    The power bench draws 223 uA while filtering and 141 uA in power-down at typical, against
-   about 90 uA expected from the block benches. About 130 uA flows in both modes, so some path
-   stays on whatever PD does. It is not traced yet.
+   about 90 uA expected from the block benches. With each block on its own supply branch in
+   power-down (scratch run, typical) the comparator alone draws 140.8 uA, the bias 0.2 nA, the
+   clock generator 32 nA and the core 7 nA. The comparator's disabled-state clamps pull each
+   preamplifier tail node to VDD while the input gates sit at VSS, so the input pairs turn fully
+   on into the output clamps. The fix is to clamp the tail nodes to VSS instead. It is not made
+   yet, because it has not been through a whole-circuit run.
 
 Self-test transient stops
    With the corrected core the self-test run at typical stops with "timestep too small" at

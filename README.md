@@ -74,7 +74,7 @@ Figures from the schematic (no layout is drawn yet), typical corner, from
 | gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.984 dB (-2.985 at -40 C, -2.987 at 85 C); fast -2.990 dB (27 C -2.986); slow at 27 C -2.984 dB; slow at -40 and 85 C and fast at -40 C stop with "timestep too small" | gain, typical; other corners from `make test` |
 | wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 us (power-up at -0.4 V), 56.0 us (duty-cycled to +0.04 V) | wakeup, typical |
 | supply current while filtering (`power.idd_ua`) | 200 uA | 223 uA, missed | power, typical |
-| power-down current (`power.ipd_ua`) | 1 uA at fast | 141 uA at typical, missed | power, typical |
+| power-down current (`power.ipd_ua`) | 1 uA at fast | 141 uA at typical, missed; 140.8 uA of it flows in the disabled comparator (per-block scratch run) | power, typical |
 | self-test frequency error (`selftest.fosc_err_pct`) | +-3% | not measured: the run stops with "timestep too small" at 130 us | selftest, typical |
 | OTA phase margins (`stability.pm1_deg`, `pm2_deg`, `pm_cm_deg`) | 60, 60, 50 deg | 84.9, 85.5, 90.2 deg (slow 115.3, 91.8, 91.6; fast 79.4, 82.4, 90.3) | stability, every corner |
 | beta*GBW of OTA1, OTA2 | 3 MHz at slow | 13.9, 7.7 MHz at slow | stability, slow |
