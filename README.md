@@ -72,7 +72,8 @@ Figures from the schematic (no layout is drawn yet), typical corner, from
 |---|---|---|---|
 | DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 dB (-0.002 at -40 C, -0.005 at 85 C); fast -0.010 dB; slow at 27 C -0.004 dB | gain, typical; fast and slow from `make test` |
 | gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.984 dB (-2.985 at -40 C, -2.987 at 85 C); fast -2.990 dB (27 C -2.986); slow at 27 C -2.984 dB; slow at -40 and 85 C and fast at -40 C stop with "timestep too small" | gain, typical; other corners from `make test` |
-| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 us (power-up at -0.4 V), 56.0 us (duty-cycled to +0.04 V) | wakeup, typical |
+| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 us at typical (power-up at -0.4 V; 56.0 us duty-cycled to +0.04 V), 58.0 us at slow, 57.0 us at fast | wakeup, every corner, `make test` |
+| gain at 20 kHz under mismatch | -3.35 to -2.65 dB | -3.028 to -2.888 dB over 5 seeds | gain, typical seeds 1 to 5, `make test` |
 | supply current while filtering (`power.idd_ua`) | 200 uA | 223 uA, missed | power, typical |
 | power-down current (`power.ipd_ua`) | 1 uA at fast | 141 uA at typical, missed; 140.8 uA of it flows in the disabled comparator (per-block scratch run) | power, typical |
 | self-test frequency error (`selftest.fosc_err_pct`) | +-3% | not measured: the run stops with "timestep too small" at 130 us | selftest, typical |
@@ -82,5 +83,6 @@ Figures from the schematic (no layout is drawn yet), typical corner, from
 | output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 146 uVrms (87 kT/C, 117 OTA) | noise, typical |
 
 The gain record takes about 17 CPU minutes for 140 us of simulated time, the power record
-about 8 minutes for 80 us. The whole-circuit rows at slow and fast and under mismatch are run by
-`make test`; rows not met are listed in `signoff/pending` with their reasons.
+about 8 minutes for 80 us. The whole of `make test` ran in 71 minutes on 8 cores in a clean clone (the spec check alone
+68 minutes) and ended `SIGNOFF OPEN`: `function_typical`, `gain_20k_mismatch`, `wakeup`, the three
+stability rows and `startup` met; rows not met are listed in `signoff/pending` with their reasons.
