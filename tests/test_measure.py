@@ -121,12 +121,12 @@ def test_settling_that_never_ends_fails():
 
 # BENCH FIGURES
 
-def filter_waves(dc_gain, tone_gain, offset=0.0, tone_frequency=20e3):
+def filter_waves(dc_gain, tone_gain, tone_frequency=20e3):
     time = np.arange(0, 140e-6, 5e-9)
     instants = np.arange(0, 141) * 1e-6 - 10e-9
     tone = np.sin(2 * math.pi * tone_frequency * instants)
     source = 0.15 + 0.05 * tone
-    output = offset + dc_gain * 0.15 + tone_gain * 0.05 * np.sin(2 * math.pi * tone_frequency * instants - 1.0)
+    output = dc_gain * 0.15 + tone_gain * 0.05 * np.sin(2 * math.pi * tone_frequency * instants - 1.0)
     half_in = held(time, instants, source) / 2
     half_out = held(time, instants, output) / 2
     return {"time": time, "v(inp)": 0.55 + half_in, "v(inn)": 0.55 - half_in,
