@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc)
-tran 10n 240u 0 20n uic
+tran 10n 260u 0 20n uic
 wrdata waves v(osc)
 rusage totcputime
 .endc

@@ -84,27 +84,29 @@ Transient operating point
 
 Timestep failures in the whole circuit
    Runs stopped with "timestep too small" a few nanoseconds after a clock edge, always naming
-   VREF, which is only the first free node of the matrix. The failing step never recovered even
-   at 1e-20 s, and removing any one block made the short case pass, which points at a Newton
-   excursion from a large step rather than at one device. Looser tolerances, a stronger
-   `rshunt`, the other matrix solver and a 1 pF decoupling capacitor on VREF (kept, because the
-   reference arrives through about 1 kOhm) did not cure it. After the core's switch pins were
-   corrected the gain, wake-up and power records at typical finish, but the self-test record and
-   the gain record at slow (-40 and 85 C) and fast (-40 C) still stop this way. Open.
+   VREF. VREF is only the first node without a source: after the abort most of the factored
+   matrix was NaN, so a Newton iterate inside the PSP devices had diverged, and the step never
+   recovered even at 1e-20 s. The stops fell on the latch strobe (p2 falling) and on p2 rising,
+   and the same blocks on ideal 1 ns phases ran clean, so sharp phase edges that the step
+   control reaches without a breakpoint set it off. Looser tolerances, a stronger `rshunt`, the
+   other matrix solver, gear order 1 and 2, a larger `itl4` and a 1 pF decoupling capacitor on
+   VREF (kept, because the reference arrives through about 1 kOhm) did not cure it. Every
+   whole-circuit bench now carries a breakpoint grid, a source with a corner every nanosecond
+   from each clock edge to 45 ns after it, repeated every clock. A grid from 5 ns after the
+   edge still stopped the fast corner on CLK's falling edge, so the windows open at the edge
+   itself. With the grid the gain records at slow (-40, 27 and 85 C), the power record at fast
+   and the self-test record run to their end.
 
-Open failures
--------------
+Self-test locked at 500 kHz
+   With the transient stops cured, the self-test toggled OSC at every clock and V1 alternated by
+   G/D times the relay step. The relay register took the inverted decision, following the
+   calculator's convention, but with the bottom plates of the held G crossed as drawn a relay
+   step moves V1 the same way as the relay. The step therefore reversed the sense at the next
+   strobe instead of reinforcing the decision. The relay now follows the decision.
 
 Static supply current
-   The power bench draws 223 uA while filtering and 141 uA in power-down at typical, against
-   about 90 uA expected from the block benches. With each block on its own supply branch in
-   power-down (scratch run, typical) the comparator alone draws 140.8 uA, the bias 0.2 nA, the
-   clock generator 32 nA and the core 7 nA. The comparator's disabled-state clamps pull each
-   preamplifier tail node to VDD while the input gates sit at VSS, so the input pairs turn fully
-   on into the output clamps. The fix is to clamp the tail nodes to VSS instead. It is not made
-   yet, because it has not been through a whole-circuit run.
-
-Self-test transient stops
-   With the corrected core the self-test run at typical stops with "timestep too small" at
-   130 us, so no oscillation period is measured on transistors yet. The gain, wake-up and power
-   records of the same circuit finish with the same options.
+   The power bench drew 223 uA while filtering and 141 uA in power-down at typical. The
+   comparator's disabled-state clamps pulled each preamplifier tail node to VDD while the input
+   gates sat at VSS, so the input pairs conducted fully into the output clamps (140.8 uA at
+   typical in a per-block run). The tails are now clamped to VSS like every other
+   preamplifier node, so no branch conducts while the comparator is disabled.

@@ -110,13 +110,16 @@ xen testb rst en vdd vss clkgen_nor2
 * RELAY
 * The relay register holds its inverse, cleared to relay high during reset. Its
 * first update after release is forced low, a full reversal that starts the loop
-* even from rest, and it then takes the inverted decision at p2 rising, half a
-* clock after the latch. Its clock runs only in test.
+* even from rest, and it then follows the decision at p2 rising, half a clock
+* after the latch. Its clock runs only in test.
+* The relay follows dec, not its inverse: through the held G a relay step moves V1
+* by G/D of the step, and that step must reinforce the decision just made. With the
+* inverse the step reversed the sense at every clock and the loop ran at 500 kHz.
 xdb1 dec decbuf_b vdd vss clkgen_inv
 xdb2 decbuf_b osc vdd vss clkgen_inv wn=1u wp=2u
 xrck p2b testb relayck vdd vss clkgen_nor2
 xkick vdd relayck kick rst rstb vdd vss clkgen_dff
-xrd kick decbuf_b rdb vdd vss clkgen_nand2
+xrd kick dec rdb vdd vss clkgen_nand2
 xrel rdb relayck relayb rst rstb vdd vss clkgen_dff
 xrp testb relayb rp vdd vss clkgen_nor2
 xrpi rp rpb vdd vss clkgen_inv wn=1u wp=2u

@@ -77,11 +77,11 @@ xmib ibd ibd vdd vdd sg13_lv_pmos w=2u l=2u
 xmbo ibd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u          ; turns the tails off when disabled
 
 * DISABLED STATE
-* Every preamplifier node is clamped to a rail while disabled, so nothing floats
-* with the bias path open.
-xcls1 s1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xcls2 s2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xcls3 s3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* Every preamplifier node is clamped to VSS while disabled, so nothing floats with the
+* bias path open. The tails go to VSS as well as the inputs, so no input pair conducts.
+xcls1 s1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcls2 s2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcls3 s3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xclo1p o1p enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xclo1n o1n enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xclo2p o2p enb vss vss sg13_lv_nmos w=0.3u l=0.13u

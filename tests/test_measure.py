@@ -101,7 +101,7 @@ def test_rising_and_falling_edges_differ():
 def test_mean_period_uses_last_four():
     edges = np.array([0, 10, 30, 50, 70, 90]) * 1e-6
     assert measure.mean_period(edges, 4) == pytest.approx(20e-6)
-    assert measure.mean_period(edges[::-1][::-1][:5], 4) == pytest.approx(17.5e-6)
+    assert measure.mean_period(edges[:5], 4) == pytest.approx(17.5e-6)
     with pytest.raises(measure.MeasureError):
         measure.mean_period(edges[:4], 4)
 

@@ -44,8 +44,10 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
 - The OTA inputs sit at VSS, so every top-plate switch is an NMOS and the OTAs have PMOS input
   pairs. Bottom plates switch between the signal and VREF through transmission gates.
 - In test, G's switches hold it as an unswitched capacitor between the relay and OTA1, C keeps
-  its own switches, and the relay drives G's bottom plates to VREF or VSS from the inverted
-  decision. The comparator decides as p2 falls and the relay moves at the next p2 rising edge.
+  its own switches, and the relay drives G's bottom plates to VREF or VSS, crossed between the
+  sides, from the decision. A relay step then moves V1 by G/D of the step in the direction of the
+  decision just made, which the loop needs to oscillate near the formula's frequency. The
+  comparator decides as p2 falls and the relay moves at the next p2 rising edge.
 - Power-down and reset tie the virtual grounds to VSS and short each output pair, so every wake
   starts from zero. The relay register is set during reset and its first update is forced low, so
   the self-test starts even when TEST is already high at wake-up.
