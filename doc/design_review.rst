@@ -72,3 +72,71 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
      - The counter must be held clear until TEST = 1, PD = 0 and reset is released. The clock
        generator already forms that condition as the comparator enable.
      - Counter and its bench are not built yet (pending).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed with its netlists, benches and calculator. The findings
+below are listed in the same form. Rows marked open are in `signoff/pending`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 30 38
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With the transient stops cured, OSC toggles at every clock. The relay took the inverted
+       decision, and through the held G a relay step moves V1 by G/D of the step the same way as
+       the relay, so the step reverses the sense at the next strobe.
+     - blocks every self-test row
+     - The relay register follows the decision.
+     - `selftest` bench at every corner (54 clocks at typical and fast, schematic). The short deck
+       that forces one decision and prints the signs is open.
+   * - "Timestep too small": a Newton iterate goes to NaN in the PSP devices on a sharp phase
+       edge reached without a breakpoint. Gain at slow, power at fast and every self-test run
+       stopped.
+     - blocks most rows
+     - A breakpoint grid every nanosecond from each clock edge to 45 ns after it, in every
+       whole-circuit bench.
+     - Every whole-circuit bench at every corner in `make test`.
+   * - The disabled comparator conducts 141 uA at typical (224 uA at fast and 85 C): its tails
+       were clamped to VDD with the inputs at VSS.
+     - blocks supply and power-down rows
+     - Tails clamped to VSS with the other preamplifier nodes.
+     - `power` bench, `power.idd_ua` at typical and `power.ipd_ua` at fast.
+   * - OTA offsets put about 2.6 mV sigma at the sense point, against a window of +-0.40% of Vr.
+     - blocks self-test under mismatch
+     - Open. A digital offset trim held by the self-test controller.
+     - `selftest` bench on 10 seeds (`selftest_freq_mismatch`).
+   * - TEST entry is asynchronous and overdrives OTA1; the relay clock can get a runt pulse.
+     - blocks self-test rows
+     - Open. Both TEST edges through the synchronous reset.
+     - Pending bench case `selftest_entry_phases`.
+   * - The folding sinks sit at the triode edge when hot.
+     - costs margin
+     - Open. Wider sinks and a fold reference from a sink replica.
+     - OTA block runs at the crossings (not built).
+   * - The stability bench uses an ideal bias current and OTA1's p2 load only.
+     - costs margin
+     - Open. Real bias block and both phases' loads in the bench.
+     - `stability` bench (still the first version).
+   * - Whole-circuit simulation costs 6.5 CPU-s per simulated us.
+     - blocks CI time
+     - A cheaper clock generator; the disabled comparator no longer conducts.
+     - CPU time of every whole-circuit run, recorded in the README.
+   * - Non-overlap of 6.1 ns at slow against the budget of 10 ns; stale comments; the power-down
+       current read while the OTA bias still decays.
+     - minor
+     - Open where the README's results do not say otherwise.
+     - Clock generator block bench; `power` bench.
+   * - The comparator's V2 sense capacitor is 82 fF and the OTAs' CMFB and booster capacitors
+       55 fF, under the 100 fF unit.
+     - blocks the capacitor rule
+     - Open. Sense weight as a ratio of whole 100 fF units, chosen with the calculator.
+     - Netlist check of every cap_cmim (not built).
+   * - The counter would be released before the loop starts.
+     - blocks self-test pass
+     - Open. Counter clear until the forced reversal.
+     - Counter bench (not built).

@@ -11,6 +11,15 @@ xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends clkgen_nand2
 
+.subckt clkgen_nand3 a b c y vdd vss
+xna y a m1 vss sg13_lv_nmos w=1u l=0.13u
+xnb m1 b m2 vss sg13_lv_nmos w=1u l=0.13u
+xnc m2 c vss vss sg13_lv_nmos w=1u l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpc y c vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+.ends clkgen_nand3
+
 .subckt clkgen_nor2 a b y vdd vss
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -18,91 +27,92 @@ xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u
 .ends clkgen_nor2
 
-.subckt clkgen_nor3 a b c y vdd vss
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpa m1 a vdd vdd sg13_lv_pmos w=3u l=0.13u
-xpb m2 b m1 vdd sg13_lv_pmos w=3u l=0.13u
-xpc y c m2 vdd sg13_lv_pmos w=3u l=0.13u
-.ends clkgen_nor3
-
 .subckt clkgen_tg a b g gb vdd vss
 xn a g b vss sg13_lv_nmos w=0.5u l=0.13u
 xp a gb b vdd sg13_lv_pmos w=1u l=0.13u
 .ends clkgen_tg
 
-* Rising-edge master-slave flip-flop with an active-high asynchronous clear.
-.subckt clkgen_dff d ck q clr clrb vdd vss
-xck ck ckb vdd vss clkgen_inv wn=0.3u wp=0.6u
+* Fast fall, slow rise: the weak PMOS charges the capacitor in one ramp.
+.subckt clkgen_slow_rise a y vdd vss wp=1u lp=1u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w={wp} l={lp}
+xc y vss cap_cmim w=8.2u l=8.2u $ 100 fF, the smallest unit allowed
+.ends clkgen_slow_rise
+
+* Set once by a and b together, cleared by clearb low. The stack puts the
+* clock at the bottom, so a set node no longer moves with the clock.
+.subckt clkgen_set_latch a b clearb q vdd vss wn=0.3u wp=0.6u
+xna n a mid vss sg13_lv_nmos w=0.5u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpc n clearb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xq n q vdd vss clkgen_inv wn={wn} wp={wp}
+xk q n vdd vss clkgen_inv wn=0.3u wp=0.3u l=1u $ keeper, overridden by the stack and the clear
+.ends clkgen_set_latch
+
+* Rising-edge master-slave flip-flop; clearb low sets q low. The master holds
+* for half a clock at most, so only the slave has a keeper.
+.subckt clkgen_dff d ck ckb q qb clearb vdd vss
 xt1 d m ckb ck vdd vss clkgen_tg
-xm1 m clrb mb vdd vss clkgen_nand2
-xm2 mb mf vdd vss clkgen_inv wn=0.3u wp=0.6u
-xt2 mf m ck ckb vdd vss clkgen_tg
-xt3 mb sl ck ckb vdd vss clkgen_tg
-xs1 sl clr q vdd vss clkgen_nor2
-xs2 q sf vdd vss clkgen_inv wn=0.3u wp=0.6u
-xt4 sf sl ckb ck vdd vss clkgen_tg
+xm1 m mb vdd vss clkgen_inv wn=0.3u wp=0.6u
+xt2 mb qb ck ckb vdd vss clkgen_tg
+xs1 qb q vdd vss clkgen_inv wn=0.3u wp=0.6u
+xs2 q qb vdd vss clkgen_inv wn=0.3u wp=0.3u l=1u $ keeper
+xpc qb clearb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends clkgen_dff
-
-* Slow stage for the non-overlap and early-to-late delays. Long channels and a
-* gate load set about 6 ns at typical, so the gap stays above 10 ns at slow.
-.subckt clkgen_delay a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.3u l=4u
-xp y a vdd vdd sg13_lv_pmos w=0.6u l=4u
-xcn vss y vss vss sg13_lv_nmos w=1u l=3u
-.ends clkgen_delay
-
-* Phase driver: the early copy comes out one delay stage before the late one.
-.subckt clkgen_phase x early earlyb late lateb vdd vss
-xd1 x d1 vdd vss clkgen_delay
-xd2 d1 d2 vdd vss clkgen_delay
-xbe1 d1 e1 vdd vss clkgen_inv wn=0.5u wp=1u
-xbe2 e1 earlyb vdd vss clkgen_inv wn=1u wp=2u
-xbe3 earlyb early vdd vss clkgen_inv wn=2u wp=4u
-xbl1 d2 l1 vdd vss clkgen_inv wn=0.5u wp=1u
-xbl2 l1 late vdd vss clkgen_inv wn=2u wp=4u
-xbl3 late lateb vdd vss clkgen_inv wn=2u wp=4u
-.ends clkgen_phase
 
 .subckt clkgen clk pd test biasok dec
 + p1 p1b p1e p2 p2b p2e gs gsb gse gx gxb gxe rp rpb rn rnb rst rstb en osc vdd vss
 
 * INPUTS
 cwc clk vss 50f $ wire estimate
-xbc1 clk clkb0 vdd vss clkgen_inv wn=1u wp=2u
-xbc2 clkb0 clki vdd vss clkgen_inv wn=1u wp=2u
-xpdi pd pdb vdd vss clkgen_inv
-xtsi test testb vdd vss clkgen_inv
-xcg clki pdb clkgb vdd vss clkgen_nand2
-xcg2 clkgb clkg vdd vss clkgen_inv
+xclkb clk clkb vdd vss clkgen_inv
+xpdb pd pdb vdd vss clkgen_inv
+xtestb test testb vdd vss clkgen_inv
 
 * NON-OVERLAP
-* pd holds both phases low, so every clocked switch is open in power-down
-x1nor clkgb p2 pd x1 vdd vss clkgen_nor3
-x2nor clkg p1 pd x2 vdd vss clkgen_nor3
-xph1 x1 p1e p1eb p1 p1b vdd vss clkgen_phase
-xph2 x2 p2e p2eb p2 p2b vdd vss clkgen_phase
+* Each phase starts at its early copy and turns off through a slow rise, so the early
+* copy falls a ramp before the late one. The other phase waits a second ramp after
+* the late phase has fallen. pd holds both phases low.
+* Once the other phase has started, a snap PMOS takes the gap node the rest of the way
+* to VDD. The ramp then ends at once instead of settling for tens of ns.
+x1gate clk pdb off2 p1eb vdd vss clkgen_nand3
+xe1 p1eb p1e vdd vss clkgen_inv
+xlead1 p1e lag1 vdd vss clkgen_slow_rise wp=1u lp=1u $ early lead, 3.6 ns at typical, 5.1 ns at slow
+xl1 lag1 p1 vdd vss clkgen_inv wn=0.5u wp=1u
+xl1b p1 p1b vdd vss clkgen_inv wn=1u wp=2u
+xgap1 p1 off1 vdd vss clkgen_slow_rise wp=0.52u lp=2u $ gap, 11.7 ns at slow
+xsnap1 off1 p2eb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 cw1 p1 vss 20f $ wire estimate
+
+x2gate clkb pdb off1 p2eb vdd vss clkgen_nand3
+xe2 p2eb p2e vdd vss clkgen_inv
+xlead2 p2e lag2 vdd vss clkgen_slow_rise wp=1u lp=1u
+xl2 lag2 p2 vdd vss clkgen_inv wn=0.5u wp=1u
+xl2b p2 p2b vdd vss clkgen_inv wn=1u wp=2u
+xgap2 p2 off2 vdd vss clkgen_slow_rise wp=0.52u lp=2u
+xsnap2 off2 p1eb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 cw2 p2 vss 20f $ wire estimate
 
 * RESET
-* Cleared while pd or the bias is not good, then released at the second falling
-* clock edge, a phase boundary.
-xbok biasok biasokb vdd vss clkgen_inv
-xclr pd biasokb rclrb vdd vss clkgen_nor2
-xclri rclrb rclr vdd vss clkgen_inv
-xr1 vdd clkgb r1 rclr rclrb vdd vss clkgen_dff
-xr2 r1 clkgb rstb0 rclr rclrb vdd vss clkgen_dff
-xrs1 rstb0 rst vdd vss clkgen_inv wn=1u wp=2u
-xrs2 rst rstb vdd vss clkgen_inv wn=1u wp=2u
+* Cleared while pd or the bias is not good. Four set latches, open in turn on clock high
+* and clock low, release it at the second falling clock edge, a phase boundary. Once set
+* they hold and no longer switch.
+xclear pdb biasok clear vdd vss clkgen_nand2
+xclearb clear clearb vdd vss clkgen_inv
+xsync1 clearb clk clearb sync1 vdd vss clkgen_set_latch
+xsync2 sync1 clkb clearb sync2 vdd vss clkgen_set_latch
+xsync3 sync2 clk clearb sync3 vdd vss clkgen_set_latch
+xsync4 sync3 clkb clearb rstb vdd vss clkgen_set_latch wn=1u wp=2u
+xrst rstb rst vdd vss clkgen_inv wn=1u wp=2u
 
 * TEST DECODE
 * G is held as the unswitched L in test: sampling switches off, top plate on the virtual ground.
-xgs p2b test gs vdd vss clkgen_nor2
+* gs and gx take the lag nodes, so they switch with the late phases instead of a gate
+* after them; each clock edge then costs the transient one cluster of edges fewer.
+xgs lag2 test gs vdd vss clkgen_nor2
 xgsi gs gsb vdd vss clkgen_inv wn=1u wp=2u
 xgse p2eb test gse vdd vss clkgen_nor2
-xgx p1b test gx vdd vss clkgen_nor2
+xgx lag1 test gx vdd vss clkgen_nor2
 xgxi gx gxb vdd vss clkgen_inv wn=1u wp=2u
 xgxe p1eb testb gxe vdd vss clkgen_nand2
 xen testb rst en vdd vss clkgen_nor2
@@ -111,19 +121,25 @@ xen testb rst en vdd vss clkgen_nor2
 * The relay register holds its inverse, cleared to relay high during reset. Its
 * first update after release is forced low, a full reversal that starts the loop
 * even from rest, and it then follows the decision at p2 rising, half a clock
-* after the latch. Its clock runs only in test.
+* after the latch. Its clock is p2 gated by en, so it runs only in test and
+* stays still through the reset.
 * The relay follows dec, not its inverse: through the held G a relay step moves V1
 * by G/D of the step, and that step must reinforce the decision just made. With the
 * inverse the step reversed the sense at every clock and the loop ran at 500 kHz.
+* The kick latch sets on the forced update itself, so it still reads low while that
+* update is sampled.
 xdb1 dec decbuf_b vdd vss clkgen_inv
 xdb2 decbuf_b osc vdd vss clkgen_inv wn=1u wp=2u
-xrck p2b testb relayck vdd vss clkgen_nor2
-xkick vdd relayck kick rst rstb vdd vss clkgen_dff
+xrck p2 en relayckb vdd vss clkgen_nand2
+xrcki relayckb relayck vdd vss clkgen_inv
+xkn kickb relayb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xkc kickb rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xkq kickb kick vdd vss clkgen_inv wn=0.3u wp=0.6u
+xkk kick kickb vdd vss clkgen_inv wn=0.3u wp=0.3u l=1u $ keeper
 xrd kick dec rdb vdd vss clkgen_nand2
-xrel rdb relayck relayb rst rstb vdd vss clkgen_dff
+xrel rdb relayck relayckb relayb relay rstb vdd vss clkgen_dff
 xrp testb relayb rp vdd vss clkgen_nor2
 xrpi rp rpb vdd vss clkgen_inv wn=1u wp=2u
-xrli relayb relay vdd vss clkgen_inv
 xrn testb relay rn vdd vss clkgen_nor2
 xrni rn rnb vdd vss clkgen_inv wn=1u wp=2u
 .ends clkgen
