@@ -59,7 +59,7 @@ closc osc 0 20f
 .control
 set num_threads=1
 tran 0.1n 20u 0 10n uic
-rusage totcputime tranTime traniter tranpoints
+rusage tranTime tranpoints traniter
 
 meas tran supply find v(vdd) at=8u
 let half = supply/2

@@ -16,6 +16,6 @@ set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn)
 tran 10n 140u 0 20n uic
 wrdata waves v(outp) v(outn) v(inp) v(inn)
-rusage totcputime
+rusage tranTime tranpoints traniter
 .endc
 .end

@@ -19,6 +19,6 @@ if iactive < 0 & ipowerdown <= 0
   let ipd_ua = -ipowerdown*1e6
   print idd_ua ipd_ua
 end
-rusage totcputime
+rusage tranTime tranpoints traniter
 .endc
 .end

@@ -16,6 +16,6 @@ set wr_vecnames
 save v(osc)
 tran 10n 260u 0 20n uic
 wrdata waves v(osc)
-rusage totcputime
+rusage tranTime tranpoints traniter
 .endc
 .end

@@ -16,6 +16,6 @@ set wr_vecnames
 save v(outp) v(outn)
 tran 10n 200u 0 20n uic
 wrdata waves v(outp) v(outn)
-rusage totcputime
+rusage tranTime tranpoints traniter
 .endc
 .end

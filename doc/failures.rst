@@ -58,13 +58,24 @@ Simulation time of the whole circuit
    the CI budget. Each clock edge cost about 250 timepoints in the clock generator alone. The
    six-NAND flip-flops were replaced by transmission-gate flip-flops, the reset synchroniser went
    from four stages to two, each delay chain from four stages to two longer ones, and the relay
-   register is clocked only in test. That halved the clock generator's cost.
+   register is clocked only in test. That halved the clock generator's cost, but the whole
+   circuit still cost 6.5 CPU-s per simulated us, and the clock generator's long-channel delay
+   ramps spread each clock edge over about 35 ns of activity. The present generator makes its
+   lead and gap with one slow-rise stage each (a weak PMOS charging a 100 fF unit), holds the
+   reset in set latches that stop switching once released, and clocks the relay from p2 gated by
+   the enable. It has 141 devices in place of 212, its last edge falls 21 ns after the clock edge
+   at slow instead of 35 ns, and the breakpoint grid could be narrowed to 30 ns. A 30 us gain
+   run at typical went from 6.5 to 4.6 CPU-s per simulated us, and its output moved by less than
+   1 uV.
+
+Non-overlap under budget
+   The first generator gave 6.1 ns of non-overlap at slow against 10 ns. The gap stage of the
+   present one gives 11.7 ns at slow, 8.2 ns at typical and 6.1 ns at fast.
 
 Self-test sense polarity
    The plan's sense point was V1 - 0.3 V2. With the filter's charge equations the calculator
-   found that the loop locks only with V2 added, at a weight of 0.16, and that the relay must
-   take the inverted decision. The comparator's V2 capacitors are no longer crossed and are
-   82 fF against 511 fF.
+   found that the loop locks only with V2 added, at a weight of 0.16. The comparator's V2
+   capacitors are no longer crossed and are 82 fF against 511 fF.
 
 Whole circuit
 -------------
@@ -92,10 +103,19 @@ Timestep failures in the whole circuit
    other matrix solver, gear order 1 and 2, a larger `itl4` and a 1 pF decoupling capacitor on
    VREF (kept, because the reference arrives through about 1 kOhm) did not cure it. Every
    whole-circuit bench now carries a breakpoint grid, a source with a corner every nanosecond
-   from each clock edge to 45 ns after it, repeated every clock. A grid from 5 ns after the
-   edge still stopped the fast corner on CLK's falling edge, so the windows open at the edge
-   itself. With the grid the gain records at slow (-40, 27 and 85 C), the power record at fast
-   and the self-test record run to their end.
+   from each clock edge to 30 ns after it, repeated every clock. A grid that opened 5 ns after
+   each edge has been seen to stop the fast corner on CLK's falling edge, so the windows open at
+   the edge itself. With a 45 ns grid and the first clock generator the gain records at slow
+   (-40, 27 and 85 C), the power record at fast and the self-test records at typical and fast ran
+   to their end. The grid was narrowed to 30 ns with the present clock generator, whose last
+   edge falls 21 ns after the clock edge at slow.
+
+Timestep stop on a regenerative snap
+   The first cut of the present clock generator finished each gap ramp with a small PMOS driven
+   by the next phase's gate, a positive-feedback loop. In the gain record at fast and 27 C it
+   switched between two grid corners, 8.5 ns after a clock edge, and the run stopped with
+   "timestep too small" at 17.0 us. Without the two snap devices the same deck runs past that
+   point, the phase timing moves by under 0.1 ns, and the timepoints per us are about the same.
 
 Self-test locked at 500 kHz
    With the transient stops cured, the self-test toggled OSC at every clock and V1 alternated by

@@ -73,15 +73,12 @@ xtestb test testb vdd vss clkgen_inv
 * Each phase starts at its early copy and turns off through a slow rise, so the early
 * copy falls a ramp before the late one. The other phase waits a second ramp after
 * the late phase has fallen. pd holds both phases low.
-* Once the other phase has started, a snap PMOS takes the gap node the rest of the way
-* to VDD. The ramp then ends at once instead of settling for tens of ns.
 x1gate clk pdb off2 p1eb vdd vss clkgen_nand3
 xe1 p1eb p1e vdd vss clkgen_inv
 xlead1 p1e lag1 vdd vss clkgen_slow_rise wp=1u lp=1u $ early lead, 3.6 ns at typical, 5.1 ns at slow
 xl1 lag1 p1 vdd vss clkgen_inv wn=0.5u wp=1u
 xl1b p1 p1b vdd vss clkgen_inv wn=1u wp=2u
 xgap1 p1 off1 vdd vss clkgen_slow_rise wp=0.52u lp=2u $ gap, 11.7 ns at slow
-xsnap1 off1 p2eb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 cw1 p1 vss 20f $ wire estimate
 
 x2gate clkb pdb off1 p2eb vdd vss clkgen_nand3
@@ -90,7 +87,6 @@ xlead2 p2e lag2 vdd vss clkgen_slow_rise wp=1u lp=1u
 xl2 lag2 p2 vdd vss clkgen_inv wn=0.5u wp=1u
 xl2b p2 p2b vdd vss clkgen_inv wn=1u wp=2u
 xgap2 p2 off2 vdd vss clkgen_slow_rise wp=0.52u lp=2u
-xsnap2 off2 p1eb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 cw2 p2 vss 20f $ wire estimate
 
 * RESET

@@ -7,7 +7,7 @@ xmref ib ib vdd vdd sg13_lv_pmos w=5u l=1u $ 2 uA reference, weak inversion for 
 xmbn vbn ib vdd vdd sg13_lv_pmos w=5u l=1u $ 2 uA into the sink diode
 xmdn vbn vbn vss vss sg13_lv_nmos w=2.4u l=4u $ sink current density
 xmbf vfr ib vdd vdd sg13_lv_pmos w=2.5u l=1u $ 1 uA into the fold reference
-xrf vfr vss vss rhigh w=0.5u l=62u b=0 $ 200 kOhm, fold nodes at 0.2 V while the bias resistor is rhigh too
+xrf vfr vss vss rhigh w=0.5u l=62u b=0 $ 200 kOhm, fold nodes at 0.2 V
 xmbp vpc vbn vss vss sg13_lv_nmos w=2.4u l=4u $ 2 uA out of the PMOS cascode bias
 xmdp vpc vpc vpr vdd sg13_lv_pmos w=5u l=1u $ PMOS cascode replica
 xrp vdd vpr vss rhigh w=0.5u l=31u b=0 $ 100 kOhm leaves 0.2 V across the top sources
