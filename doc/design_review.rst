@@ -57,7 +57,8 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
        sigma with the present OTA (0.93 mV sigma), above the 0.55 mV sigma budget. Auto-zeroing
        the comparator removes none of it.
      - blocks self-test under mismatch
-     - Still open. Offset-storing integrators in the core are the planned fix.
+     - Still open. A signed digital trim at the comparator input, set by successive approximation
+       in the self-test controller while the relay is held after the reset.
      - `selftest` bench on 10 seeds (row `selftest_freq_mismatch`, pending).
    * - TEST set during power-down: the loop wakes at rest, and a DC error of the decision's sign
        holds it there.
@@ -69,9 +70,9 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
    * - The counter's time-out runs during power-down and reports a failure before the channel
        wakes.
      - blocks self-test pass
-     - The counter must be held clear until TEST = 1, PD = 0 and reset is released. The clock
-       generator already forms that condition as the comparator enable.
-     - Counter and its bench are not built yet (pending).
+     - The counter must be held clear until the forced reversal, which comes after TEST = 1,
+       PD = 0, the reset release and the trim.
+     - The controller and its bench are not built yet (pending).
 
 Review of the first whole circuit
 ---------------------------------
@@ -124,13 +125,16 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
      - `stability` bench (still the first version).
    * - Whole-circuit simulation costs 6.5 CPU-s per simulated us.
      - blocks CI time
-     - A cheaper clock generator; the disabled comparator no longer conducts.
-     - CPU time of every whole-circuit run, recorded in the README.
+     - Partly fixed. A clock generator with 141 devices in place of 212 whose edges end within
+       21 ns, so the breakpoint grid spans 30 ns; the disabled comparator no longer conducts.
+       4.6 CPU-s per us at typical, against the target of 3.
+     - CPU time of every whole-circuit run, in its log and in the README.
    * - Non-overlap of 6.1 ns at slow against the budget of 10 ns; stale comments; the power-down
        current read while the OTA bias still decays.
      - minor
-     - Open where the README's results do not say otherwise.
-     - Clock generator block bench; `power` bench.
+     - Non-overlap 11.7 ns at slow with the present clock generator; the OTA's resistor comment
+       mended. The stability bench's comment and the power-down reading are open.
+     - `clkgen` block bench at every corner; `power` bench.
    * - The comparator's V2 sense capacitor is 82 fF and the OTAs' CMFB and booster capacitors
        55 fF, under the 100 fF unit.
      - blocks the capacitor rule

@@ -117,6 +117,15 @@ Timestep stop on a regenerative snap
    "timestep too small" at 17.0 us. Without the two snap devices the same deck runs past that
    point, the phase timing moves by under 0.1 ns, and the timepoints per us are about the same.
 
+Timestep stop on the reset synchroniser
+   The wake-up record at slow stopped with "timestep too small" at 89.0005 us, 0.5 ns into a
+   rising clock ramp, in the duty-cycled wake. The third set latch of the reset synchroniser was
+   flipping there on the clock ramp itself, between the grid corners at 0 and 1 ns, after
+   accepted steps of 0.1 to 0.23 ns. The grid now has corners 0.25 ns apart over the first 2 ns
+   of each clock edge. The same deck then ran past that point, at about the same CPU time as
+   before, and so did a copy with the ngspice default `trtol=7` in place of 30, which took 35%
+   more CPU.
+
 Self-test locked at 500 kHz
    With the transient stops cured, the self-test toggled OSC at every clock and V1 alternated by
    G/D times the relay step. The relay register took the inverted decision, following the

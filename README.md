@@ -56,7 +56,8 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   late falling edge. The other phase waits for a second slow-rise stage, the non-overlap. The
   reset synchroniser is four set latches that stop switching once released.
 - Every whole-circuit bench carries a breakpoint grid (`benches/grid.inc`), a corner every
-  nanosecond over the first 30 ns after each clock edge, where all phase edges fall. Without it
+  nanosecond over the first 30 ns after each clock edge, where all phase edges fall, and every
+  0.25 ns over the clock's own ramp, where the reset synchroniser's latches flip. Without it
   the PSP devices' Newton iterate diverges on a sharp phase edge and ngspice stops with
   "timestep too small".
 
