@@ -122,9 +122,8 @@ Timestep stop on the reset synchroniser
    rising clock ramp, in the duty-cycled wake. The third set latch of the reset synchroniser was
    flipping there on the clock ramp itself, between the grid corners at 0 and 1 ns, after
    accepted steps of 0.1 to 0.23 ns. The grid now has corners 0.25 ns apart over the first 2 ns
-   of each clock edge. The same deck then ran past that point, at about the same CPU time as
-   before, and so did a copy with the ngspice default `trtol=7` in place of 30, which took 35%
-   more CPU.
+   of each clock edge. The same deck then ran past that point in 311 CPU-s, and so did a copy
+   with the ngspice default `trtol=7` in place of 30, which took 419 CPU-s.
 
 Self-test locked at 500 kHz
    With the transient stops cured, the self-test toggled OSC at every clock and V1 alternated by
@@ -139,3 +138,12 @@ Static supply current
    gates sat at VSS, so the input pairs conducted fully into the output clamps (140.8 uA at
    typical in a per-block run). The tails are now clamped to VSS like every other
    preamplifier node, so no branch conducts while the comparator is disabled.
+
+Open failures
+-------------
+
+Timestep stop during the bias start-up
+   In the clean-clone run the self-test record of mismatch seed 10 at typical stopped with
+   "timestep too small" at 2.974 us, 474 ns after a falling clock edge and outside the grid's
+   windows, while the bias block was starting after the wake. The other whole-circuit records of
+   that run finished. Not investigated yet.

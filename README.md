@@ -76,33 +76,25 @@ and pytest, which `.ci/run` installs.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from
-`signoff sim signoff/ermot.toml BENCH --corner CORNER --samples 0` on the netlists as committed
-unless said. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
+Figures from the schematic (no layout is drawn yet), from `make test` in a clean clone
+(`signoff run signoff/ermot.toml`, 55.6 minutes on 8 cores, verdict `SIGNOFF OPEN`) unless said.
+Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 
-| figure | limit | result | run |
-|---|---|---|---|
-| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | fast -0.009 dB (-40 C +0.0003, 27 C -0.002); slow -0.003 dB (27 C -0.004, 85 C -0.006) | gain, fast and slow |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | fast -2.989 dB (-40 C -2.984, 27 C -2.987); slow -2.982 dB (27 C -2.984, 85 C -2.986) | gain, fast and slow |
-| self-test frequency error (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks, half-periods 27/27) at typical, slow and fast | selftest, every corner |
-| self-test under mismatch | +-3% | nominal and seeds 1, 2, 4, 5 and 7 at 54 clocks (half-periods 26/28 to 29/25); seeds 3 and 6 at 55 clocks (-3.6%), missed; seeds 8 to 10 not run yet | selftest, typical, `--samples 10` stopped after seed 7 |
-| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 us at fast (power-up at -0.4 V; 56.0 us duty-cycled to +0.04 V) | wakeup, fast |
-| supply current while filtering (`power.idd_ua`) | 200 uA | 82.3 uA at typical, 125.7 uA at fast | power, typical and fast |
-| power-down current (`power.ipd_ua`) | 1 uA at fast | 0.369 uA at fast, 0.039 uA at typical, read 10 to 20 us after PD rises | power, typical and fast |
-| OTA phase margins (`stability.pm1_deg`, `pm2_deg`, `pm_cm_deg`) | 60, 60, 50 deg | 84.9, 85.5, 90.2 deg (slow 115.3, 91.8, 91.6; fast 79.4, 82.4, 90.3) | stability, every corner |
-| beta*GBW of OTA1, OTA2 | 3 MHz at slow | 13.9, 7.7 MHz at slow | stability, slow |
-| bias start-up (`startup.t_us`) | 20 us | 1.01 us (slow 1.05, fast 0.85) | startup, every corner |
-| output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 146 uVrms (87 kT/C, 117 OTA) | noise, typical |
-| clock non-overlap | 10 ns at slow | 11.7 ns at slow, 8.2 ns at typical, 6.2 ns at fast; early copy leads by 5.1, 3.6 and 2.8 ns; 0.9 to 1.7 uA | clkgen, every corner |
+| figure | limit | result |
+|---|---|---|
+| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.001 dB typical, -0.003 dB slow, -0.009 dB fast |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.981 to -2.989 dB at -40, 27 and 85 C at every corner |
+| the same under mismatch | -3.35 to -2.65 dB | -3.088 to -2.871 dB over 5 seeds at typical |
+| self-test frequency error (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) at typical, slow and fast |
+| the same under mismatch | +-3% | seeds 3 and 6 at -3.6% (55 clocks), missed; seed 10 stops with "timestep too small" at 2.97 us; the rest -1.84% |
+| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 us typical, 58.0 us slow, 57.0 us fast |
+| supply current while filtering (`power.idd_ua`) | 200 uA | 82.3 uA at typical |
+| power-down current (`power.ipd_ua`) | 1 uA at fast | 0.367 uA at fast, read 10 to 20 us after PD rises |
+| OTA phase margins (`stability.pm1_deg`, `pm2_deg`, `pm_cm_deg`) | 60, 60, 50 deg | 84.9, 85.5, 90.2 deg (slow 115.3, 91.8, 91.6; fast 79.4, 82.4, 90.2) |
+| bias start-up (`startup.t_us`) | 20 us | 1.01 us (slow 1.05, fast 0.85) |
+| output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 146 uVrms typical, 146 slow, 162 fast |
+| clock non-overlap | 10 ns at slow | 11.7 ns slow, 8.2 ns typical, 6.2 ns fast; early copy leads by 5.1, 3.6 and 2.8 ns (`signoff sim ... clkgen`) |
 
-The self-test runs at typical and fast were made with the first clock generator and a 45 ns
-grid. The self-test at slow and the power runs were made with a first cut of the present clock
-generator that had two more devices (a snap PMOS on each gap ramp, dropped because it stopped the
-gain record at fast and 27 C), which moved the phase timing by under 0.1 ns. The gain, wake-up
-and mismatch runs above are on the netlists as committed. The stability, start-up and noise
-figures are from the previous clean-clone run; those benches hold neither the clock generator
-nor the comparator.
-
-A 30 us gain record at typical costs 4.6 CPU-s per simulated us, against 6.5 with the first
-clock generator. Each whole-circuit deck prints its transient CPU time (`rusage tranTime`) in
-its log.
+CPU time of each whole-circuit run in that clean-clone run (`rusage tranTime`): gain (140 us)
+480 to 510 s, about 3.5 CPU-s per simulated us; self-test (260 us) 1090 to 1230 s; wake-up
+(200 us) 780 to 820 s; power (80 us) 258 s at typical.
