@@ -145,5 +145,5 @@ Open failures
 Timestep stop during the bias start-up
    In the clean-clone run the self-test record of mismatch seed 10 at typical stopped with
    "timestep too small" at 2.974 us, 474 ns after a falling clock edge and outside the grid's
-   windows, while the bias block was starting after the wake. The other whole-circuit records of
-   that run finished. Not investigated yet.
+   windows, about 1 us after PD fell. The other whole-circuit records of that run finished. The
+   device or node behind it has not been traced yet.

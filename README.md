@@ -86,7 +86,7 @@ Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C
 | gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.981 to -2.989 dB at -40, 27 and 85 C at every corner |
 | the same under mismatch | -3.35 to -2.65 dB | -3.088 to -2.871 dB over 5 seeds at typical |
 | self-test frequency error (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) at typical, slow and fast |
-| the same under mismatch | +-3% | seeds 3 and 6 at -3.6% (55 clocks), missed; seed 10 stops with "timestep too small" at 2.97 us; the rest -1.84% |
+| the same under mismatch | +-3% | seeds 3, 6 and 9 at -3.6% (55 clocks), missed; seed 10 stops with "timestep too small" at 2.97 us; the nominal run and seeds 1, 2, 4, 5, 7 and 8 at -1.84% |
 | wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 us typical, 58.0 us slow, 57.0 us fast |
 | supply current while filtering (`power.idd_ua`) | 200 uA | 82.3 uA at typical |
 | power-down current (`power.ipd_ua`) | 1 uA at fast | 0.367 uA at fast, read 10 to 20 us after PD rises |
