@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ratios unit test signoff clean
+.PHONY: all ratios unit test signoff crossings clean
 
 # Whole circuit at typical: gain and self-test figures
 all: ratios
@@ -25,6 +25,18 @@ signoff: ratios
 test: ratios unit signoff
 	@echo "== pending"
 	@cat signoff/pending
+
+# Block benches at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := startup stability clkgen gain
+
+crossings: ratios
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim design/crossings.toml $$bench --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1 & \
+	done; wait
+	@for bench in $(CROSSING_BENCHES); do echo "== $$bench"; cat build/crossings/$$bench/spec/table.md; done \
+	  | tee build/crossings/summary.md
 
 clean:
 	rm -rf build

@@ -150,6 +150,32 @@ def gain_figures(waves, timing):
     }
 
 
+def settling_residue(waves, window, positive="xdut.v1p", negative="xdut.v1n"):
+    """OTA1's settling left at the end of its transfer phase, as a fraction of that phase's step.
+
+    The transfer (p1) ends as CLK falls; in the next p2 only D hangs on OTA1's virtual ground,
+    so by the end of p2 V1 has settled what was left. Both are compared with the step that
+    V1 took from the end of the previous p2.
+    """
+    time = waves["time"]
+    v1 = differential(waves, positive, negative)
+    start, stop = window
+    clocks = np.arange(math.ceil(start / CLOCK_PERIOD), math.floor(stop / CLOCK_PERIOD)) * CLOCK_PERIOD
+    if len(clocks) < 10:
+        raise MeasureError(f"{len(clocks)} clocks in the residue window")
+    if clocks[0] - 10e-9 < time[0] or clocks[-1] + CLOCK_PERIOD - 10e-9 > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    before = np.interp(clocks - 10e-9, time, v1)
+    transfer = np.interp(clocks + 0.5 * CLOCK_PERIOD - 1e-9, time, v1)
+    settled = np.interp(clocks + CLOCK_PERIOD - 10e-9, time, v1)
+    step = transfer - before
+    residue = settled - transfer
+    step_rms = math.sqrt(np.mean(step ** 2))
+    if step_rms < 1e-6:
+        raise MeasureError("V1 does not move in the residue window")
+    return {"residue_pct": 100 * math.sqrt(np.mean(residue ** 2)) / step_rms}
+
+
 def selftest_figures(waves, formula_hz, start):
     """Mean period over four periods of OSC, from eight alternate edges after `start`."""
     time = waves["time"]
@@ -167,6 +193,19 @@ def selftest_figures(waves, formula_hz, start):
         "period_clocks": period / CLOCK_PERIOD,
         "fosc_err_pct": 100 * (1 / period - formula_hz) / formula_hz,
     }
+
+
+def selftest_result(waves):
+    """The controller's verdict at the end of the run: pass only with DONE and PASS both high."""
+    time = waves["time"]
+    done = column(waves, "done")
+    verdict = column(waves, "pass")
+    high = 0.5 * max(done.max(), verdict.max(), 0.5)
+    figures = {"pass": 1.0 if done[-1] > high and verdict[-1] > high else 0.0}
+    rises = edge_times(time, done, high, rising=True)
+    if len(rises):
+        figures["done_us"] = 1e6 * rises[0]
+    return figures
 
 
 def wakeup_figures(waves, cases):
@@ -201,10 +240,12 @@ def main(argv):
         waves = read_waves(os.path.join(folder, "waves"))
         if argv[1] == "gain":
             figures = gain_figures(waves, GAIN_TIMING)
+            figures.update(settling_residue(waves, GAIN_TIMING["window"]))
         elif argv[1] == "selftest":
             root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
             formula = parameter(os.path.join(root, "benches", "ratios.inc"), "formula_freq_hz")
-            figures = selftest_figures(waves, formula, SELFTEST_START)
+            figures = selftest_result(waves)
+            figures.update(selftest_figures(waves, formula, SELFTEST_START))
         else:
             figures = wakeup_figures(waves, WAKEUP_CASES)
     except MeasureError as error:

@@ -14,10 +14,14 @@ save i(vdd) v(outp)
 tran 10n 80u 0 20n uic
 meas tran iactive avg i(vdd) from=30u to=60u
 meas tran ipowerdown avg i(vdd) from=70u to=80u
-if iactive < 0 & ipowerdown <= 0
+* The OTA bias diodes still discharge after PD rises, so the last 2 us are printed too,
+* nearer the settled floor.
+meas tran ipdfloor avg i(vdd) from=78u to=80u
+if iactive < 0 & ipowerdown <= 0 & ipdfloor <= 0
   let idd_ua = -iactive*1e6
   let ipd_ua = -ipowerdown*1e6
-  print idd_ua ipd_ua
+  let ipd_floor_ua = -ipdfloor*1e6
+  print idd_ua ipd_ua ipd_floor_ua
 end
 rusage tranTime tranpoints traniter
 .endc

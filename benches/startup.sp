@@ -60,6 +60,10 @@ if (iafin gt 0.2u) & (ibfin gt 0.2u)
     echo "t_ok_us = $&t_ok_us"
     echo "ok_margin_us = $&ok_margin_us"
   end
+else
+  * A bias that has not started by the end of the record is given the record's length.
+  let t_us = 1e6*time[npt-1]
+  echo "t_us = $&t_us"
 end
 let ipd_na = 1e9*ipdb
 echo "ipd_na = $&ipd_na"

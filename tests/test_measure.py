@@ -194,3 +194,74 @@ def test_main_without_waves_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "gain"]) == 1
     assert measure.main(["measure.py", "noise"]) == 2
+
+
+# SETTLING RESIDUE
+
+def settling_waves(tau, stop=140e-6):
+    """V1 stepping each clock by a value that alternates in size, settling exponentially."""
+    time = np.arange(0, stop + 1e-9, 1e-9)
+    clock = np.floor(time / 1e-6 + 1e-9)
+    steps = np.where(clock % 2 == 0, 0.02, -0.05)
+    start = np.concatenate([[0.0], np.cumsum(steps[np.unique(clock, return_index=True)[1]])])
+    base = start[clock.astype(int)]
+    v1 = base + steps * (1 - np.exp(-(time - clock * 1e-6) / tau))
+    return {"time": time, "v(xdut.v1p)": v1 / 2, "v(xdut.v1n)": -v1 / 2}
+
+
+def test_residue_of_a_known_settling():
+    tau = 100e-9
+    left = math.exp(-(0.5e-6 - 1e-9) / tau)
+    expected = 100 * (left - math.exp(-(1e-6 - 10e-9) / tau)) / (1 - left)
+    figures = measure.settling_residue(settling_waves(tau), measure.GAIN_TIMING["window"])
+    assert figures["residue_pct"] == pytest.approx(expected, rel=0.02)
+    assert 0.5 < figures["residue_pct"] < 0.8
+
+
+def test_residue_falls_with_faster_settling():
+    slow = measure.settling_residue(settling_waves(100e-9), measure.GAIN_TIMING["window"])
+    fast = measure.settling_residue(settling_waves(50e-9), measure.GAIN_TIMING["window"])
+    assert fast["residue_pct"] < slow["residue_pct"] / 10
+
+
+def test_residue_needs_v1():
+    waves = settling_waves(100e-9)
+    del waves["v(xdut.v1n)"]
+    with pytest.raises(measure.MeasureError):
+        measure.settling_residue(waves, measure.GAIN_TIMING["window"])
+
+
+def test_residue_window_outside_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_residue(settling_waves(100e-9, stop=120e-6), measure.GAIN_TIMING["window"])
+
+
+# SELF-TEST VERDICT
+
+def verdict_waves(done_at, pass_level):
+    time = np.linspace(0, 320e-6, 3201)
+    done = np.where(time >= done_at, 1.2, 0.0)
+    verdict = np.where(time >= done_at, pass_level, 0.0)
+    return {"time": time, "v(done)": done, "v(pass)": verdict}
+
+
+def test_verdict_pass_needs_done_and_pass():
+    figures = measure.selftest_result(verdict_waves(300e-6, 1.2))
+    assert figures["pass"] == 1.0
+    assert figures["done_us"] == pytest.approx(300.0, abs=0.2)
+    assert measure.selftest_result(verdict_waves(300e-6, 0.0))["pass"] == 0.0
+
+
+def test_verdict_without_done_is_a_fail():
+    waves = verdict_waves(400e-6, 1.2)
+    waves["v(pass)"] = np.full_like(waves["time"], 1.2)
+    figures = measure.selftest_result(waves)
+    assert figures["pass"] == 0.0
+    assert "done_us" not in figures
+
+
+def test_verdict_needs_both_columns():
+    waves = verdict_waves(300e-6, 1.2)
+    del waves["v(done)"]
+    with pytest.raises(measure.MeasureError):
+        measure.selftest_result(waves)
