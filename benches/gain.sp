@@ -13,9 +13,9 @@ binn inns 0 v = 0.55 - 0.5*(0.15 + 0.05*sin(6.283185307*20k*time))
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n)
 tran 10n 140u 0 20n uic
-wrdata waves v(outp) v(outn) v(inp) v(inn)
+wrdata waves v(outp) v(outn) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n)
 rusage tranTime tranpoints traniter
 .endc
 .end
