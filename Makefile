@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ratios unit test signoff clean
+.PHONY: all ratios rtl unit test signoff clean
 
 # Whole circuit at typical: gain and self-test figures
 all: ratios
@@ -12,6 +12,13 @@ all: ratios
 
 ratios: benches/ratios.inc
 
+# Self-test controller for d_cosim
+rtl: build/rtl/controller.vvp
+
+build/rtl/controller.vvp: rtl/controller.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
 benches/ratios.inc: design/ratios.py
 	mkdir -p build
 	$(PYTHON) design/ratios.py --spice $@ > build/ratios.txt
@@ -19,10 +26,10 @@ benches/ratios.inc: design/ratios.py
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ratios
+signoff: ratios rtl
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-test: ratios unit signoff
+test: ratios rtl unit signoff
 	@echo "== pending"
 	@cat signoff/pending
 
