@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ratios rtl unit test signoff clean
+.PHONY: all ratios rtl sweep unit test signoff clean
 
 # Whole circuit at typical: gain and self-test figures
 all: ratios
@@ -11,6 +11,11 @@ all: ratios
 	$(SIGNOFF) sim signoff/ermot.toml selftest --corner typical --samples 0
 
 ratios: benches/ratios.inc
+
+# Offset-seed sweep of the self-test sequence, a few minutes
+sweep:
+	mkdir -p build
+	$(PYTHON) design/ratios.py --sweep > build/sweep.txt; status=$$?; cat build/sweep.txt; exit $$status
 
 # Self-test controller for d_cosim
 rtl: build/rtl/controller.vvp

@@ -20,6 +20,24 @@ GAIN_MARGIN_DB = 0.05     # unit-rounding share of the gain budget
 FREQ_TOLERANCE = 0.03
 PERIODS_COUNTED = 4
 
+# SENSE AND TRIM
+SENSE_UNITS = (6, 1)      # Cs1 on V1 and Cs2 on V2, 100 fF units
+TRIM_LSB_V = 0.5e-3       # referred to V1, differential
+TRIM_LSB_LIMIT_V = 0.55e-3
+TRIM_BITS = 5             # magnitude bits, plus the sign
+COMPARATOR_NOISE_V = 0.2e-3   # rms at V1, an estimate: sampled kT/C on the sense plates and the preamplifier
+OTA_OFFSET_SIGMA_V = 0.9e-3   # input offset of each OTA
+
+# CONTROLLER
+HOLD_CLOCKS = 40
+BIT_CLOCKS = 2
+TIMEOUT_CLOCKS = 250      # after the reversal
+DONE_LIMIT_CLOCKS = 300   # from en
+SEEDS = 300
+TABLE_SEEDS = 100         # for the hold and weight tables
+UNIT_CANDIDATES = ((5, 1), (6, 1), (7, 1), (8, 1), (13, 2), (15, 2), (20, 3))
+STEADY_CLOCKS = 600       # loop run on past the verdict, for the settled frequency
+
 # SWEEP RANGES
 RELAY_EDGES = ("p1(n+1)", "p2(n+1)", "p1(n+2)", "p2(n+2)", "p1(n+3)")
 WEIGHT_SPREAD = 0.15
@@ -137,20 +155,24 @@ def search_candidates(integrator_range=range(20, 61), input_range=range(3, 7),
 
 # SELF-TEST RELAY LOOP
 
-def simulate(counts=None, weight=-0.2, edge=1, loss=0.0, offset=0.0, clocks=RUN_CLOCKS,
-             polarity=-1, flip_at=None, kick=True, rest_decision=1, entry=None,
+def simulate(counts=None, weight=1.0 / 6, edge=1, loss=0.0, offset=0.0, clocks=RUN_CLOCKS,
+             polarity=1, flip_at=None, kick=True, rest_decision=1, entry=None,
              peak_from=SETTLE_CLOCKS):
-    """Relay loop in half clocks, voltages in units of Vr.
+    """Relay loop in half clocks, voltages in units of Vr, sense s = V1 + weight V2.
 
-    The decision taken at the end of p2(n) moves the relay `edge` half clocks after p1(n+1)
-    starts. With entry = (input, clock, phase, r0) the filter runs on input(n) until TEST
-    rises at p1 (phase 0) or p2 (phase 1) of that clock, otherwise it starts from reset.
+    The relay follows the decision taken at the end of p2(n) and moves `edge` half clocks after
+    p1(n+1) starts. Through the held G a relay step moves V1 at once by G/D times the step, the
+    way of the decision (polarity 1, the netlist) or against it (polarity -1). With
+    entry = (input, clock, phase, r0) the filter runs on input(n) until TEST rises at p1
+    (phase 0) or p2 (phase 1) of that clock, otherwise it starts from reset.
     """
     k = check_counts(DRAWN if counts is None else counts)
     if edge not in range(len(RELAY_EDGES)):
         raise ValueError("relay edge must be 0..%d" % (len(RELAY_EDGES) - 1))
+    if polarity not in (1, -1):
+        raise ValueError("polarity must be 1 or -1")
     a, b, c, d, f, g = (k[name] for name in NAMES)
-    direct = g / d
+    direct = polarity * g / d
     keep = 1.0 - loss
     v1 = v2 = 0.0
     start = 0
@@ -167,11 +189,11 @@ def simulate(counts=None, weight=-0.2, edge=1, loss=0.0, offset=0.0, clocks=RUN_
                 v2 = (keep * b * v2 - a * v1) / (b + f)
 
         # G is held onto the virtual ground, so its input charge and the relay step land on D at once
-        relay = polarity * r0
-        v1 -= direct * (relay + held)
+        relay = r0
+        v1 += direct * relay - g / d * held
         first_half = 2 * start + phase
     else:
-        relay = polarity * rest_decision
+        relay = rest_decision
         first_half = 0
         if kick:
             scheduled[edge % 2] = -relay
@@ -187,13 +209,13 @@ def simulate(counts=None, weight=-0.2, edge=1, loss=0.0, offset=0.0, clocks=RUN_
                 continue
             if index in scheduled:
                 new = scheduled.pop(index)
-                v1 -= direct * (new - relay)
+                v1 += direct * (new - relay)
                 relay = new
             if half == 0:
                 v1 = keep * v1 + c * v2 / d
             else:
                 v2 = (keep * b * v2 - a * v1) / (b + f)
-            sense = v1 - weight * v2 + offset
+            sense = v1 + weight * v2 + offset
             if n >= settled and index >= first_half:
                 peak_v1 = max(peak_v1, abs(v1))
                 peak_v2 = max(peak_v2, abs(v2))
@@ -203,7 +225,7 @@ def simulate(counts=None, weight=-0.2, edge=1, loss=0.0, offset=0.0, clocks=RUN_
             decision = -decision
         previous = decision
         decisions[n - start] = decision
-        scheduled[2 * (n + 1) + edge] = polarity * decision
+        scheduled[2 * (n + 1) + edge] = decision
     return {"decisions": decisions, "peak_v1": peak_v1, "peak_v2": peak_v2,
             "peak_sense": peak_sense}
 
@@ -281,7 +303,7 @@ def offset_budget(counts, weight, edge, window, spread=0.0):
 def choose_weight(counts, edge, window, candidates=None, spread=WEIGHT_TOLERANCE):
     """The weight with the largest DC-error budget, from the middle of the best run."""
     if candidates is None:
-        candidates = [-0.01 * i for i in range(4, 41)]
+        candidates = [0.01 * i for i in range(4, 41)]
     scores = [offset_budget(counts, trial, edge, window, spread) for trial in candidates]
     best = max(scores)
     runs, current = [], []
@@ -389,6 +411,239 @@ def fault_counts(counts, name, step):
     return faulty
 
 
+# SELF-TEST SEQUENCE
+
+def sense_weight(units=SENSE_UNITS):
+    cs1, cs2 = units
+    if cs1 < 1 or cs2 < 1 or int(cs1) != cs1 or int(cs2) != cs2:
+        raise ValueError("sense capacitors must be whole units of at least one, got %r" % (units,))
+    return cs2 / cs1
+
+
+class Controller:
+    """The self-test controller clock by clock, as rtl/controller.sv; step() is one falling
+    edge with en high, osc is 1 for a positive decision.
+
+    reference is the osc level the count compares with at the reversal: 0 starts the count at
+    the loop's first crossing (the RTL), 1 at the reversal's own change of osc.
+    """
+
+    def __init__(self, hold=HOLD_CLOCKS, bit_clocks=BIT_CLOCKS, band=(206, 218),
+                 timeout=TIMEOUT_CLOCKS, reference=0):
+        if hold < 1 or bit_clocks < 1 or not 1 <= timeout <= 256:
+            raise ValueError("hold and bit clocks must be at least 1, time-out 1 to 256")
+        self.hold, self.bit_clocks, self.band, self.timeout = hold, bit_clocks, band, timeout
+        self.reference = reference
+        self.state = "hold"
+        self.timer = 0
+        self.negative = 0
+        self.magnitude = 0
+        self.probe = 0
+        self.previous = 0
+        self.started = False
+        self.edges = 0
+        self.count = 0
+        self.run = self.done = self.passed = False
+        self.measured = None      # four-period count, once the eighth edge is in
+
+    def trim(self):
+        return -self.magnitude if self.negative else self.magnitude
+
+    def step(self, osc):
+        if self.state == "hold":
+            if self.timer == self.hold - 1:
+                self.negative = osc
+                self.magnitude = self.probe = 1 << (TRIM_BITS - 1)
+                self.timer = 0
+                self.state = "search"
+            else:
+                self.timer += 1
+        elif self.state == "search":
+            if self.timer == self.bit_clocks - 1:
+                if osc != self.negative:
+                    self.magnitude &= ~self.probe
+                self.magnitude |= self.probe >> 1
+                last = self.probe == 1
+                self.probe >>= 1
+                self.timer = 0
+                if last:
+                    self.previous = self.reference
+                    self.run = True
+                    self.state = "count"
+            else:
+                self.timer += 1
+        elif self.state == "count":
+            edge = osc != self.previous
+            next_count = self.count + 1
+            timed_out = self.timer == self.timeout - 1
+            started, edges = self.started, self.edges
+            self.timer = (self.timer + 1) % 256
+            self.previous = osc
+            if started:
+                self.count = next_count % 256
+                if edge:
+                    self.edges = (edges + 1) % 8
+            elif edge:
+                self.started = True
+            if started and edge and edges == 7:
+                self.done = True
+                self.passed = self.band[0] <= next_count <= self.band[1]
+                self.measured = next_count
+                self.state = "finished"
+            elif (started and next_count > self.band[1]) or timed_out:
+                self.done = True
+                self.state = "finished"
+
+
+def sense_dc(counts, weight, loss, vos1, vos2):
+    """Settled sense with the relay held, from the OTA offsets (all in Vr)."""
+    k = check_counts(counts)
+    a, b, c, d, f = (k[name] for name in ("A", "B", "C", "D", "F"))
+    keep = 1.0 - loss
+    matrix = np.array([[(1 - keep) * d, -c], [a, b + f - keep * b]])
+    v1, v2 = np.linalg.solve(matrix, [c * vos1, (a + f) * vos2])
+    return v1 + weight * v2
+
+
+def offset_sigma(counts, weight, sigma=OTA_OFFSET_SIGMA_V):
+    """Sense offset sigma from (F/A - w) Vos1 + ((A+F)/A) Vos2."""
+    k = check_counts(counts)
+    a, f = k["A"], k["F"]
+    return sigma * math.hypot(f / a - weight, (a + f) / a)
+
+
+def sequence(counts=None, weight=None, loss=0.0, vos1=0.0, vos2=0.0, noise=0.0, rng=None,
+             hold=HOLD_CLOCKS, bit_clocks=BIT_CLOCKS, band=None, lsb=TRIM_LSB_V / RELAY_V,
+             polarity=1, clocks=DONE_LIMIT_CLOCKS + 100, reference=0, timeout=TIMEOUT_CLOCKS,
+             steady=0):
+    """Reset release, hold, trim search, reversal and count, with the controller deciding.
+
+    Voltages are in Vr. The OTA offsets vos1 and vos2 enter the charge equations, so the sense
+    settles from the reset state towards (F/A - w) vos1 + ((A+F)/A) vos2 during the hold.
+    Clock m holds the controller's m-th falling edge with en high, between p1(m) and p2(m).
+    With steady > 0 the loop runs that many clocks past the verdict, and the four-period counts
+    over them are returned as the settled span.
+    """
+    counts = DRAWN if counts is None else counts
+    k = check_counts(counts)
+    a, b, c, d, f, g = (k[name] for name in NAMES)
+    weight = sense_weight() if weight is None else weight
+    band = count_window(formula_period(counts)) if band is None else band
+    if noise > 0.0 and rng is None:
+        raise ValueError("comparator noise needs a seeded generator")
+    direct = polarity * g / d
+    keep = 1.0 - loss
+    controller = Controller(hold, bit_clocks, band, timeout, reference)
+    v1 = v2 = 0.0
+    relay = 1
+    scheduled = {}
+    decisions = []
+    running = False
+    done_clock = None
+    held = None
+    end = clocks
+    for m in range(clocks + steady):
+        if m >= end:
+            break
+
+        # p1
+        if 2 * m in scheduled:
+            new = scheduled.pop(2 * m)
+            v1 += direct * (new - relay)
+            relay = new
+        v1 = keep * v1 + c * (v2 + vos1) / d
+
+        # Falling edge
+        if m >= 1 and not controller.done:
+            controller.step(1 if decisions[-1] > 0 else 0)
+            if controller.run and not running:
+                running = True
+                scheduled[2 * m + 1] = -relay
+            if controller.done:
+                done_clock = m
+                end = m + steady
+                if not steady:
+                    break
+
+        # p2
+        if 2 * m + 1 in scheduled:
+            new = scheduled.pop(2 * m + 1)
+            v1 += direct * (new - relay)
+            relay = new
+        v2 = (keep * b * v2 - a * (v1 - vos2) + f * vos2) / (b + f)
+        sense = v1 + weight * v2 + controller.trim() * lsb
+        if noise > 0.0:
+            sense += noise * rng.standard_normal()
+        if m == hold + TRIM_BITS * bit_clocks - 1:
+            held = v1 + weight * v2
+        decision = 1 if sense > 0 else -1
+        decisions.append(decision)
+        if running:
+            scheduled[2 * (m + 1) + 1] = decision
+    offset = sense_dc(counts, weight, loss, vos1, vos2)
+    settled = None
+    if steady and done_clock is not None:
+        settled = count_span(decisions, settle=done_clock)
+    return {"done": controller.done, "pass": controller.passed, "clock": done_clock,
+            "count": controller.measured, "settled": settled, "held": held,
+            "trim": controller.trim(), "offset": offset, "residue": offset + controller.trim() * lsb,
+            "decisions": np.array(decisions)}
+
+
+def offset_seeds(seeds=SEEDS, sigma=OTA_OFFSET_SIGMA_V / RELAY_V):
+    """OTA offset pairs (in Vr), one fixed seed each."""
+    return [tuple(np.random.default_rng(seed).normal(0.0, sigma, 2)) for seed in range(seeds)]
+
+
+def trim_sweep(counts=None, weight=None, seeds=SEEDS, losses=(0.0, 0.005, 0.01, 0.015, 0.02),
+               spread=WEIGHT_TOLERANCE, noise=COMPARATOR_NOISE_V / RELAY_V, steady=STEADY_CLOCKS,
+               **settings):
+    """Every seed at every loss and at the weight and its spread; each case has its own noise seed."""
+    counts = DRAWN if counts is None else counts
+    weight = sense_weight() if weight is None else weight
+    cases = []
+    for seed, (vos1, vos2) in enumerate(offset_seeds(seeds)):
+        for loss_index, loss in enumerate(losses):
+            for weight_index, trial in enumerate((weight * (1 - spread), weight, weight * (1 + spread))):
+                rng = np.random.default_rng((seed, loss_index, weight_index))
+                run = sequence(counts, trial, loss, vos1, vos2, noise, rng, steady=steady, **settings)
+                run.update(seed=seed, loss=loss, weight=trial, vos1=vos1, vos2=vos2)
+                del run["decisions"]
+                cases.append(run)
+    return cases
+
+
+def missed(case, window, limit=DONE_LIMIT_CLOCKS):
+    """The controller fails the case or answers late, or the settled loop leaves the window."""
+    if not case["pass"] or case["clock"] is None or case["clock"] > limit:
+        return True
+    return not inside(case["settled"], window)
+
+
+def sweep_summary(cases, window, limit=DONE_LIMIT_CLOCKS):
+    misses = [case for case in cases if missed(case, window, limit)]
+    counts = [case["count"] for case in cases if case["count"] is not None]
+    clocks = [case["clock"] for case in cases if case["clock"] is not None]
+    return {"cases": len(cases), "passed": len(cases) - len(misses), "misses": misses,
+            "span": (min(counts), max(counts)) if counts else None,
+            "settled": widest([case["settled"] for case in cases]),
+            "residue": max(abs(case["residue"]) for case in cases),
+            "latest": max(clocks) if clocks else None}
+
+
+def describe_case(case):
+    result = ("count %d" % case["count"]) if case["count"] is not None else "no count"
+    if case["clock"] is None:
+        result = "not done"
+    result += ", settled %s" % describe(case["settled"])
+    return ("seed %3d  Vos1 %+.2f mV  Vos2 %+.2f mV  sense %+.2f mV  loss %.1f%%  weight %.4f  trim %+d"
+            "  residue %+.3f mV  %s%s"
+            % (case["seed"], 1e3 * RELAY_V * case["vos1"], 1e3 * RELAY_V * case["vos2"],
+               1e3 * RELAY_V * case["offset"], 100 * case["loss"], case["weight"], case["trim"],
+               1e3 * RELAY_V * case["residue"], result,
+               "" if case["clock"] is None else " at clock %d" % case["clock"]))
+
+
 # REPORT
 
 def print_filter(counts):
@@ -439,13 +694,14 @@ def design(counts):
     # Of equally good edges take the later one, so the latch gets the most time before L moves
     best = max(result["edges"][edge]["budget"] for edge in usable)
     edge = max(edge for edge in usable if result["edges"][edge]["budget"] == best)
-    weight = result["edges"][edge]["weight"]
-    result.update(edge=edge, weight=weight)
 
-    # DC-error budget
-    # A quarter of the limit is held back because loss and offset are swept on a coarse grid.
-    spread_budget = result["edges"][edge]["budget"]
-    budget = OFFSET_STEP * math.floor(0.75 * spread_budget / OFFSET_STEP + 1e-9)
+    # The drawn sense capacitors set the weight from here on
+    weight = sense_weight()
+    result.update(edge=edge, weight=weight, optimum=result["edges"][edge]["weight"])
+
+    # DC error left by the trim, one LSB on the sweep's grid
+    spread_budget = offset_budget(counts, weight, edge, window, WEIGHT_TOLERANCE)
+    budget = OFFSET_STEP * math.ceil(TRIM_LSB_V / RELAY_V / OFFSET_STEP - 1e-9)
     result.update(spread_budget=spread_budget, offset_budget=budget)
 
     # Working cases
@@ -472,8 +728,12 @@ def design(counts):
             faulty = fault_counts(counts, name, step)
             faults[(name, step)] = corner_spans(faulty, weight, edge, budget)
     running = [[span for span in spans if span is not None] for spans in faults.values()]
-    band = choose_band(result["working"], [widest(spans) for spans in running if spans], window)
-    result.update(faults=faults, band=band)
+    try:
+        band = choose_band(result["working"], [widest(spans) for spans in running if spans], window)
+        working_inside = True
+    except ValueError:
+        band, working_inside = window, False
+    result.update(faults=faults, band=band, working_inside=working_inside)
 
     # Locking ranges around the choice
     offsets = offsets_up_to(OFFSET_LIMIT)
@@ -505,9 +765,14 @@ def design(counts):
     result["entry_settle"] = max(settle_periods(run["decisions"], band) for run in runs.values())
     skipped = max(result["settle"], result["entry_settle"])
     result["skipped"] = skipped
-    result["verdict_reset"] = max(verdict_clock(decisions, skipped) for decisions in starts)
+    result["verdict_reset"] = max(verdict_clock(decisions, result["settle"]) for decisions in starts)
     result["verdict_entry"] = max(verdict_clock(run["decisions"], skipped) for run in runs.values())
     result["entry_peak_v1"] = max(run["peak_v1"] for run in runs.values())
+
+    # Controller sequence, no offset and no noise
+    result["sequence"] = [(loss, sequence(counts, trial, loss, band=band))
+                          for loss in (0.0, 0.02) for trial in (weight * (1 - WEIGHT_TOLERANCE),
+                                                                 weight * (1 + WEIGHT_TOLERANCE))]
     return result
 
 
@@ -521,16 +786,18 @@ def print_design(counts, result):
 
     print("RELAY EDGE (decision at the end of p2(n))")
     for other, row in result["edges"].items():
-        print("  %-8s weight %+.2f  in window to %.2f%% Vr DC error  wrong decision recovered at %d of %d"
+        print("  %-8s weight %.2f  in window to %.2f%% Vr DC error  wrong decision recovered at %d of %d"
               % (RELAY_EDGES[other], row["weight"], 100 * row["budget"], row["recovered"],
                  row["positions"]))
-    print("  chosen  %s, sense s = V1 - (%+.2f) V2 = V1 %+.2f V2" % (RELAY_EDGES[edge], weight, -weight))
+    print("  chosen  %s, best weight %.2f" % (RELAY_EDGES[edge], result["optimum"]))
+    print("  drawn   sense s = V1 + %.4f V2 (Cs1 = %d, Cs2 = %d units)" % ((weight,) + SENSE_UNITS))
     scores = result["edges"][edge]["scores"]
     print("  DC error in window (% Vr) against weight: " + " ".join(
-        "%+.2f:%.2f" % (trial, 100 * score) for trial, score in scores if score > 0))
+        "%.2f:%.2f" % (trial, 100 * score) for trial, score in scores if score > 0))
 
     print("DC ERROR AT THE SENSE POINT")
-    print("  in window up to %.2f%% Vr (loss 0-2%%, weight +-%d%%), budget %.2f%% Vr = %.2f mV"
+    print("  in window up to %.2f%% Vr at the drawn weight (loss 0-2%%, weight +-%d%%);"
+          " the trim leaves up to %.2f%% Vr = %.2f mV"
           % (100 * result["spread_budget"], round(100 * WEIGHT_TOLERANCE), 100 * result["offset_budget"],
              1e3 * result["offset_budget"] * RELAY_V))
 
@@ -538,6 +805,8 @@ def print_design(counts, result):
     working = result["working"]
     print("  working cases %s (%+.2f%% to %+.2f%%)" % (describe(working),
           frequency_error_pct(working[1], period), frequency_error_pct(working[0], period)))
+    if not result["working_inside"]:
+        print("  WORKING CASES LEAVE THE WINDOW at the drawn weight, so the band is the window")
     print("  band %d to %d, window %d to %d" % (band + window))
     print("  one-unit faults over loss 0-2%% and DC error within +-%.2f%% Vr:"
           % (100 * result["offset_budget"]))
@@ -550,18 +819,18 @@ def print_design(counts, result):
                  "caught" if caught else "not caught"))
     print("  out of band for the first %d periods from reset, %d from TEST entry"
           % (result["settle"], result["entry_settle"]))
-    print("  skipping %d rising edges, the count ends by clock %d from reset release, %d from TEST entry"
-          % (result["skipped"], result["verdict_reset"], result["verdict_entry"]))
+    print("  skipping %d rising edges from reset, the count ends by clock %d after the reversal"
+          % (result["settle"], result["verdict_reset"]))
 
     print("LOCKING RANGE (inside +-3% of the formula, others nominal)")
     lock = result["lock"]
-    for name, fmt, scale in (("weight", "%+.3f", 1), ("loss", "%.2f%%", 100), ("offset", "%+.2f%%", 100)):
+    for name, fmt, scale in (("weight", "%.3f", 1), ("loss", "%.2f%%", 100), ("offset", "%+.2f%%", 100)):
         span = lock[name]
         print("  %-7s %s" % (name, "none" if span is None else
                              (fmt + " to " + fmt) % (scale * span[0], scale * span[1])))
     print("  edge    " + "  ".join("%s %s" % (RELAY_EDGES[other], describe(span))
                                    for other, span in lock["edge"]))
-    print("  weight  " + "  ".join("%+.3f %s" % (value, describe(span))
+    print("  weight  " + "  ".join("%.3f %s" % (value, describe(span))
                                    for value, span in result["weight_spans"]))
 
     print("ROBUSTNESS")
@@ -586,6 +855,109 @@ def print_design(counts, result):
           % (value, value * RELAY_V))
     print("  OTA swing %.2f V differential" % SWING_V)
 
+    print("CONTROLLER SEQUENCE")
+    sigma = offset_sigma(counts, weight)
+    print("  hold %d clocks, trim search %d clocks a bit, count from the first crossing after the"
+          " reversal, time-out %d clocks after it" % (HOLD_CLOCKS, BIT_CLOCKS, TIMEOUT_CLOCKS))
+    print("  trim LSB %.2f mV (%.3f%% Vr), range +-%.1f mV = %.1f sigma of the sense offset"
+          " (%.2f mV sigma for %.1f mV per OTA)"
+          % (1e3 * TRIM_LSB_V, 100 * TRIM_LSB_V / RELAY_V, 1e3 * TRIM_LSB_V * (2 ** TRIM_BITS - 1),
+             TRIM_LSB_V * (2 ** TRIM_BITS - 1) / sigma, 1e3 * sigma, 1e3 * OTA_OFFSET_SIGMA_V))
+    for loss, run in result["sequence"]:
+        print("  loss %.0f%%  count %s  %s at clock %s  settled trim %+d"
+              % (100 * loss, run["count"], "pass" if run["pass"] else "FAIL", run["clock"], run["trim"]))
+
+
+def hold_settling(counts, weight, hold, bit_clocks=BIT_CLOCKS, seeds=TABLE_SEEDS, losses=(0.0, 0.02)):
+    """Worst distance of the held sense from its settled value at the last trim decision (Vr)."""
+    worst = 0.0
+    for vos1, vos2 in offset_seeds(seeds):
+        for loss in losses:
+            run = sequence(counts, weight, loss, vos1, vos2, hold=hold, bit_clocks=bit_clocks,
+                           clocks=hold + TRIM_BITS * bit_clocks + 1)
+            worst = max(worst, abs(run["held"] - run["offset"]))
+    return worst
+
+
+def choose_sequence(counts, window, seeds=TABLE_SEEDS):
+    """Hold and clocks a bit.
+
+    Two clocks a bit give the trim taps a whole clock to settle after a code change. The hold
+    is the longest whose time-out still ends within the limit, and by the last trim decision it
+    must have settled the held sense to a quarter LSB.
+    """
+    weight = sense_weight()
+    rows = []
+    for bit_clocks in (1, 2):
+        longest = DONE_LIMIT_CLOCKS - TIMEOUT_CLOCKS - TRIM_BITS * bit_clocks
+        for hold in sorted({16, 24, 32, longest}):
+            cases = trim_sweep(counts, seeds=seeds, hold=hold, bit_clocks=bit_clocks)
+            rows.append((hold, bit_clocks, hold_settling(counts, weight, hold, bit_clocks, seeds),
+                         sweep_summary(cases, window)))
+    bit_clocks = 2
+    hold = DONE_LIMIT_CLOCKS - TIMEOUT_CLOCKS - TRIM_BITS * bit_clocks
+    settling = hold_settling(counts, weight, hold, bit_clocks, seeds)
+    if settling > 0.25 * TRIM_LSB_V / RELAY_V:
+        raise RuntimeError("a hold of %d clocks leaves the sense %.2f mV from its settled value"
+                           % (hold, 1e3 * RELAY_V * settling))
+    return rows, (hold, bit_clocks)
+
+
+def unit_table(counts, window, seeds=TABLE_SEEDS, candidates=UNIT_CANDIDATES):
+    return [(units, sweep_summary(trim_sweep(counts, sense_weight(units), seeds), window))
+            for units in candidates]
+
+
+def print_summary_row(label, summary):
+    print("  %-22s in window %4d of %4d  count %s  settled %s  residue up to %.2f mV  verdict by clock %s"
+          % (label, summary["passed"], summary["cases"], describe(summary["span"]) if summary["span"]
+             else "-", describe(summary["settled"]), 1e3 * RELAY_V * summary["residue"],
+             summary["latest"]))
+
+
+def sweep(counts, seeds=SEEDS):
+    """Offset-seed sweep of the whole sequence; prints every miss."""
+    window = count_window(formula_period(counts))
+    drawn = sense_weight()
+    print("SEQUENCE SWEEP (OTA offsets %.1f mV sigma each, comparator noise %.2f mV rms, trim LSB"
+          " %.2f mV, loss 0-2%%, weight +-%d%%)" % (1e3 * OTA_OFFSET_SIGMA_V, 1e3 * COMPARATOR_NOISE_V,
+                                                   1e3 * TRIM_LSB_V, round(100 * WEIGHT_TOLERANCE)))
+
+    print("HOLD AND CLOCKS A BIT (%d seeds, drawn weight)" % TABLE_SEEDS)
+    rows, chosen = choose_sequence(counts, window)
+    for hold, bit_clocks, settling, summary in rows:
+        print_summary_row("hold %d, %d a bit" % (hold, bit_clocks), summary)
+        print("  %22s held sense within %.3f mV of its settled value" % ("", 1e3 * RELAY_V * settling))
+    mark = "" if chosen == (HOLD_CLOCKS, BIT_CLOCKS) else "  DIFFERS FROM THE CONTROLLER'S %d, %d" % (
+        HOLD_CLOCKS, BIT_CLOCKS)
+    print("  chosen hold %d, %d clocks a bit%s" % (chosen + (mark,)))
+
+    print("SENSE WEIGHT AS WHOLE UNITS (%d seeds)" % TABLE_SEEDS)
+    table = unit_table(counts, window)
+    for units, summary in table:
+        print_summary_row("Cs1 %d, Cs2 %d (w %.4f)%s" % (units + (sense_weight(units),
+                          "*" if units == SENSE_UNITS else "")), summary)
+    drawn_misses = next(len(summary["misses"]) for units, summary in table if units == SENSE_UNITS)
+    # Of the ratios with under half the drawn one's misses, the one with the fewest units
+    clearly = [row for row in table if 2 * len(row[1]["misses"]) < drawn_misses]
+    better = bool(clearly)
+    if better:
+        best_units, best = min(clearly, key=lambda row: (sum(row[0]), len(row[1]["misses"])))
+        print("  Cs1 %d, Cs2 %d is clearly better than the drawn Cs1 %d, Cs2 %d (%d against %d misses)"
+              % (best_units + SENSE_UNITS + (len(best["misses"]), drawn_misses)))
+    else:
+        print("  no whole-unit ratio is clearly better than the drawn Cs1 %d, Cs2 %d" % SENSE_UNITS)
+
+    runs = [SENSE_UNITS] + ([best_units] if better else [])
+    for units in runs:
+        print("SWEEP AT Cs1 %d, Cs2 %d (%d seeds)" % (units + (seeds,)))
+        summary = sweep_summary(trim_sweep(counts, sense_weight(units), seeds), window)
+        print_summary_row("all cases", summary)
+        print("  %d misses%s" % (len(summary["misses"]), ":" if summary["misses"] else ""))
+        for case in summary["misses"]:
+            print("    " + describe_case(case))
+    return drawn
+
 
 def write_spice(path, counts, result):
     period = result["period"]
@@ -606,11 +978,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ERMOT capacitor ratios and self-test loop")
     parser.add_argument("--counts", default="", help="override counts, e.g. F=7,C=5")
     parser.add_argument("--spice", metavar="FILE", help="write the .param include")
+    parser.add_argument("--sweep", action="store_true",
+                        help="only the offset-seed sweep of the controller sequence (minutes)")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="offset seeds in the sweep")
     arguments = parser.parse_args(argv)
 
     counts = parse_counts(arguments.counts)
     counts = {name: int(value) if float(value).is_integer() else value
               for name, value in counts.items()}
+    if arguments.sweep:
+        if arguments.seeds < 1:
+            raise ValueError("the sweep needs at least one seed")
+        sweep(counts, arguments.seeds)
+        return 0
     print_filter(counts)
     print_candidates(counts)
     result = design(counts)

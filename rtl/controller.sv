@@ -2,11 +2,11 @@
 `timescale 1ns / 1ps
 
 module controller #(
-    parameter int HOLD = 48,          // clocks with the relay still before the search
+    parameter int HOLD = 40,          // clocks with the relay still before the search
     parameter int BIT_CLOCKS = 2,     // clocks per trim bit
     parameter int BAND_LOW = 206,     // four-period count that passes, inclusive
     parameter int BAND_HIGH = 218,
-    parameter int TIMEOUT = 240       // clocks after the reversal
+    parameter int TIMEOUT = 250       // clocks after the reversal
 ) (
     input  logic       clk,
     input  logic       en,
@@ -50,7 +50,7 @@ module controller #(
             negative  <= 1'b0;
             magnitude <= '0;
             probe     <= '0;
-            previous  <= 1'b1;
+            previous  <= 1'b0;
             started   <= 1'b0;
             edges     <= '0;
             count     <= '0;
@@ -80,9 +80,11 @@ module controller #(
                         probe     <= probe >> 1;
                         timer     <= '0;
                         if (probe[0]) begin
-                            // The relay rests at the level of a high decision, so the reversal
-                            // gives the first counted edge one clock later.
-                            previous <= 1'b1;
+                            // The reversal drives osc low, the level it is compared with, so the
+                            // count starts at the loop's first own crossing, half a period later.
+                            // The half-period right after the kick starts from the held state and
+                            // runs short.
+                            previous <= 1'b0;
                             run      <= 1'b1;
                             state    <= COUNTING;
                         end

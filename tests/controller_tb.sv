@@ -17,7 +17,8 @@ module controller_tb;
     real    offset;          // sense offset in trim LSB
     integer early;           // before the reversal: 0 comparator, 1 toggling
     integer late;            // after it: 0 loop, 1 stuck low, 2 stuck high, 3 toggling
-    integer loop_count;      // clocks across the four periods that follow the reversal
+    integer loop_count;      // clocks across the four periods counted
+    integer lead;            // clocks from the reversal to the loop's first crossing
     integer clocks;          // falling edges since en rose
     integer decisions;       // decisions since the reversal
     integer run_clock;
@@ -29,13 +30,16 @@ module controller_tb;
         return code[5] ? -real'(code[4:0]) : real'(code[4:0]);
     endfunction
 
-    // The last half-period takes the remainder, so any count is reachable.
-    function automatic logic loop_decision(integer index, integer total);
+    // Low from the reversal, then high at the first crossing. The last half-period takes the
+    // remainder, so any count is reachable.
+    function automatic logic loop_decision(integer index, integer total, integer first);
         integer half, edge_number;
+        if (index < first) return 1'b0;
+        index = index - first;
         half = total / 8;
         if (index >= total) edge_number = 8 + (index - total) / half;
         else edge_number = index / half > 7 ? 7 : index / half;
-        return edge_number % 2 == 1;
+        return edge_number % 2 == 0;
     endfunction
 
     always #500 clk = ~clk;
@@ -52,7 +56,7 @@ module controller_tb;
                 1:       osc <= 1'b0;
                 2:       osc <= 1'b1;
                 3:       osc <= decisions % 2 == 1;
-                default:  osc <= loop_decision(decisions, loop_count);
+                default: osc <= loop_decision(decisions, loop_count, lead);
             endcase
             decisions = decisions + 1;
         end
@@ -90,6 +94,7 @@ module controller_tb;
         if (!$value$plusargs("early=%d", early)) early = 0;
         if (!$value$plusargs("late=%d", late)) late = 0;
         if (!$value$plusargs("count=%d", loop_count)) loop_count = 212;
+        if (!$value$plusargs("lead=%d", lead)) lead = 27;
         clocks = 0;
         decisions = 0;
         run_clock = -1;
@@ -99,7 +104,7 @@ module controller_tb;
         // en rises just after a rising edge, as the sampled TEST does
         repeat (3) @(posedge clk);
         #100 en = 1'b1;
-        repeat (400) @(posedge clk);
+        repeat (420) @(posedge clk);
 
         $display("RESULT trim=%0d run_clock=%0d done_clock=%0d done=%0d pass=%0d errors=%0d",
                  $rtoi(trim_value(held_trim)), run_clock, done_clock, done, pass, errors);

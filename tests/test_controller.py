@@ -66,11 +66,22 @@ def test_trim_saturates_beyond_its_range(bench, offset, trim):
     assert run(bench, offset=offset)["trim"] == trim
 
 
+LEAD = 27
+
+
 def test_sequence_timing(bench):
     result = run(bench, offset=3.2)
     assert result["run"] == parameter("HOLD") + 5 * parameter("BIT_CLOCKS")
-    assert result["done"] == result["run"] + 1 + 212
+    assert result["done"] == result["run"] + 1 + LEAD + 212
     assert result["done"] <= 300
+
+
+def test_reversal_edge_is_not_counted(bench):
+    # The reversal's own change of osc starts nothing; the first crossing does
+    early = run(bench, lead=20)
+    late = run(bench, lead=30)
+    assert late["done"] - early["done"] == 10
+    assert early["pass"] == late["pass"] == 1
 
 
 # COUNT
@@ -81,26 +92,32 @@ def test_pass_only_inside_the_band(bench, count, passed):
     assert result["finished"] == 1
     assert result["pass"] == passed
     if count <= parameter("BAND_HIGH"):
-        assert result["done"] == result["run"] + 1 + count
+        assert result["done"] == result["run"] + 1 + LEAD + count
 
 
 def test_edges_before_the_reversal_do_not_count(bench):
     result = run(bench, early=1, count=206)
     assert result["pass"] == 1
-    assert result["done"] == result["run"] + 1 + 206
+    assert result["done"] == result["run"] + 1 + LEAD + 206
 
 
 # TIME-OUT
 
-@pytest.mark.parametrize("late, name", [(1, "stuck low"), (2, "stuck high")])
-def test_stuck_loop_fails(bench, late, name):
-    result = run(bench, late=late)
-    assert result["finished"] == 1 and result["pass"] == 0, name
-    assert result["done"] <= result["run"] + parameter("TIMEOUT")
+def test_stuck_low_times_out(bench):
+    result = run(bench, late=1)
+    assert result["finished"] == 1 and result["pass"] == 0
+    assert result["done"] == result["run"] + parameter("TIMEOUT")
     assert result["done"] <= 300
 
 
+def test_stuck_high_ends_past_the_band(bench):
+    result = run(bench, late=2)
+    assert result["finished"] == 1 and result["pass"] == 0
+    assert result["done"] == result["run"] + 1 + parameter("BAND_HIGH") + 1
+
+
 def test_racing_loop_fails(bench):
+    # The first change is one clock after the reversal, then eight more, one a clock
     result = run(bench, late=3)
     assert result["finished"] == 1 and result["pass"] == 0
-    assert result["done"] == result["run"] + 1 + 8
+    assert result["done"] == result["run"] + 2 + 8

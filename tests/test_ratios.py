@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "design"))
 import ratios  # noqa: E402
 
 IDEAL = {"A": 0.1314, "B": 1.0, "C": 0.1314, "D": 1.0, "F": 0.1945, "G": 0.1314}
-WEIGHT = -0.16
+WEIGHT = 0.16
 EDGE = 1
 
 
@@ -82,6 +82,23 @@ def test_chosen_timing_oscillates_within_three_percent():
         low, high = ratios.count_span(decisions)
         for count in (low, high):
             assert abs(ratios.frequency_error_pct(count, period)) < 3.0
+
+
+def test_relay_step_must_reinforce_the_decision():
+    # Netlist sign: a relay step pushes V1 the way of the decision just made
+    right = ratios.simulate(ratios.DRAWN, WEIGHT, EDGE)["decisions"]
+    low, high = ratios.count_span(right)
+    assert 206 <= low and high <= 218
+
+    # Opposite sign: the step reverses the sense at every clock, the 500 kHz lock
+    wrong = ratios.simulate(ratios.DRAWN, WEIGHT, EDGE, polarity=-1)["decisions"]
+    assert ratios.count_span(wrong) == (8, 8)
+    assert np.all(wrong[1:20] == -wrong[:19])
+
+
+def test_polarity_must_be_a_sign():
+    with pytest.raises(ValueError):
+        ratios.simulate(ratios.DRAWN, WEIGHT, EDGE, polarity=0, clocks=10)
 
 
 def test_one_clock_later_locks_to_the_fast_mode_after_a_wrong_decision():
@@ -158,3 +175,111 @@ def test_spice_include(tmp_path):
     assert ".param units_b=32" in lines
     assert ".param band_low=206" in lines
     assert all(line.startswith(".param ") for line in lines[1:])
+
+
+# CONTROLLER SEQUENCE
+
+def drive(controller, offset_lsb, clocks=400, loop=None):
+    """Falling edges with a comparator on offset + trim before the reversal, then loop(index)."""
+    osc, index, run_clock, done_clock = 0, 0, None, None
+    for clock in range(1, clocks):
+        controller.step(osc)
+        if controller.run and run_clock is None:
+            run_clock = clock
+        if controller.done and done_clock is None:
+            done_clock = clock
+        if controller.run:
+            osc = loop(index)
+            index += 1
+        else:
+            osc = 1 if offset_lsb + controller.trim() > 0 else 0
+    return run_clock, done_clock
+
+
+def square(lead, count):
+    """Low until the first crossing, then eight half-periods of count clocks, the last one longer."""
+    half = count // 8
+
+    def level(index):
+        if index < lead:
+            return 0
+        index -= lead
+        edge = 8 + (index - count) // half if index >= count else min(index // half, 7)
+        return int(edge % 2 == 0)
+    return level
+
+
+@pytest.mark.parametrize("offset, trim", [(7.3, -7), (-7.3, 7), (0.4, 0), (-20.6, 20), (40.0, -31)])
+def test_controller_copy_trims_as_the_rtl(offset, trim):
+    controller = ratios.Controller()
+    run_clock, done_clock = drive(controller, offset, loop=square(27, 216))
+    assert controller.trim() == trim
+    assert run_clock == ratios.HOLD_CLOCKS + ratios.TRIM_BITS * ratios.BIT_CLOCKS
+    assert done_clock == run_clock + 1 + 27 + 216
+    assert controller.passed and controller.measured == 216
+
+
+@pytest.mark.parametrize("count, passed", [(205, False), (206, True), (218, True), (219, False)])
+def test_controller_copy_band_edges(count, passed):
+    controller = ratios.Controller()
+    drive(controller, 0.0, loop=square(27, count))
+    assert controller.done and controller.passed == passed
+
+
+def test_controller_copy_times_out_when_stuck_low():
+    controller = ratios.Controller()
+    run_clock, done_clock = drive(controller, 0.0, loop=lambda index: 0)
+    assert controller.done and not controller.passed
+    assert done_clock == run_clock + ratios.TIMEOUT_CLOCKS
+
+
+def test_sense_offset_from_the_ota_offsets():
+    weight = 1.0 / 6
+    assert ratios.sense_dc(ratios.DRAWN, weight, 0.0, 1.0, 0.0) == pytest.approx(1.5 - weight)
+    assert ratios.sense_dc(ratios.DRAWN, weight, 0.0, 0.0, 1.0) == pytest.approx(2.5)
+    assert ratios.offset_sigma(ratios.DRAWN, weight, 1.0) == pytest.approx(2.8333, abs=1e-4)
+
+
+def test_sense_weight_takes_whole_units():
+    assert ratios.sense_weight((6, 1)) == pytest.approx(1.0 / 6)
+    for units in ((6, 0.82), (0, 1), (6.5, 1)):
+        with pytest.raises(ValueError):
+            ratios.sense_weight(units)
+
+
+def test_sequence_trims_and_counts():
+    lsb = ratios.TRIM_LSB_V / ratios.RELAY_V
+    for vos1, vos2 in ((0.002, 0.001), (-0.003, 0.0)):
+        run = ratios.sequence(vos1=vos1, vos2=vos2, steady=600)
+        assert run["pass"] and run["clock"] <= ratios.DONE_LIMIT_CLOCKS
+        assert 0.0 <= run["residue"] * np.sign(run["offset"]) < lsb
+        assert run["trim"] == -int(run["offset"] / lsb)
+        assert ratios.inside(run["settled"], (206, 218))
+    assert ratios.sequence(loss=0.0)["count"] == 216
+    assert ratios.sequence(loss=0.02)["count"] == 208
+
+
+def test_sequence_with_the_opposite_sign_fails():
+    run = ratios.sequence(polarity=-1)
+    assert run["done"] and not run["pass"]
+    assert run["count"] == 8
+
+
+def test_sweep_lists_a_miss_beyond_the_trim_range():
+    window = (206, 218)
+    good = ratios.sequence(vos2=0.002, steady=600)
+    out_of_range = ratios.sequence(vos2=0.02, steady=600)
+    for case in (good, out_of_range):
+        case.update(seed=0, loss=0.0, weight=1.0 / 6, vos1=0.0, vos2=0.0)
+    assert abs(out_of_range["trim"]) == 31
+    summary = ratios.sweep_summary([good, out_of_range], window)
+    assert summary["passed"] == 1 and summary["misses"] == [out_of_range]
+    assert "seed" in ratios.describe_case(out_of_range)
+
+
+def test_short_sweep():
+    cases = ratios.trim_sweep(seeds=4, losses=(0.0, 0.02))
+    summary = ratios.sweep_summary(cases, (206, 218))
+    assert summary["cases"] == 24
+    assert summary["passed"] >= 22
+    assert summary["latest"] <= ratios.DONE_LIMIT_CLOCKS
