@@ -948,6 +948,10 @@ def sweep(counts, seeds=SEEDS):
     else:
         print("  no whole-unit ratio is clearly better than the drawn Cs1 %d, Cs2 %d" % SENSE_UNITS)
 
+    summary = sweep_summary(trim_sweep(counts, drawn, TABLE_SEEDS, lsb=TRIM_LSB_LIMIT_V / RELAY_V),
+                            window)
+    print_summary_row("LSB %.2f mV, drawn" % (1e3 * TRIM_LSB_LIMIT_V), summary)
+
     runs = [SENSE_UNITS] + ([best_units] if better else [])
     for units in runs:
         print("SWEEP AT Cs1 %d, Cs2 %d (%d seeds)" % (units + (seeds,)))

@@ -61,18 +61,50 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   the PSP devices' Newton iterate diverges on a sharp phase edge and ngspice stops with
   "timestep too small".
 
+## Self-test controller
+
+The controller (`rtl/controller.sv`) sequences the self-test once the sampled TEST is high and
+the reset is released. It runs in every transient through `d_cosim` and Icarus
+(`spice/controller.sp`, built by `make rtl`).
+
+| port | direction | function |
+|---|---|---|
+| clk | input | CLK; every register moves on its falling edge, between p1 and p2 |
+| en | input | clock generator's `en`; low clears the controller at the next falling edge |
+| osc | input | comparator decision, 1 when the trimmed sense is positive |
+| run | output | low holds the relay at its reset level; rises once, after the trim |
+| trim[5:0] | output | sign and magnitude of the offset trim at the comparator input, held through the count |
+| done, pass | output | verdict; pass is 1 only for a count inside the band |
+
+- The relay is held for 40 clocks while the filter settles to its own DC state. A signed
+  successive-approximation search then sets the trim, two clocks a bit. A trim code set at a
+  falling edge is seen in that clock's p2, and its decision is sampled at the next falling edge.
+- run rises with the last trim bit, and the relay's first update after it is the forced reversal.
+  The reversal drives osc low, and the count starts at the loop's first crossing half a period
+  later. The half-period right after the kick starts from the held state and runs about two
+  clocks short, which would put a 2% integrator loss on the band's low edge.
+- done rises after four periods with pass = 1 for 206 to 218 clocks, at clock 293 at the latest
+  from en in the calculator. A count past 218 ends with pass = 0 at once, and no crossing within
+  250 clocks of the reversal ends it at clock 300.
+- The trim LSB is 0.5 mV referred to V1 (range +-15.5 mV, 6.1 sigma of the sense offset). The
+  calculator chose the hold as the longest whose time-out still ends by clock 300, and checked
+  that it settles the held sense to a quarter LSB by the last trim decision.
+
 ## Commands
 
 - `make` runs the whole circuit at the typical corner and prints the gain and self-test figures.
-- `make test` regenerates the calculator's include, runs the unit tests and `signoff run` on each
-  configuration in `signoff/`, and prints `signoff/pending`.
+- `make test` regenerates the calculator's include, builds the controller, runs the unit tests and
+  `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+- `make sweep` runs the calculator's offset-seed sweep of the self-test sequence (about 70 s) and
+  keeps its output in `build/sweep.txt`.
 
 `signoff` is a tool this project needs: it is the project's sign-off and is installed on the
 machine (`signoff help` is its manual). Only a last line of `SIGNOFF PASS` is signed off. While any
 row or part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-The project also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
-and pytest, which `.ci/run` installs.
+The project also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog
+(`iverilog`, `vvp` and the `ivlng` library that ngspice loads), Python 3 with numpy, and pytest,
+which `.ci/run` installs.
 
 ## Results
 
@@ -94,6 +126,18 @@ Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C
 | bias start-up (`startup.t_us`) | 20 us | 1.01 us (slow 1.05, fast 0.85) |
 | output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 146 uVrms typical, 146 slow, 162 fast |
 | clock non-overlap | 10 ns at slow | 11.7 ns slow, 8.2 ns typical, 6.2 ns fast; early copy leads by 5.1, 3.6 and 2.8 ns (`signoff sim ... clkgen`) |
+
+The self-test controller and the calculator's sequence sweep were run on their own. The sweep
+takes 300 offset seeds (0.9 mV sigma for each OTA) at integrator losses of 0, 0.5, 1, 1.5 and 2% and
+weights of -5%, 0 and +5%, with 0.2 mV rms of comparator noise (an estimate), and counts a case
+in the window when the controller passes it by clock 300 and the settled loop stays in 206 to 218.
+
+| check | result |
+|---|---|
+| Icarus directed test (`tests/test_controller.py`) | 22 passed |
+| controller bench through `d_cosim` (`signoff sim ... controller`) | trim -21, pass 1, run at clock 50, done at clock 290, at typical, slow and fast (1.6 s a run) |
+| sweep with Cs1 = 6, Cs2 = 1 (drawn) | 4435 of 4500 in the window; all 65 misses at 2% loss and the nominal (14) or +5% weight (51), counts down to 204 |
+| sweep with Cs1 = 7, Cs2 = 1 | 4496 of 4500; the 4 misses at zero loss and -5% weight with over 0.5 mV left after the trim, counts up to 219 |
 
 CPU time of each whole-circuit run in that clean-clone run (`rusage tranTime`): gain (140 us)
 480 to 510 s, about 3.5 CPU-s per simulated us; self-test (260 us) 1090 to 1230 s; wake-up
