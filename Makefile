@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all ratios rtl sweep unit test signoff crossings clean
 
 # Whole circuit at typical: gain and self-test figures
-all: ratios
+all: ratios rtl
 	$(SIGNOFF) sim signoff/ermot.toml gain --corner typical --samples 0
 	$(SIGNOFF) sim signoff/ermot.toml selftest --corner typical --samples 0
 
@@ -41,7 +41,7 @@ test: ratios rtl unit signoff
 # Block benches at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := startup stability clkgen gain
 
-crossings: ratios
+crossings: ratios rtl
 	mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim design/crossings.toml $$bench --out build/crossings/$$bench \

@@ -29,8 +29,15 @@ cpass pass 0 5f
 
 .control
 set num_threads=1
+* The controller is an XSPICE device, and ngspice would cut trtol to 1 for the whole circuit.
+set xtrtol=30
 save v(run) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(done) v(pass) v(vdd)
 tran 10n 296u
+* outputs before the first falling edge, with en low from the start: expected low
+meas tran early_run max v(run) from=5n to=0.45u
+meas tran early_trim max v(trim5) from=5n to=0.45u
+meas tran early_done max v(done) from=5n to=0.45u
+let early_mv = 1e3 * max(max(early_run, early_trim), early_done)
 let run_share = v(run) / v(vdd)
 let done_share = v(done) / v(vdd)
 meas tran t_run when run_share=0.5 rise=1
@@ -49,6 +56,6 @@ let trim = magnitude * (1 - 2 * (level5 gt half))
 let pass = pass_level gt half
 let run_clocks = t_run * 1e6 - 2.5
 let done_clocks = t_done * 1e6 - 2.5
-print trim pass run_clocks done_clocks
+print trim pass run_clocks done_clocks early_mv
 .endc
 .end

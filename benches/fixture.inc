@@ -21,7 +21,9 @@ rinn inns inn 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 closc osc 0 20f
+cldone done 0 20f
+clpass pass 0 20f
 
-xdut vdd 0 inp inn outp outn vref clk pd test osc ermot
+xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
 
 .include benches/grid.inc

@@ -208,6 +208,32 @@ def selftest_result(waves):
     return figures
 
 
+def loop_sign(log_text, weight, polarity):
+    """Signs of the V1 step and of the sense step after a relay step that follows a decision of 1.
+
+    The calculator's polarity says which way that step moves V1; the netlist must agree, and the
+    sense must move the way of the decision, or the loop locks at half the clock.
+    """
+    values = {}
+    for name in ("v1_step_mv", "v2_step_mv", "relay_before", "relay_after"):
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.MULTILINE)
+        if not match:
+            raise MeasureError(f"no {name} in the run log")
+        values[name] = float(match.group(1))
+    if not values["relay_before"] < 0.5 * values["relay_after"]:
+        raise MeasureError("the relay did not step from low to high on the forced decision")
+    sense_step = values["v1_step_mv"] + weight * values["v2_step_mv"]
+    if abs(values["v1_step_mv"]) < 1.0:
+        raise MeasureError("V1 does not step with the relay")
+    v1_sign = 1 if values["v1_step_mv"] > 0 else -1
+    sense_sign = 1 if sense_step > 0 else -1
+    if v1_sign != polarity:
+        raise MeasureError(f"V1 steps with sign {v1_sign}, the calculator assumes {polarity}")
+    if sense_sign != 1:
+        raise MeasureError("the sense moves against the decision")
+    return {"v1_sign": v1_sign, "sense_sign": sense_sign, "sense_step_mv": sense_step}
+
+
 def wakeup_figures(waves, cases):
     time = waves["time"]
     output = differential(waves, "outp", "outn")
@@ -232,18 +258,28 @@ WAKEUP_CASES = {
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("gain", "selftest", "wakeup"):
-        print("usage: measure.py gain|selftest|wakeup", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("gain", "selftest", "wakeup", "loopsign"):
+        print("usage: measure.py gain|selftest|wakeup|loopsign", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    include = os.path.join(root, "benches", "ratios.inc")
     try:
+        if argv[1] == "loopsign":
+            log = os.path.join(folder, "run.log")
+            if not os.path.isfile(log):
+                raise MeasureError(f"no run log {log}")
+            figures = loop_sign(open(log).read(), parameter(include, "sense_weight"),
+                                int(parameter(include, "relay_polarity")))
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
         waves = read_waves(os.path.join(folder, "waves"))
         if argv[1] == "gain":
             figures = gain_figures(waves, GAIN_TIMING)
             figures.update(settling_residue(waves, GAIN_TIMING["window"]))
         elif argv[1] == "selftest":
-            root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-            formula = parameter(os.path.join(root, "benches", "ratios.inc"), "formula_freq_hz")
+            formula = parameter(include, "formula_freq_hz")
             figures = selftest_result(waves)
             figures.update(selftest_figures(waves, formula, SELFTEST_START))
         else:

@@ -10,6 +10,8 @@ vinnsrc inns 0 sin(0.55 -0.1 5k)
 
 .control
 set num_threads=1
+* The controller is an XSPICE device, and ngspice would cut trtol to 1 for the whole circuit.
+set xtrtol=30
 save i(vdd) v(outp)
 tran 10n 80u 0 20n uic
 meas tran iactive avg i(vdd) from=30u to=60u

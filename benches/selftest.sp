@@ -1,21 +1,25 @@
-ERMOT self-test: wake from power-down with TEST already high
+ERMOT self-test: entered from a running filter, trimmed, counted by the controller
 .include spice/ermot.sp
 .include benches/fixture.inc
 
 * STIMULUS
-* TEST is high before PD falls, so the loop starts from rest
+* The filter wakes at 2 us and carries a 10 kHz tone, 0.3 V peak differential. TEST rises in
+* a p2 at 14.73 us, so the self-test starts from whatever the filter holds there, through
+* the synchronous reset.
 vpdsrc pds 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0)
-vtestsrc tests 0 pwl(0 0 1u {vdd})
-vinpsrc inps 0 0.55
-vinnsrc inns 0 0.55
+vtestsrc tests 0 pwl(0 0 14.73u 0 14.731u {vdd})
+vinpsrc inps 0 sin(0.55 0.15 10k)
+vinnsrc inns 0 sin(0.55 -0.15 10k)
 
 .control
 set num_threads=1
+* The controller is an XSPICE device, and ngspice would cut trtol to 1 for the whole circuit.
+set xtrtol=30
 set wr_singlescale
 set wr_vecnames
-save v(osc)
-tran 10n 260u 0 20n uic
-wrdata waves v(osc)
+save v(osc) v(done) v(pass)
+tran 10n 320u 0 20n uic
+wrdata waves v(osc) v(done) v(pass)
 rusage tranTime tranpoints traniter
 .endc
 .end

@@ -11,6 +11,8 @@ vinnsrc inns 0 pwl(0 0.75 80u 0.75 80.001u 0.53)
 
 .control
 set num_threads=1
+* The controller is an XSPICE device, and ngspice would cut trtol to 1 for the whole circuit.
+set xtrtol=30
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)

@@ -12,6 +12,7 @@ UNIT_FF = 100.0
 CLOCK_HZ = 1.0e6
 RELAY_V = 0.55            # differential relay amplitude Vr
 SWING_V = 0.4             # differential OTA swing, 0.2 V a side
+NETLIST_POLARITY = 1      # a relay step after a decision of 1 moves V1 up, as the loop-sign deck shows
 
 # SPECIFICATION WINDOWS
 GAIN_20K_DB = -3.0
@@ -21,7 +22,7 @@ FREQ_TOLERANCE = 0.03
 PERIODS_COUNTED = 4
 
 # SENSE AND TRIM
-SENSE_UNITS = (6, 1)      # Cs1 on V1 and Cs2 on V2, 100 fF units
+SENSE_UNITS = (7, 1)      # Cs1 on V1 and Cs2 on V2, 100 fF units
 TRIM_LSB_V = 0.5e-3       # referred to V1, differential
 TRIM_LSB_LIMIT_V = 0.55e-3
 TRIM_BITS = 5             # magnitude bits, plus the sign
@@ -155,8 +156,8 @@ def search_candidates(integrator_range=range(20, 61), input_range=range(3, 7),
 
 # SELF-TEST RELAY LOOP
 
-def simulate(counts=None, weight=1.0 / 6, edge=1, loss=0.0, offset=0.0, clocks=RUN_CLOCKS,
-             polarity=1, flip_at=None, kick=True, rest_decision=1, entry=None,
+def simulate(counts=None, weight=1.0 / 7, edge=1, loss=0.0, offset=0.0, clocks=RUN_CLOCKS,
+             polarity=NETLIST_POLARITY, flip_at=None, kick=True, rest_decision=1, entry=None,
              peak_from=SETTLE_CLOCKS):
     """Relay loop in half clocks, voltages in units of Vr, sense s = V1 + weight V2.
 
@@ -970,6 +971,7 @@ def write_spice(path, counts, result):
     lines += [".param units_%s=%d" % (name.lower(), counts[name]) for name in NAMES]
     lines += [".param sense_weight=%.4f" % result["weight"],
               ".param relay_edge_halves=%d" % result["edge"],
+              ".param relay_polarity=%d" % NETLIST_POLARITY,
               ".param formula_period_clocks=%.4f" % period,
               ".param formula_freq_hz=%.2f" % (CLOCK_HZ / period),
               ".param band_low=%d" % result["band"][0],

@@ -42,8 +42,9 @@ module controller #(
 
     // Every register moves on the falling clock edge, between p1 and p2, so an output never
     // changes inside p2. The trim set here is seen in this clock's p2 and its decision is
-    // sampled at the next falling edge.
-    always_ff @(negedge clk) begin
+    // sampled at the next falling edge. en low clears at once, so the outputs are defined from
+    // the moment the supply comes up, before the first clock edge.
+    always_ff @(negedge clk or negedge en) begin
         if (!en) begin
             state     <= HOLDING;
             timer     <= '0;

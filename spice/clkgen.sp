@@ -60,14 +60,22 @@ xs2 q qb vdd vss clkgen_inv wn=0.3u wp=0.3u l=1u $ keeper
 xpc qb clearb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends clkgen_dff
 
-.subckt clkgen clk pd test biasok dec
-+ p1 p1b p1e p2 p2b p2e gs gsb gse gx gxb gxe rp rpb rn rnb rst rstb en osc vdd vss
+.subckt clkgen clk pd test biasok dec run
++ p1 p1b p1e p2 p2b p2e gs gsb gse gx gxb gxe rp rpb rn rnb rst rstb en decision osc vdd vss
 
 * INPUTS
 cwc clk vss 50f $ wire estimate
 xclkb clk clkb vdd vss clkgen_inv
 xpdb pd pdb vdd vss clkgen_inv
-xtestb test testb vdd vss clkgen_inv
+
+* TEST SAMPLING
+* TEST is taken at CLK rising, the end of p2, and again a clock later. While the two
+* samples differ the reset is cleared, so either TEST edge resets the integrators and the
+* decode below moves with the second sample, inside that reset.
+xts1 test clk clkb ts1 ts1b pdb vdd vss clkgen_dff
+xts2 ts1 clk clkb ts2 testb pdb vdd vss clkgen_dff
+xsame1 ts2 same ts1 ts1b vdd vss clkgen_tg $ same = ts1 xnor ts2, both polarities from the samplers
+xsame2 testb same ts1b ts1 vdd vss clkgen_tg
 
 * NON-OVERLAP
 * Each phase starts at its early copy and turns off through a slow rise, so the early
@@ -90,10 +98,10 @@ xgap2 p2 off2 vdd vss clkgen_slow_rise wp=0.52u lp=2u
 cw2 p2 vss 20f $ wire estimate
 
 * RESET
-* Cleared while pd or the bias is not good. Four set latches, open in turn on clock high
+* Cleared while pd or the bias is not good, and for one clock after a TEST edge. Four set latches, open in turn on clock high
 * and clock low, release it at the second falling clock edge, a phase boundary. Once set
 * they hold and no longer switch.
-xclear pdb biasok clear vdd vss clkgen_nand2
+xclear pdb biasok same clear vdd vss clkgen_nand3
 xclearb clear clearb vdd vss clkgen_inv
 xsync1 clearb clk clearb sync1 vdd vss clkgen_set_latch
 xsync2 sync1 clkb clearb sync2 vdd vss clkgen_set_latch
@@ -105,28 +113,30 @@ xrst rstb rst vdd vss clkgen_inv wn=1u wp=2u
 * G is held as the unswitched L in test: sampling switches off, top plate on the virtual ground.
 * gs and gx take the lag nodes, so they switch with the late phases instead of a gate
 * after them; each clock edge then costs the transient one cluster of edges fewer.
-xgs lag2 test gs vdd vss clkgen_nor2
+* Every part of it takes the sampled TEST (ts2), never the pin.
+xgs lag2 ts2 gs vdd vss clkgen_nor2
 xgsi gs gsb vdd vss clkgen_inv wn=1u wp=2u
-xgse p2eb test gse vdd vss clkgen_nor2
-xgx lag1 test gx vdd vss clkgen_nor2
+xgse p2eb ts2 gse vdd vss clkgen_nor2
+xgx lag1 ts2 gx vdd vss clkgen_nor2
 xgxi gx gxb vdd vss clkgen_inv wn=1u wp=2u
 xgxe p1eb testb gxe vdd vss clkgen_nand2
 xen testb rst en vdd vss clkgen_nor2
 
 * RELAY
 * The relay register holds its inverse, cleared to relay high during reset. Its
-* first update after release is forced low, a full reversal that starts the loop
-* even from rest, and it then follows the decision at p2 rising, half a clock
-* after the latch. Its clock is p2 gated by en, so it runs only in test and
-* stays still through the reset.
+* clock is p2 gated by en and by the controller's run, so it stays still through the
+* reset, the hold and the trim search. Its first update after run is forced low, a
+* full reversal that starts the loop even from rest, and it then follows the decision
+* at p2 rising, half a clock after the latch. run changes just after CLK falls, ahead
+* of p2, so the gate never cuts a p2 pulse short.
 * The relay follows dec, not its inverse: through the held G a relay step moves V1
 * by G/D of the step, and that step must reinforce the decision just made. With the
 * inverse the step reversed the sense at every clock and the loop ran at 500 kHz.
 * The kick latch sets on the forced update itself, so it still reads low while that
 * update is sampled.
 xdb1 dec decbuf_b vdd vss clkgen_inv
-xdb2 decbuf_b osc vdd vss clkgen_inv wn=1u wp=2u
-xrck p2 en relayckb vdd vss clkgen_nand2
+xdb2 decbuf_b decision vdd vss clkgen_inv
+xrck p2 en run relayckb vdd vss clkgen_nand3
 xrcki relayckb relayck vdd vss clkgen_inv
 xkn kickb relayb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xkc kickb rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -138,4 +148,9 @@ xrp testb relayb rp vdd vss clkgen_nor2
 xrpi rp rpb vdd vss clkgen_inv wn=1u wp=2u
 xrn testb relay rn vdd vss clkgen_nor2
 xrni rn rnb vdd vss clkgen_inv wn=1u wp=2u
+
+* OSC
+* Low until the forced reversal, so nothing decided in the reset, hold or trim leaves the pin.
+xoscg kick decision oscb vdd vss clkgen_nand2
+xosc oscb osc vdd vss clkgen_inv wn=1u wp=2u
 .ends clkgen

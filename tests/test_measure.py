@@ -265,3 +265,40 @@ def test_verdict_needs_both_columns():
     del waves["v(done)"]
     with pytest.raises(measure.MeasureError):
         measure.selftest_result(waves)
+
+
+# LOOP SIGN
+
+LOOP_LOG = """v1_step_mv = {v1}
+v2_step_mv = {v2}
+relay_before = {before}
+relay_after = {after}
+"""
+
+
+def test_loop_sign_agrees():
+    log = LOOP_LOG.format(v1=148.6, v2=-2.66, before=1e-7, after=1.2)
+    figures = measure.loop_sign(log, 1.0 / 7, 1)
+    assert figures["v1_sign"] == 1 and figures["sense_sign"] == 1
+    assert figures["sense_step_mv"] == pytest.approx(148.6 - 2.66 / 7, abs=1e-6)
+
+
+def test_loop_sign_reversed_fails():
+    log = LOOP_LOG.format(v1=-148.6, v2=2.66, before=1e-7, after=1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_sign(log, 1.0 / 7, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_sign(log, 1.0 / 7, -1)
+
+
+def test_loop_sign_against_calculator_fails():
+    log = LOOP_LOG.format(v1=148.6, v2=-2.66, before=1e-7, after=1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_sign(log, 1.0 / 7, -1)
+
+
+def test_loop_sign_needs_a_relay_step_and_every_line():
+    with pytest.raises(measure.MeasureError):
+        measure.loop_sign(LOOP_LOG.format(v1=148.6, v2=-2.66, before=1.2, after=1.2), 1.0 / 7, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_sign("v1_step_mv = 148.6\n", 1.0 / 7, 1)
