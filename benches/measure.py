@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-circuit benches, from the waveforms a deck writes.
+"""Figures of the whole-circuit benches and the comparator bench, from the waveforms a deck writes.
 
 Run by signoff after a deck as `python3 benches/measure.py BENCH`; it reads
 $SIGNOFF_DIR/waves and prints `name = value` lines. Any missing or garbled
@@ -181,11 +181,81 @@ def wakeup_figures(waves, cases):
     return figures
 
 
+def comparator_decisions(waves, start, stop):
+    """Sense in mV at the end of each p2 and the decision latched from it, for clocks in [start, stop)."""
+    time = waves["time"]
+    sense = column(waves, "sense")
+    dec = column(waves, "dec")
+    swing = dec.max() - dec.min()
+    if swing < 0.5:
+        raise MeasureError(f"dec swings {swing:.3f} V, no decisions")
+    # The clock that starts at t senses until t + 1 us, decides there and must hold dec until
+    # the next strobe, because the relay samples it as p2 rises.
+    strobes = np.arange(round(start / CLOCK_PERIOD), round(stop / CLOCK_PERIOD)) * CLOCK_PERIOD + CLOCK_PERIOD
+    if len(strobes) == 0 or strobes[0] + SAMPLE_OFFSET < time[0] or strobes[-1] + CLOCK_PERIOD > time[-1]:
+        raise MeasureError(f"clocks {start:g} to {stop:g} s are not inside the run")
+    senses = np.interp(strobes + SAMPLE_OFFSET, time, sense)
+    threshold = dec.min() + swing / 2
+    latched = np.interp(strobes + COMPARATOR_DECISION_DELAY, time, dec) > threshold
+    held = np.interp(strobes + CLOCK_PERIOD + 2 * SAMPLE_OFFSET, time, dec) > threshold
+    moved = np.flatnonzero(latched != held)
+    if len(moved):
+        raise MeasureError(f"dec changed between strobes after {len(moved)} decisions")
+    return senses, latched
+
+
+def decision_step(decisions, rising, what):
+    """First and last index of the change of the decision sequence, allowing a few undecided clocks."""
+    final = np.flatnonzero(decisions == rising)
+    other = np.flatnonzero(decisions != rising)
+    if len(final) == 0 or len(other) == 0 or decisions[0] == rising or decisions[-1] != rising:
+        raise MeasureError(f"{what}: decisions {''.join('1' if d else '0' for d in decisions)} "
+                           f"do not go from {int(not rising)} to {int(rising)}")
+    first, last = int(final[0]), int(other[-1])
+    if last - first > COMPARATOR_UNDECIDED_CLOCKS:
+        raise MeasureError(f"{what}: decisions {''.join('1' if d else '0' for d in decisions)} "
+                           f"change back and forth over {last - first + 1} clocks")
+    return first, last
+
+
+def comparator_figures(waves, timing):
+    """Trim flip codes against a fixed sense, trip points of three fixed codes, LSB and range."""
+    figures = {}
+    for name, (start, stop, rising) in timing["count"].items():
+        _, decisions = comparator_decisions(waves, start, stop)
+        _, last = decision_step(decisions, rising, f"count {name}")
+        figures[f"flip_code_{name}"] = last + 1
+    trips = {}
+    undecided = 0.0
+    for name, (start, stop) in timing["fixed"].items():
+        senses, decisions = comparator_decisions(waves, start, stop)
+        if np.any(np.diff(senses) <= 0):
+            raise MeasureError(f"code {name}: the sense does not rise")
+        first, last = decision_step(decisions, True, f"code {name}")
+        trips[name] = (senses[first] + senses[last]) / 2
+        undecided = max(undecided, senses[last] - senses[first])
+        figures[f"trip_{name}_mv"] = trips[name]
+    full_scale = timing["full_scale"]
+    figures["lsb_mv"] = (trips["minus"] - trips["plus"]) / (2 * full_scale)
+    figures["range_mv"] = min(trips["zero"] - trips["plus"], trips["minus"] - trips["zero"])
+    figures["undecided_mv"] = undecided
+    return figures
+
 GAIN_TIMING = {
     "window": (90e-6, 140e-6),
     "frequency": 20e3,
 }
 SELFTEST_START = 10e-6
+# Clock numbers of the comparator deck: codes count +0 to +31 and -0 to -31 at a sense of
+# -7.25 and +7.25 mV, then codes 0, +31 and -31 each see a sense ramp of 0.15 mV a clock.
+COMPARATOR_TIMING = {
+    "count": {"pos": (5e-6, 37e-6, True), "neg": (37e-6, 69e-6, False)},
+    "fixed": {"zero": (69e-6, 110e-6), "plus": (110e-6, 150e-6), "minus": (150e-6, 190e-6)},
+    "full_scale": 31,
+}
+COMPARATOR_DECISION_DELAY = 300e-9
+# Near its trip point a comparator may decide both ways for a clock or two.
+COMPARATOR_UNDECIDED_CLOCKS = 3
 WAKEUP_CASES = {
     "powerup": (2e-6, 70e-6, 80e-6),
     "duty": (86e-6, 180e-6, 200e-6),
@@ -193,8 +263,8 @@ WAKEUP_CASES = {
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("gain", "selftest", "wakeup"):
-        print("usage: measure.py gain|selftest|wakeup", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("gain", "selftest", "wakeup", "comparator"):
+        print("usage: measure.py gain|selftest|wakeup|comparator", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -205,8 +275,10 @@ def main(argv):
             root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
             formula = parameter(os.path.join(root, "benches", "ratios.inc"), "formula_freq_hz")
             figures = selftest_figures(waves, formula, SELFTEST_START)
-        else:
+        elif argv[1] == "wakeup":
             figures = wakeup_figures(waves, WAKEUP_CASES)
+        else:
+            figures = comparator_figures(waves, COMPARATOR_TIMING)
     except MeasureError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -15,12 +15,10 @@ vsw vsw 0 {vdd}
 vrefsrc vrefsrc 0 dc 0.55 ac 0
 rref vrefsrc vref 1k
 
-* BIAS CURRENT
-* Constant-gm bias emulated as in the stability bench: 2 uA scaled by 1/R of an rhigh copy.
-vrsense rsense 0 0.2
-xrsense rsense 0 0 rhigh w=0.5u l=62u b=0
-bib1 ib1 0 i='2u*(-i(vrsense))*201.08e3/0.2'
-bib2 ib2 0 i='2u*(-i(vrsense))*201.08e3/0.2'
+* BIAS
+vddb vddb 0 {vdd}
+xbias vddb 0 0 ib1 ib2 ibx ok bias
+rbx vddb ibx 100k
 
 * UNIT CAPACITOR GROUPS
 .subckt units1 plus minus
@@ -133,6 +131,18 @@ xcc2pb cc2pb o2p vsw 0 vsw 0 tgate
 xcc2nt cc2nt 0 vsw 0 topswitch
 xcc2n cc2nt cc2nb units4
 xcc2nb cc2nb o2n vsw 0 vsw 0 tgate
+
+* OTA WIRING
+cw1fn xota1.foldn 0 5f
+cw1fp xota1.foldp 0 5f
+cw1on o1n 0 10f
+cw1op o1p 0 10f
+cw1cm xota1.cmc 0 3f
+cw2fn xota2.foldn 0 5f
+cw2fp xota2.foldp 0 5f
+cw2on o2n 0 10f
+cw2op o2p 0 10f
+cw2cm xota2.cmc 0 3f
 
 * DC PATHS
 * Charge-only nodes get their charge-balance levels through huge inductors, as in the stability bench.

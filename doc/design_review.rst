@@ -109,20 +109,25 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
      - `power` bench, `power.idd_ua` at typical and `power.ipd_ua` at fast.
    * - OTA offsets put about 2.6 mV sigma at the sense point, against a window of +-0.40% of Vr.
      - blocks self-test under mismatch
-     - Open. A digital offset trim held by the self-test controller.
-     - `selftest` bench on 10 seeds (`selftest_freq_mismatch`).
+     - A signed trim at the comparator input: 100 fF units beside Cs1 move in p2 to taps of an
+       rppd string from VREF, 0.5 mV a step at V1 and +-15.5 mV in all. The controller that sets
+       it is open.
+     - `comparator` bench at every corner (LSB, trip points of both signs, disabled current);
+       `selftest` bench on 10 seeds (`selftest_freq_mismatch`, pending).
    * - TEST entry is asynchronous and overdrives OTA1; the relay clock can get a runt pulse.
      - blocks self-test rows
      - Open. Both TEST edges through the synchronous reset.
      - Pending bench case `selftest_entry_phases`.
    * - The folding sinks sit at the triode edge when hot.
      - costs margin
-     - Open. Wider sinks and a fold reference from a sink replica.
-     - OTA block runs at the crossings (not built).
+     - Sinks twice as wide at the same length; the fold reference is a sink replica in triode plus
+       an rppd drop, so it follows the sinks' Vdsat (36 to 48 mV above it at the three corners).
+     - Operating points of the `stability` bench; OTA block runs at the crossings (not built).
    * - The stability bench uses an ideal bias current and OTA1's p2 load only.
      - costs margin
-     - Open. Real bias block and both phases' loads in the bench.
-     - `stability` bench (still the first version).
+     - The bench runs the real bias block, OTA1 integrating in p1 and holding in p2 with the
+       filter's and the test's loads, and OTA2 in p2. `pm1_deg` is the worst of OTA1's three.
+     - `stability` bench at every corner.
    * - Whole-circuit simulation costs 6.5 CPU-s per simulated us.
      - blocks CI time
      - Partly fixed. A clock generator with 141 devices in place of 212 whose edges end within
@@ -138,8 +143,15 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
    * - The comparator's V2 sense capacitor is 82 fF and the OTAs' CMFB and booster capacitors
        55 fF, under the 100 fF unit.
      - blocks the capacitor rule
-     - Open. Sense weight as a ratio of whole 100 fF units, chosen with the calculator.
+     - Sense caps of 6 and 1 units a side (w = 1/6); CMFB sense, refresh and booster caps of
+       100 fF units. The bias block's 50 fF detector cap is still under the unit. Note that the
+       calculator keeps 0.40% of Vr at w = 0.16 but only 0.05% once w = 1/6 moves by 2%.
      - Netlist check of every cap_cmim (not built).
+   * - At the fast corner the comparator's decision flipped for a few ns at every p2 rising edge,
+       where the relay register samples it: the latch reset and the input step both start there.
+     - blocks self-test rows
+     - The output latch takes its set inputs only in the auto-zero phase (p1).
+     - `comparator` bench at fast (a flipped decision fails its measurement).
    * - The counter would be released before the loop starts.
      - blocks self-test pass
      - Open. Counter clear until the forced reversal.

@@ -1,4 +1,5 @@
 .subckt comparator v1p v1n v2p v2n vref vdd vss ib en az aze azb cmp cmpb lat dec decb
++ trim0 trim1 trim2 trim3 trim4 trim5
 
 * ENABLE AND PHASE GATING
 xmenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -54,22 +55,108 @@ xb2nq vref rfb b2n vdd sg13_lv_pmos w=2u l=0.13u
 
 * SENSE CAPACITORS
 * V2 is added with the sign of V1, because the loop locks only for s = V1 + w V2.
-xc1pa tp b1p cap_cmim w=8.2u l=8.2u                      ; Cs1 = 5 x 100 fF
+xc1pa tp b1p cap_cmim w=8.2u l=8.2u                      ; Cs1 = 6 x 100 fF
 xc1pb tp b1p cap_cmim w=8.2u l=8.2u
 xc1pc tp b1p cap_cmim w=8.2u l=8.2u
 xc1pd tp b1p cap_cmim w=8.2u l=8.2u
 xc1pe tp b1p cap_cmim w=8.2u l=8.2u
-xc2p tp b2p cap_cmim w=7.33u l=7.33u                     ; Cs2 = 82 fF, w = 0.16 of the 511 fF Cs1
+xc1pf tp b1p cap_cmim w=8.2u l=8.2u
+xc2p tp b2p cap_cmim w=8.2u l=8.2u                       ; Cs2 = 1 unit, w = 1/6
 xc1na tn b1n cap_cmim w=8.2u l=8.2u
 xc1nb tn b1n cap_cmim w=8.2u l=8.2u
 xc1nc tn b1n cap_cmim w=8.2u l=8.2u
 xc1nd tn b1n cap_cmim w=8.2u l=8.2u
 xc1ne tn b1n cap_cmim w=8.2u l=8.2u
-xc2n tn b2n cap_cmim w=7.33u l=7.33u
+xc1nf tn b1n cap_cmim w=8.2u l=8.2u
+xc2n tn b2n cap_cmim w=8.2u l=8.2u
 xrtp tp tpr vss vss sg13_lv_nmos w=0.3u l=0.13u          ; top plates rest at VSS
 xrtn tn tpr vss vss sg13_lv_nmos w=0.3u l=0.13u
 cwtp tp vss 5f                                           ; wire estimate
 cwtn tn vss 5f                                           ; wire estimate
+
+* OFFSET TRIM
+* The trim is s + (trim5 ? -1 : +1) x trim4..trim0 x 0.5 mV. Trim unit k sits on the top plate
+* beside Cs1 and moves from VREF in p1 to a tap 2^k x 3 mV below VREF in p2, which is 2^k x 0.5 mV
+* at V1 because a unit is Cs1/6. The n side moves for a positive trim and the p side for a
+* negative one; every unit not selected stays on VREF in both phases.
+
+* tap string, current only while enabled
+xrs1 vref tap0 vss rppd w=0.5u l=5.5u                    ; unit segment, 3 mV at 1 uA
+xrs2 tap0 tap1 vss rppd w=0.5u l=5.5u
+xrs3 tap1 tapa vss rppd w=0.5u l=5.5u
+xrs4 tapa tap2 vss rppd w=0.5u l=5.5u
+xrs5 tap2 tapb vss rppd w=0.5u l=5.5u
+xrs6 tapb tapc vss rppd w=0.5u l=5.5u
+xrs7 tapc tapd vss rppd w=0.5u l=5.5u
+xrs8 tapd tap3 vss rppd w=0.5u l=5.5u
+xrs9 tap3 tape vss rppd w=0.5u l=5.5u
+xrs10 tape tapf vss rppd w=0.5u l=5.5u
+xrs11 tapf tapg vss rppd w=0.5u l=5.5u
+xrs12 tapg taph vss rppd w=0.5u l=5.5u
+xrs13 taph tapi vss rppd w=0.5u l=5.5u
+xrs14 tapi tapj vss rppd w=0.5u l=5.5u
+xrs15 tapj tapk vss rppd w=0.5u l=5.5u
+xrs16 tapk tap4 vss rppd w=0.5u l=5.5u
+xrsr tap4 tapz vss rppd w=0.5u l=965u                    ; rest of VREF, same material so the taps are a ratio
+xrse tapz en vss vss sg13_lv_nmos w=1u l=0.13u
+
+* bit select, the tap or VREF
+xmt0n tm0 trim0 tap0 vss sg13_lv_nmos w=2u l=0.13u
+xmt0p tm0 trim0 vref vdd sg13_lv_pmos w=0.5u l=0.13u
+xmt1n tm1 trim1 tap1 vss sg13_lv_nmos w=2u l=0.13u
+xmt1p tm1 trim1 vref vdd sg13_lv_pmos w=0.5u l=0.13u
+xmt2n tm2 trim2 tap2 vss sg13_lv_nmos w=2u l=0.13u
+xmt2p tm2 trim2 vref vdd sg13_lv_pmos w=0.5u l=0.13u
+xmt3n tm3 trim3 tap3 vss sg13_lv_nmos w=2u l=0.13u
+xmt3p tm3 trim3 vref vdd sg13_lv_pmos w=0.5u l=0.13u
+xmt4n tm4 trim4 tap4 vss sg13_lv_nmos w=2u l=0.13u
+xmt4p tm4 trim4 vref vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* side select: p side for trim5, n side otherwise, both only in the enabled sense phase
+xmsp1 tsbp in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmsp2 tsbp trim5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmsp3 tsbp in tsx vss sg13_lv_nmos w=0.5u l=0.13u
+xmsp4 tsx trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmsp5 tsp tsbp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmsp6 tsp tsbp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmsn1 tsy inb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmsn2 tsn trim5 tsy vdd sg13_lv_pmos w=1u l=0.13u
+xmsn3 tsn inb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmsn4 tsn trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmsn5 tsbn tsn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmsn6 tsbn tsn vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* trim units
+xctp0 tp btp0 cap_cmim w=8.2u l=8.2u
+xstp0 btp0 tsp tm0 vss sg13_lv_nmos w=2u l=0.13u      ; with xmt0n settles the unit within p2 at slow
+xsrp0 btp0 tsbp vref vss sg13_lv_nmos w=0.5u l=0.13u
+xctp1 tp btp1 cap_cmim w=8.2u l=8.2u
+xstp1 btp1 tsp tm1 vss sg13_lv_nmos w=2u l=0.13u
+xsrp1 btp1 tsbp vref vss sg13_lv_nmos w=0.5u l=0.13u
+xctp2 tp btp2 cap_cmim w=8.2u l=8.2u
+xstp2 btp2 tsp tm2 vss sg13_lv_nmos w=2u l=0.13u
+xsrp2 btp2 tsbp vref vss sg13_lv_nmos w=0.5u l=0.13u
+xctp3 tp btp3 cap_cmim w=8.2u l=8.2u
+xstp3 btp3 tsp tm3 vss sg13_lv_nmos w=2u l=0.13u
+xsrp3 btp3 tsbp vref vss sg13_lv_nmos w=0.5u l=0.13u
+xctp4 tp btp4 cap_cmim w=8.2u l=8.2u
+xstp4 btp4 tsp tm4 vss sg13_lv_nmos w=2u l=0.13u
+xsrp4 btp4 tsbp vref vss sg13_lv_nmos w=0.5u l=0.13u
+xctn0 tn btn0 cap_cmim w=8.2u l=8.2u
+xstn0 btn0 tsn tm0 vss sg13_lv_nmos w=2u l=0.13u
+xsrn0 btn0 tsbn vref vss sg13_lv_nmos w=0.5u l=0.13u
+xctn1 tn btn1 cap_cmim w=8.2u l=8.2u
+xstn1 btn1 tsn tm1 vss sg13_lv_nmos w=2u l=0.13u
+xsrn1 btn1 tsbn vref vss sg13_lv_nmos w=0.5u l=0.13u
+xctn2 tn btn2 cap_cmim w=8.2u l=8.2u
+xstn2 btn2 tsn tm2 vss sg13_lv_nmos w=2u l=0.13u
+xsrn2 btn2 tsbn vref vss sg13_lv_nmos w=0.5u l=0.13u
+xctn3 tn btn3 cap_cmim w=8.2u l=8.2u
+xstn3 btn3 tsn tm3 vss sg13_lv_nmos w=2u l=0.13u
+xsrn3 btn3 tsbn vref vss sg13_lv_nmos w=0.5u l=0.13u
+xctn4 tn btn4 cap_cmim w=8.2u l=8.2u
+xstn4 btn4 tsn tm4 vss sg13_lv_nmos w=2u l=0.13u
+xsrn4 btn4 tsbn vref vss sg13_lv_nmos w=0.5u l=0.13u
 
 * BIAS
 xmen ib enb ibd vdd sg13_lv_pmos w=2u l=0.13u            ; opens the bias path when disabled
@@ -161,16 +248,20 @@ xmlrxp xp stb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmlrxn xn stb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * OUTPUT LATCH
-* q = nor(lp, qb, enb) and qb = nor(ln, q), so dec is low while disabled.
+* q = nor(lp, qb, enb) and qb = nor(ln, q), so dec is low while disabled. The set inputs act only
+* in the auto-zero phase, after the latch has decided. At the start of p2 the input step kicks the
+* latch before its reset takes over, and at the fast corner that flipped dec until the next strobe.
 xmqp1 q1 lp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmqp2 q2 enb q1 vdd sg13_lv_pmos w=1u l=0.13u
 xmqp3 q qb q2 vdd sg13_lv_pmos w=1u l=0.13u
-xmqn1 q lp vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmqn1 q lp qs vss sg13_lv_nmos w=0.5u l=0.13u
+xmqs qs az vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmqn2 q enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmqn3 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmbp1 qb1 ln vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmbp2 qb q qb1 vdd sg13_lv_pmos w=1u l=0.13u
-xmbn1 qb ln vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmbn1 qb ln qbs vss sg13_lv_nmos w=0.5u l=0.13u
+xmbs qbs az vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmbn2 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmdp dec qb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmdn dec qb vss vss sg13_lv_nmos w=0.5u l=0.13u

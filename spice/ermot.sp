@@ -9,5 +9,7 @@ xcore inp inn v1p v1n outp outn vref ib1 ib2 p1 p1b p1e p2 p2b p2e
 + gs gsb gse gx gxb gxe rp rpb rn rnb rst rstb vdd vss core
 
 * Auto-zero in p1, sense window in p2, latch strobed as p2 falls
-xcmp v1p v1n outp outn vref vdd vss ib3 en p1 p1e p1b p2 p2b p2b dec decb comparator
+* The trim is held at zero until the self-test controller drives it.
+xcmp v1p v1n outp outn vref vdd vss ib3 en p1 p1e p1b p2 p2b p2b dec decb
++ vss vss vss vss vss vss comparator
 .ends ermot

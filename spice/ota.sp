@@ -5,10 +5,11 @@
 * settles within 8 clocks of the bias without a preset.
 xmref ib ib vdd vdd sg13_lv_pmos w=5u l=1u $ 2 uA reference, weak inversion for low headroom
 xmbn vbn ib vdd vdd sg13_lv_pmos w=5u l=1u $ 2 uA into the sink diode
-xmdn vbn vbn vss vss sg13_lv_nmos w=2.4u l=4u $ sink current density
+xmdn vbn vbn vss vss sg13_lv_nmos w=4.8u l=4u $ sink current density
 xmbf vfr ib vdd vdd sg13_lv_pmos w=2.5u l=1u $ 1 uA into the fold reference
-xrf vfr vss vss rhigh w=0.5u l=62u b=0 $ 200 kOhm, fold nodes at 0.2 V
-xmbp vpc vbn vss vss sg13_lv_nmos w=2.4u l=4u $ 2 uA out of the PMOS cascode bias
+xrf vfr vfm vss rppd w=0.5u l=210u b=0 $ margin above the replica, follows the bias current
+xmfr vfm vbn vss vss sg13_lv_nmos w=3.6u l=4u $ sink replica, wide enough to sit in triode near Vdsat
+xmbp vpc vbn vss vss sg13_lv_nmos w=4.8u l=4u $ 2 uA out of the PMOS cascode bias
 xmdp vpc vpc vpr vdd sg13_lv_pmos w=5u l=1u $ PMOS cascode replica
 xrp vdd vpr vss rhigh w=0.5u l=31u b=0 $ 100 kOhm leaves 0.2 V across the top sources
 
@@ -18,11 +19,12 @@ xmin1 foldn inp tail vdd sg13_lv_pmos w=48u l=1u ng=12 $ large area for offset a
 xmin2 foldp inn tail vdd sg13_lv_pmos w=48u l=1u ng=12
 
 * FOLDING SINKS
-* The sinks set most of the input offset, so they are 4 um long.
-xmsn1 foldn vbn vss vss sg13_lv_nmos w=11.2u l=4u ng=4 $ 9.3 uA fixed part
-xmsn2 foldn cmc vss vss sg13_lv_nmos w=5.6u l=4u ng=2 $ 4.7 uA steered by the CMFB
-xmsp1 foldp vbn vss vss sg13_lv_nmos w=11.2u l=4u ng=4
-xmsp2 foldp cmc vss vss sg13_lv_nmos w=5.6u l=4u ng=2
+* The sinks set most of the input offset, so they are 4 um long. They are wide so that their
+* Vdsat stays under the fold level when hot.
+xmsn1 foldn vbn vss vss sg13_lv_nmos w=22.4u l=4u ng=8 $ 9.3 uA fixed part
+xmsn2 foldn cmc vss vss sg13_lv_nmos w=11.2u l=4u ng=4 $ 4.7 uA steered by the CMFB
+xmsp1 foldp vbn vss vss sg13_lv_nmos w=22.4u l=4u ng=8
+xmsp2 foldp cmc vss vss sg13_lv_nmos w=11.2u l=4u ng=4
 
 * CASCODES
 xmcn outn gatn foldn vss sg13_lv_nmos w=5u l=1u $ 4 uA, gate driven by the booster
@@ -45,20 +47,20 @@ xmbip1 gatp foldp boostp vdd sg13_lv_pmos w=3u l=1u
 xmbip2 mirp vfr boostp vdd sg13_lv_pmos w=3u l=1u
 xmblp1 mirp mirp vss vss sg13_lv_nmos w=2u l=1u
 xmblp2 gatp mirp vss vss sg13_lv_nmos w=2u l=1u
-xcbn gatn vss cap_cmim w=6u l=6u $ 55 fF puts the booster crossover near 20 MHz, under the fold pole
-xcbp gatp vss cap_cmim w=6u l=6u
+xcbn gatn vss cap_cmim w=8.2u l=8.2u $ 100 fF sets the booster crossover, under the fold pole
+xcbp gatp vss cap_cmim w=8.2u l=8.2u
 
 * COMMON-MODE FEEDBACK
 * Sense caps hold vout - cmc. The refresh caps charge to vref - vbn in pha and share charge
 * with the sense caps in phb, so the outputs are never loaded by them while integrating.
 * In steady state cmc sits at vbn, so both parts of each sink run at the same density.
-xcsp cmc outp cap_cmim w=6u l=6u $ 55 fF sense cap
-xcsn cmc outn cap_cmim w=6u l=6u
-xcrp1 refcp refop cap_cmim w=6u l=6u $ refresh twice the sense cap, a third of the error left each clock
-xcrp2 refcp refop cap_cmim w=6u l=6u
-xcrn1 refcn refon cap_cmim w=6u l=6u
-xcrn2 refcn refon cap_cmim w=6u l=6u
-xsrop1 refop pha vref vss sg13_lv_nmos w=0.5u l=0.13u $ small gates, 110 fF settles in the phase even at slow
+xcsp cmc outp cap_cmim w=8.2u l=8.2u $ 100 fF sense cap
+xcsn cmc outn cap_cmim w=8.2u l=8.2u
+xcrp1 refcp refop cap_cmim w=8.2u l=8.2u $ refresh twice the sense cap, a third of the error left each clock
+xcrp2 refcp refop cap_cmim w=8.2u l=8.2u
+xcrn1 refcn refon cap_cmim w=8.2u l=8.2u
+xcrn2 refcn refon cap_cmim w=8.2u l=8.2u
+xsrop1 refop pha vref vss sg13_lv_nmos w=0.5u l=0.13u $ small gates, 200 fF settles in the phase even at slow
 xsrop2 refop phab vref vdd sg13_lv_pmos w=1u l=0.13u
 xsrop3 refop phb outp vss sg13_lv_nmos w=0.5u l=0.13u
 xsrop4 refop phbb outp vdd sg13_lv_pmos w=1u l=0.13u
@@ -70,12 +72,5 @@ xsrcp1 refcp pha vbn vss sg13_lv_nmos w=0.5u l=0.13u
 xsrcp2 refcp phb cmc vss sg13_lv_nmos w=0.5u l=0.13u
 xsrcn1 refcn pha vbn vss sg13_lv_nmos w=0.5u l=0.13u
 xsrcn2 refcn phb cmc vss sg13_lv_nmos w=0.5u l=0.13u
-
-* WIRE ESTIMATES
-cwfn foldn vss 5f
-cwfp foldp vss 5f
-cwon outn vss 10f
-cwop outp vss 10f
-cwcm cmc vss 3f
 
 .ends ota

@@ -194,3 +194,95 @@ def test_main_without_waves_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "gain"]) == 1
     assert measure.main(["measure.py", "noise"]) == 2
+
+
+# COMPARATOR
+
+def comparator_waves(lsb, offset, trim_sign=1, glitch_at=None, flip_in_p2=None):
+    """A trimmed comparator that decides dec = 1 for sense + trim + offset > 0, on the deck's schedule."""
+    clocks = np.arange(0, 196)
+    code = np.zeros(len(clocks))
+    sense = np.zeros(len(clocks))
+    for j in clocks:
+        if 5 <= j < 37:
+            code[j], sense[j] = j - 5, -7.25
+        elif 37 <= j < 69:
+            code[j], sense[j] = -(j - 37), 7.25
+        elif 69 <= j < 110:
+            sense[j] = -3.0 + 0.15 * (j - 69)
+        elif 110 <= j < 150:
+            code[j], sense[j] = 31, -18.5 + 0.15 * (j - 110)
+        elif 150 <= j < 190:
+            code[j], sense[j] = -31, 12.5 + 0.15 * (j - 150)
+    decision = (sense + trim_sign * lsb * code + offset > 0).astype(float)
+    if glitch_at is not None:
+        decision[np.atleast_1d(glitch_at)] = 1 - decision[np.atleast_1d(glitch_at)]
+    time = np.arange(0, 196e-6, 10e-9)
+    strobes = (clocks + 1) * 1e-6 + 5e-9
+    # sense of clock j stands from j + 0.1 us to j + 1.1 us, dec holds from its strobe
+    starts = clocks * 1e-6 + 0.1e-6
+    dec = 1.2 * held(time, strobes, decision)
+    if flip_in_p2 is not None:
+        window = (time > (flip_in_p2 + 1.513) * 1e-6) & (time < (flip_in_p2 + 2.005) * 1e-6)
+        dec[window] = 1.2 - dec[window]
+    return {"time": time, "v(sense)": held(time, starts, sense), "v(dec)": dec}
+
+
+def test_comparator_lsb_and_trips():
+    figures = measure.comparator_figures(comparator_waves(0.5, 0.3), measure.COMPARATOR_TIMING)
+    assert figures["lsb_mv"] == pytest.approx(0.5, abs=0.005)
+    assert figures["trip_zero_mv"] == pytest.approx(-0.3, abs=0.08)
+    assert figures["trip_plus_mv"] == pytest.approx(-15.8, abs=0.08)
+    assert figures["trip_minus_mv"] == pytest.approx(15.2, abs=0.08)
+    assert figures["range_mv"] == pytest.approx(15.5, abs=0.15)
+    assert figures["flip_code_pos"] == 14
+    assert figures["flip_code_neg"] == 16
+
+
+def test_comparator_smaller_lsb():
+    figures = measure.comparator_figures(comparator_waves(0.45, -0.35), measure.COMPARATOR_TIMING)
+    assert figures["lsb_mv"] == pytest.approx(0.45, abs=0.005)
+    assert figures["trip_zero_mv"] == pytest.approx(0.35, abs=0.08)
+    assert figures["flip_code_pos"] == 17
+    assert figures["flip_code_neg"] == 16
+
+
+def test_comparator_half_lsb_leaves_the_ramps():
+    with pytest.raises(measure.MeasureError):
+        measure.comparator_figures(comparator_waves(0.25, 0.0), measure.COMPARATOR_TIMING)
+
+
+def test_comparator_undecided_clock_near_the_trip():
+    waves = comparator_waves(0.5, 0.0, glitch_at=[89, 90])
+    figures = measure.comparator_figures(waves, measure.COMPARATOR_TIMING)
+    assert figures["trip_zero_mv"] == pytest.approx(0.075, abs=0.01)
+    assert figures["undecided_mv"] == pytest.approx(0.15, abs=0.01)
+
+
+def test_comparator_swapped_trim_sign_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.comparator_figures(comparator_waves(0.5, 0.0, trim_sign=-1), measure.COMPARATOR_TIMING)
+
+
+def test_comparator_glitch_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.comparator_figures(comparator_waves(0.5, 0.0, glitch_at=80), measure.COMPARATOR_TIMING)
+
+
+def test_comparator_flip_before_the_next_strobe_fails():
+    with pytest.raises(measure.MeasureError, match="between strobes"):
+        measure.comparator_figures(comparator_waves(0.5, 0.0, flip_in_p2=20), measure.COMPARATOR_TIMING)
+
+
+def test_comparator_without_decisions_fails():
+    waves = comparator_waves(0.5, 0.0)
+    waves["v(dec)"] = np.zeros(len(waves["time"]))
+    with pytest.raises(measure.MeasureError):
+        measure.comparator_figures(waves, measure.COMPARATOR_TIMING)
+
+
+def test_comparator_missing_column_fails():
+    waves = comparator_waves(0.5, 0.0)
+    del waves["v(sense)"]
+    with pytest.raises(measure.MeasureError):
+        measure.comparator_figures(waves, measure.COMPARATOR_TIMING)

@@ -18,7 +18,7 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
            |  | relay in test     +-------------[C] own switches <-------+               |
            +--|------------------------------------------------------------------------+
               |                        V1, V2
-              +-- clkgen relay <-- comparator (sense V1 + 0.16 V2, auto-zeroed) --> OSC
+              +-- clkgen relay <-- comparator (sense V1 + V2/6, auto-zeroed, trimmed) --> OSC
  CLK, PD, TEST --> clkgen: p1/p2, early copies, reset, test decode --> every switch
  bias: beta multiplier, start-up, biasok --> OTA1, OTA2, comparator;  VREF --> common mode
 ```
@@ -48,6 +48,15 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   sides, from the decision. A relay step then moves V1 by G/D of the step in the direction of the
   decision just made, which the loop needs to oscillate near the formula's frequency. The
   comparator decides as p2 falls and the relay moves at the next p2 rising edge.
+- The comparator senses V1 + V2/6 on whole units (Cs1 = 6 and Cs2 = 1 a side). Its offset trim
+  (trim5 the sign, trim4 to trim0 the magnitude) moves one 100 fF unit per bit beside Cs1 from
+  VREF in p1 to a tap 2^k x 3 mV below VREF in p2, which is 2^k x 0.5 mV at V1. The n side moves
+  for a positive trim and the p side for a negative one. The taps are on an rppd string from
+  VREF that draws about 1 uA, and only while the comparator is enabled. The output latch takes
+  its set inputs only in p1, so the decision holds through the relay's sampling edge.
+- The OTA's folding sinks are wide (22.4 and 11.2 um at 4 um) so that their Vdsat stays under
+  the fold level when hot. The fold reference is a sink replica pushed into triode plus an rppd
+  drop, which follows the sinks' Vdsat over corners.
 - Power-down and reset tie the virtual grounds to VSS and short each output pair, so every wake
   starts from zero. The relay register is set during reset and its first update is forced low, so
   the self-test starts even when TEST is already high at wake-up.
