@@ -250,20 +250,20 @@ xmlrxp xp stb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmlrxn xn stb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * OUTPUT LATCH
-* q = nor(lp, qb, enb) and qb = nor(ln, q), so dec is low while disabled. The set inputs only act
-* while lat is high: when the latch resets at the start of p2, the input step kicks both stage
-* outputs low and one latch node can rise for a moment, which flipped dec at the fast corner.
+* q = nor(lp, qb, enb) and qb = nor(ln, q), so dec is low while disabled. The set inputs act only
+* in the auto-zero phase, after the latch has decided. At the start of p2 the input step kicks the
+* latch before its reset takes over, and at the fast corner that flipped dec until the next strobe.
 xmqp1 q1 lp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmqp2 q2 enb q1 vdd sg13_lv_pmos w=1u l=0.13u
 xmqp3 q qb q2 vdd sg13_lv_pmos w=1u l=0.13u
 xmqn1 q lp qs vss sg13_lv_nmos w=0.5u l=0.13u
-xmqs qs lat vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmqs qs az vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmqn2 q enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmqn3 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmbp1 qb1 ln vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmbp2 qb q qb1 vdd sg13_lv_pmos w=1u l=0.13u
 xmbn1 qb ln qbs vss sg13_lv_nmos w=0.5u l=0.13u
-xmbs qbs lat vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmbs qbs az vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmbn2 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmdp dec qb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmdn dec qb vss vss sg13_lv_nmos w=0.5u l=0.13u
