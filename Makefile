@@ -3,7 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ratios unit test signoff clean
+KLAYOUT ?= klayout
+
+.PHONY: all ratios layout unit test signoff clean
 
 # Whole circuit at typical: gain and self-test figures
 all: ratios
@@ -16,10 +18,16 @@ benches/ratios.inc: design/ratios.py
 	mkdir -p build
 	$(PYTHON) design/ratios.py --spice $@ > build/ratios.txt
 
+# Drawn core, from the kit's PCells
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ratios
+signoff: ratios layout
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: ratios unit signoff

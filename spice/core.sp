@@ -255,29 +255,4 @@ xprv2 v2p rstb v2n vdd sg13_lv_pmos w=2u l=0.13u
 * dozen bottom plates, so it gets 1 pF of its own here.
 xcvref vref vss cap_cmim w=26u l=26u
 
-* WIRE ESTIMATES
-cw1 vg1p vss 15f
-cw2 vg1n vss 15f
-cw3 vg2p vss 15f
-cw4 vg2n vss 15f
-cw5 v1p vss 30f
-cw6 v1n vss 30f
-cw7 v2p vss 30f
-cw8 v2n vss 30f
-cw9 bgp vss 5f
-cw10 tgp vss 3f
-cw11 bgn vss 5f
-cw12 tgn vss 3f
-cw13 bcp vss 5f
-cw14 tcp vss 3f
-cw15 bcn vss 5f
-cw16 tcn vss 3f
-cw17 bap vss 5f
-cw18 tap vss 3f
-cw19 ban vss 5f
-cw20 tan vss 3f
-cw21 bfp vss 5f
-cw22 tfp vss 3f
-cw23 bfn vss 5f
-cw24 tfn vss 3f
 .ends core

@@ -71,11 +71,4 @@ xsrcp2 refcp phb cmc vss sg13_lv_nmos w=0.5u l=0.13u
 xsrcn1 refcn pha vbn vss sg13_lv_nmos w=0.5u l=0.13u
 xsrcn2 refcn phb cmc vss sg13_lv_nmos w=0.5u l=0.13u
 
-* WIRE ESTIMATES
-cwfn foldn vss 5f
-cwfp foldp vss 5f
-cwon outn vss 10f
-cwop outp vss 10f
-cwcm cmc vss 3f
-
 .ends ota
