@@ -175,6 +175,15 @@ DEVICE_GAP = 0.6
 GRID = 0.005
 TAP_SPACING = 15.0        # latch-up: every active within 20 um of a tap
 
+# Top plates and virtual grounds are kept off the bottom-plate wires: in every channel and in
+# the trunk corridor they are grouped together, with a vss track between them and the rest.
+QUIET = ["vg1p", "vg1n", "vg2p", "vg2n", "tgp", "tgn", "tcp", "tcn", "tap", "tan", "tfp", "tfn"]
+
+
+def quiet_rank(net):
+    return 0 if net in QUIET else 1 if net == "vss" else 2
+
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "core.gds")
 
@@ -253,7 +262,9 @@ class Row:
         for pin in self.pins:
             if pin[3] == side and pin[0] not in found:
                 found.append(pin[0])
-        return found
+        if any(net in QUIET for net in found) and "vss" not in found:
+            found.append("vss")
+        return sorted(found, key=lambda net: (quiet_rank(net), found.index(net)))
 
 
 def mos_piece(row, kind, nets, w, l, fingers, x, y):
@@ -476,7 +487,8 @@ for index, row in enumerate(rows):
         for net, track_y in zip(row.nets(side), ys):
             channels.setdefault(net, []).append((index, side, track_y))
 
-trunk_nets = sorted(net for net, found in channels.items() if len(found) > 1 or net in CORE_PORTS)
+trunk_nets = sorted((net for net, found in channels.items() if len(found) > 1 or net in CORE_PORTS),
+                    key=lambda net: (-quiet_rank(net), net))
 corridor = max(row.width for row in rows) + 2.0
 trunk_x = {net: corridor + i * TRACK_PITCH for i, net in enumerate(trunk_nets)}
 
@@ -494,6 +506,8 @@ for index, row in enumerate(rows):
             via("Via2" if strap == "Metal2" else "Via3", x, ty)
             left, right = spans.get(net, (x, x))
             spans[net] = (min(left, x), max(right, x))
+        if "vss" in track and spans:
+            spans["vss"] = (min(left for left, _ in spans.values()), 0.0)
         for net, (left, right) in spans.items():
             if net in trunk_x:
                 right = trunk_x[net]
