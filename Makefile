@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT ?= klayout
 
-.PHONY: all ratios layout unit test signoff clean
+.PHONY: all ratios layout snapshot unit test signoff clean
 
 # Whole circuit at typical: gain and self-test figures
 all: ratios
@@ -23,6 +23,9 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+snapshot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/snapshot.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

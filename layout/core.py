@@ -445,26 +445,28 @@ def core_rename(net):
     return net
 
 
-builders = []
+builders = []                 # (group, row builder)
 for index in range(ARRAY_ROWS + 2):
-    builders.append(lambda y, index=index: cap_row(array_caps(index), y, pitch=UNIT + 1.8))
-builders.append(lambda y: cap_row([("vref", "vss", VREF_CAP)], y))
-builders.append(lambda y: mos_row("n", CORE_MOS, CORE_NMOS_ROW, core_rename, y))
-builders.append(lambda y: mos_row("p", CORE_MOS, CORE_PMOS_ROW, core_rename, y))
+    builders.append(("core", lambda y, index=index: cap_row(array_caps(index), y, pitch=UNIT + 1.8)))
+builders.append(("core", lambda y: cap_row([("vref", "vss", VREF_CAP)], y)))
+builders.append(("core", lambda y: mos_row("n", CORE_MOS, CORE_NMOS_ROW, core_rename, y)))
+builders.append(("core", lambda y: mos_row("p", CORE_MOS, CORE_PMOS_ROW, core_rename, y)))
 for instance in OTAS:
     rename = ota_rename(instance)
-    builders.append(lambda y, r=rename: cap_row([(r(p), r(m), s) for p, m, s in OTA_CAPS.values()], y))
-    builders.append(lambda y, r=rename: res_row(OTA_RES, r, y))
-    builders.append(lambda y, r=rename: mos_row("n", OTA_MOS, SINK_ROW, r, y))
-    builders.append(lambda y, r=rename: mos_row("n", OTA_MOS, OTA_NMOS_ROW, r, y))
-    builders.append(lambda y, r=rename: mos_row("p", OTA_MOS, OTA_PMOS_ROW, r, y))
-    builders.append(lambda y, r=rename: mos_row("p", OTA_MOS, PAIR_ROW, r, y))
+    builders += [
+        (instance, lambda y, r=rename: cap_row([(r(p), r(m), s) for p, m, s in OTA_CAPS.values()], y)),
+        (instance, lambda y, r=rename: res_row(OTA_RES, r, y)),
+        (instance, lambda y, r=rename: mos_row("n", OTA_MOS, SINK_ROW, r, y)),
+        (instance, lambda y, r=rename: mos_row("n", OTA_MOS, OTA_NMOS_ROW, r, y)),
+        (instance, lambda y, r=rename: mos_row("p", OTA_MOS, OTA_PMOS_ROW, r, y)),
+        (instance, lambda y, r=rename: mos_row("p", OTA_MOS, PAIR_ROW, r, y)),
+    ]
 
 # Each row is drawn once at a trial height to learn its channel nets, then cleared and drawn in place.
 CLEARANCE = {"n": 0.9, "p": 0.9, "cap": 2.6, "res": 0.9}
 rows = []
 y = 0.0
-for build in builders:
+for group, build in builders:
     trial = layout.create_cell("trial")
     saved, top = top, trial
     probe = build(0.0)
@@ -474,6 +476,7 @@ for build in builders:
     base = y + 0.6 + max(below - 1, 0) * TRACK_PITCH + CLEARANCE[probe.kind]
     row = build(base)
     row.base = base
+    row.group = group
     row.below = [base - CLEARANCE[row.kind] - i * TRACK_PITCH for i in range(below)]
     first_up = base + row.height + 0.9
     row.above = [first_up + i * TRACK_PITCH for i in range(above)]
@@ -487,10 +490,20 @@ for index, row in enumerate(rows):
         for net, track_y in zip(row.nets(side), ys):
             channels.setdefault(net, []).append((index, side, track_y))
 
+# Nets inside one OTA get their trunks beside that OTA, which keeps the fold and booster nodes short.
+def home(net):
+    groups = {rows[index].group for index, _, _ in channels[net]}
+    return groups.pop() if len(groups) == 1 and net not in CORE_PORTS else "core"
+
+
 trunk_nets = sorted((net for net, found in channels.items() if len(found) > 1 or net in CORE_PORTS),
                     key=lambda net: (-quiet_rank(net), net))
-corridor = max(row.width for row in rows) + 2.0
-trunk_x = {net: corridor + i * TRACK_PITCH for i, net in enumerate(trunk_nets)}
+trunk_x = {}
+for group in ["core"] + list(OTAS):
+    members = [net for net in trunk_nets if home(net) == group]
+    widths = [row.width for row in rows if group == "core" or row.group == group]
+    corridor = max(widths) + 2.0
+    trunk_x.update({net: corridor + i * TRACK_PITCH for i, net in enumerate(members)})
 
 for index, row in enumerate(rows):
     for side, ys in (("down", row.below), ("up", row.above)):

@@ -1,0 +1,18 @@
+import os
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "layout", "core.gds")
+PNG = os.path.join(ROOT, "doc", "core_layout.png")
+PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+view = pya.LayoutView()
+view.load_layout(GDS, False)
+view.load_layer_props(PROPERTIES)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(PNG, 560, 960)
+print("wrote", PNG)

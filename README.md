@@ -61,6 +61,29 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   the PSP devices' Newton iterate diverges on a sharp phase edge and ngspice stops with
   "timestep too small".
 
+## Layout
+
+The core is drawn by `layout/core.py`, a klayout.db script that places the kit's PCells one at a
+time and wires them in drawn metal (`make layout` writes `build/layout/core.gds`, `make snapshot`
+redraws `doc/core_layout.png`). Device sizes sit in tables at the top of the script and must follow
+`spice/core.sp` and `spice/ota.sp`, which LVS checks.
+
+- Devices stand in rows. Gates drop on Metal2 to a channel of Metal3 tracks below the row, drains
+  and sources rise to one above it, and a vertical Metal4 trunk for each net on the right joins the
+  channels. The ports are labelled on these trunks.
+- Each side's 80 units of the capacitor array (D, B, G, C, A and F) fill an 8 by 10 grid in
+  mirrored pairs about its centre, so every ratio is common-centroid. A ring of dummy units, both
+  plates on VSS, surrounds each grid. Top plates leave on TopMetal1 and drop through TopVia1 beside
+  the bottom plate.
+- Top plates and virtual grounds are grouped in every channel and at the right of the trunks, with
+  a VSS track between them and the bottom-plate wires. With the two plates' tracks side by side, G
+  coupled 16 fF a unit across itself against about 0.9 fF for D and B, a 9% ratio error.
+- Each OTA's input pair is interdigitated (tail halves at the ends, ABBA in pieces of two fingers)
+  and its folding sinks are common-centroid, one finger a piece.
+- Substrate and n-well ties are placed at least every 15 um along each row for latch-up. The
+  n-well tie sits mid-row, because its buried layer must lie inside the one the DRC deck derives
+  from the well.
+
 ## Commands
 
 - `make` runs the whole circuit at the typical corner and prints the gain and self-test figures.
