@@ -79,7 +79,7 @@ the reset is released. It runs in every transient through `d_cosim` and Icarus
 | port | direction | function |
 |---|---|---|
 | clk | input | CLK; every register moves on its falling edge, between p1 and p2 |
-| en | input | clock generator's `en`; low clears the controller at the next falling edge |
+| en | input | clock generator's `en`; low clears the controller at once |
 | osc | input | comparator decision, 1 when the trimmed sense is positive |
 | run | output | low holds the relay at its reset level; rises once, after the trim |
 | trim[5:0] | output | sign and magnitude of the offset trim at the comparator input, held through the count |
@@ -98,6 +98,29 @@ the reset is released. It runs in every transient through `d_cosim` and Icarus
 - The trim LSB is 0.5 mV referred to V1 (range +-15.5 mV, 6.1 sigma of the sense offset). The
   calculator chose the hold as the longest whose time-out still ends by clock 300, and checked
   that it settles the held sense to a quarter LSB by the last trim decision.
+
+## Layout
+
+The core is drawn by `layout/core.py`, a klayout.db script that places the kit's PCells one at a
+time and wires them in drawn metal (`make layout` writes `build/layout/core.gds`, `make snapshot`
+redraws `doc/core_layout.png`). Device sizes sit in tables at the top of the script and must follow
+`spice/core.sp` and `spice/ota.sp`, which LVS checks.
+
+- Devices stand in rows. Gates drop on Metal2 to a channel of Metal3 tracks below the row, drains
+  and sources rise to one above it, and a vertical Metal4 trunk for each net on the right joins the
+  channels. The ports are labelled on these trunks.
+- Each side's 80 units of the capacitor array (D, B, G, C, A and F) fill an 8 by 10 grid in
+  mirrored pairs about its centre, so every ratio is common-centroid. A ring of dummy units, both
+  plates on VSS, surrounds each grid. Top plates leave on TopMetal1 and drop through TopVia1 beside
+  the bottom plate.
+- Top plates and virtual grounds are grouped in every channel and at the right of the trunks, with
+  a VSS track between them and the bottom-plate wires. With the two plates' tracks side by side, G
+  coupled 16 fF a unit across itself against about 0.9 fF for D and B, a 9% ratio error.
+- Each OTA's input pair is interdigitated (tail halves at the ends, ABBA in pieces of two fingers)
+  and its folding sinks are common-centroid, one finger a piece.
+- Substrate and n-well ties are placed at least every 15 um along each row for latch-up. The
+  n-well tie sits mid-row, because its buried layer must lie inside the one the DRC deck derives
+  from the well.
 
 ## Commands
 
