@@ -50,7 +50,7 @@ test: ratios rtl unit signoff
 	@cat signoff/pending
 
 # Block benches at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES := startup stability clkgen gain
+CROSSING_BENCHES := startup stability clkgen comparator gain
 
 crossings: ratios rtl
 	mkdir -p build/crossings

@@ -139,6 +139,34 @@ Static supply current
    typical in a per-block run). The tails are now clamped to VSS like every other
    preamplifier node, so no branch conducts while the comparator is disabled.
 
+Self-test controller in the transient
+-------------------------------------
+
+trtol cut by the controller
+   With the controller in the circuit as a `d_cosim` device, ngspice printed "Reducing trtol to
+   1 for xspice 'A' devices" and applied that to the whole circuit, which multiplies the
+   timepoints. Every deck that holds the controller now sets `xtrtol=30` before the transient,
+   and the log then reads "Override trtol to 30".
+
+Undefined controller outputs during the supply ramp
+   The first self-test record with the controller stopped with "timestep too small" at 0.348 us,
+   while VDD was still ramping. Until the first falling clock edge the bridge drove every
+   controller output at half the final supply, above the ramping VDD. The controller now clears
+   asynchronously while en is low, so its outputs are low from the start (`controller` bench,
+   `early_mv = 0`).
+
+Sense ratio of 6 to 1
+   With Cs1 = 6 and Cs2 = 1 units the calculator's sweep left 65 of 4500 cases (300 offset seeds,
+   five losses, three weights) out of the window, every one at 2% loss, down to 204 clocks,
+   because the trim leaves up to one LSB and w = 1/6 tolerates only 0.05% of Vr there. Cs1 = 7
+   left 4 of 4500. The comparator now has 7 units, and its trim taps are 3.5 mV apart so the LSB
+   stays 0.5 mV at V1 (0.495 to 0.498 mV over the three corners in the `comparator` bench).
+
+Decision glitch at p2 rising
+   At the fast corner the comparator's decision flipped for a few ns at each p2 rising edge, where
+   the relay register samples it, because the latch reset and the input step both start there.
+   The output latch now takes its set inputs only in p1.
+
 Open failures
 -------------
 

@@ -40,7 +40,7 @@ xrdb yr1 yr2 vss rppd w=0.5u l=36u b=0
 xrdc yr2 yr3 vss rppd w=0.5u l=36u b=0
 xrdd yr3 vss vss rppd w=0.5u l=36u b=0
 xmdc y pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcy y vss cap_cmim w=5.8u l=5.8u                         ; 50 fF, keeps y low on a ramp
+xcy y vss cap_cmim w=8.2u l=8.2u                         ; 100 fF, keeps y low on a ramp
 
 * BIASOK GATING
 xmyp yb y vdd vdd sg13_lv_pmos w=0.5u l=0.5u
