@@ -71,17 +71,18 @@ CORE_MOS = {
 OTA_MOS = {
     "xmref": ("p", "ib", "ib", "vdd", "vdd", 5, 1, 1),
     "xmbn": ("p", "vbn", "ib", "vdd", "vdd", 5, 1, 1),
-    "xmdn": ("n", "vbn", "vbn", "vss", "vss", 2.4, 4, 1),
+    "xmdn": ("n", "vbn", "vbn", "vss", "vss", 4.8, 4, 1),
     "xmbf": ("p", "vfr", "ib", "vdd", "vdd", 2.5, 1, 1),
-    "xmbp": ("n", "vpc", "vbn", "vss", "vss", 2.4, 4, 1),
+    "xmfr": ("n", "vfm", "vbn", "vss", "vss", 3.6, 4, 1),
+    "xmbp": ("n", "vpc", "vbn", "vss", "vss", 4.8, 4, 1),
     "xmdp": ("p", "vpc", "vpc", "vpr", "vdd", 5, 1, 1),
     "xmtail": ("p", "tail", "ib", "vdd", "vdd", 50, 1, 10),
     "xmin1": ("p", "foldn", "inp", "tail", "vdd", 48, 1, 12),
     "xmin2": ("p", "foldp", "inn", "tail", "vdd", 48, 1, 12),
-    "xmsn1": ("n", "foldn", "vbn", "vss", "vss", 11.2, 4, 4),
-    "xmsn2": ("n", "foldn", "cmc", "vss", "vss", 5.6, 4, 2),
-    "xmsp1": ("n", "foldp", "vbn", "vss", "vss", 11.2, 4, 4),
-    "xmsp2": ("n", "foldp", "cmc", "vss", "vss", 5.6, 4, 2),
+    "xmsn1": ("n", "foldn", "vbn", "vss", "vss", 22.4, 4, 8),
+    "xmsn2": ("n", "foldn", "cmc", "vss", "vss", 11.2, 4, 4),
+    "xmsp1": ("n", "foldp", "vbn", "vss", "vss", 22.4, 4, 8),
+    "xmsp2": ("n", "foldp", "cmc", "vss", "vss", 11.2, 4, 4),
     "xmcn": ("n", "outn", "gatn", "foldn", "vss", 5, 1, 1),
     "xmcp": ("n", "outp", "gatp", "foldp", "vss", 5, 1, 1),
     "xmtn": ("p", "srcn", "ib", "vdd", "vdd", 10, 1, 2),
@@ -112,22 +113,24 @@ OTA_MOS = {
     "xsrcn2": ("n", "refcn", "phb", "cmc", "vss", 0.5, 0.13, 1),
 }
 
+UNIT = 8.2                # 100 fF cap_cmim side
+
 # cap_cmim: top plate (PLUS), bottom plate, side (um)
 OTA_CAPS = {
-    "xcbn": ("gatn", "vss", 6),
-    "xcbp": ("gatp", "vss", 6),
-    "xcsp": ("cmc", "outp", 6),
-    "xcsn": ("cmc", "outn", 6),
-    "xcrp1": ("refcp", "refop", 6),
-    "xcrp2": ("refcp", "refop", 6),
-    "xcrn1": ("refcn", "refon", 6),
-    "xcrn2": ("refcn", "refon", 6),
+    "xcbn": ("gatn", "vss", UNIT),
+    "xcbp": ("gatp", "vss", UNIT),
+    "xcsp": ("cmc", "outp", UNIT),
+    "xcsn": ("cmc", "outn", UNIT),
+    "xcrp1": ("refcp", "refop", UNIT),
+    "xcrp2": ("refcp", "refop", UNIT),
+    "xcrn1": ("refcn", "refon", UNIT),
+    "xcrn2": ("refcn", "refon", UNIT),
 }
 
-# rhigh: ends, w, l (um)
+# resistors: PCell, ends, w, l (um)
 OTA_RES = {
-    "xrf": ("vfr", "vss", 0.5, 62),
-    "xrp": ("vdd", "vpr", 0.5, 31),
+    "xrf": ("rppd", "vfr", "vfm", 0.5, 210),
+    "xrp": ("rhigh", "vdd", "vpr", 0.5, 31),
 }
 
 OTA_PORTS = ["inp", "inn", "outp", "outn", "vdd", "vss", "ib", "vref", "pha", "phab", "phb", "phbb", "rst"]
@@ -140,7 +143,6 @@ CORE_PORTS = ["inp", "inn", "v1p", "v1n", "v2p", "v2n", "vref", "ib1", "ib2",
               "p1", "p1b", "p1e", "p2", "p2b", "p2e", "gs", "gsb", "gse", "gx", "gxb", "gxe",
               "rp", "rpb", "rn", "rnb", "rst", "rstb", "vdd", "vss"]
 
-UNIT = 8.2                # 100 fF cap_cmim side
 VREF_CAP = 26             # 1 pF decoupling
 ARRAY_ROWS, ARRAY_COLS = 8, 10
 # units a side, top plate and bottom plate nets for the p side; the n side swaps p and n
@@ -156,13 +158,13 @@ ARRAY = {
 # PLACEMENT
 # A row lists (device, fingers of this piece); pieces of one device are wired in parallel.
 PAIR_ROW = [("xmtail", 5)] + [("xmin1", 2), ("xmin2", 2), ("xmin2", 2), ("xmin1", 2)] * 3 + [("xmtail", 5)]
-SINK_ROW = [(name, 1) for name in ["xmsn1", "xmsp1", "xmsn2", "xmsp2", "xmsn1", "xmsp1",
+SINK_ROW = [(name, 2) for name in ["xmsn1", "xmsp1", "xmsn2", "xmsp2", "xmsn1", "xmsp1",
                                    "xmsp1", "xmsn1", "xmsp2", "xmsn2", "xmsp1", "xmsn1"]]
 OTA_PMOS_ROW = [(name, OTA_MOS[name][7]) for name in
                 ["xmref", "xmbn", "xmbf", "xmdp", "xmtn", "xmpn", "xmpp", "xmtp", "xmbtn", "xmbin1",
                  "xmbin2", "xmbtp", "xmbip1", "xmbip2", "xsrop2", "xsrop4", "xsron2", "xsron4"]]
 OTA_NMOS_ROW = [(name, OTA_MOS[name][7]) for name in
-                ["xmdn", "xmbp", "xmcn", "xmcp", "xmbld1", "xmbld2", "xmblp1", "xmblp2", "xsrop1",
+                ["xmdn", "xmfr", "xmbp", "xmcn", "xmcp", "xmbld1", "xmbld2", "xmblp1", "xmblp2", "xsrop1",
                  "xsrop3", "xsron1", "xsron3", "xsrcp1", "xsrcp2", "xsrcn1", "xsrcn2"]]
 CORE_NMOS_ROW = [(name, 1) for name, dev in CORE_MOS.items() if dev[0] == "n"]
 CORE_PMOS_ROW = [(name, 1) for name, dev in CORE_MOS.items() if dev[0] == "p"]
@@ -367,9 +369,10 @@ def cap_row(caps, y, pitch=None):
 def res_row(table, rename, y):
     row = Row("res")
     x = 0.0
-    for name, (end1, end2, w, l) in table.items():
-        cell = pcell("rhigh", w=micron(w), l=micron(l), b=0)
-        trans = pya.DTrans(pya.DTrans.R90, pya.DVector(x + l + 0.41 + 0.2, y + 0.2))
+    for name, (kind, end1, end2, w, l) in table.items():
+        cell = pcell(kind, w=micron(w), l=micron(l), b=0)
+        turned = pya.DTrans(pya.DTrans.R90) * cell.dbbox()
+        trans = pya.DTrans(pya.DTrans.R90, pya.DVector(x + 0.2 - turned.left, y + 0.2 - turned.bottom))
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         pads = [trans * pya.DBox(*b) for b in boxes(cell, "Metal1")]
         pads.sort(key=lambda box: box.center().x)
@@ -377,7 +380,7 @@ def res_row(table, rename, y):
             centre = pad.center()
             via("Via1", centre.x, centre.y)
             row.pins.append((net, centre.x, centre.y, "up", "Metal2"))
-        x += l + 2.0
+        x += turned.width() + 2.0
     row.height = 0.9
     row.width = x
     return row
@@ -498,12 +501,18 @@ def home(net):
 
 trunk_nets = sorted((net for net, found in channels.items() if len(found) > 1 or net in CORE_PORTS),
                     key=lambda net: (-quiet_rank(net), net))
+# The core corridor starts past every OTA corridor, because a long resistor can make an OTA row
+# the widest one.
 trunk_x = {}
-for group in ["core"] + list(OTAS):
+corridor_end = 0.0
+for group in list(OTAS) + ["core"]:
     members = [net for net in trunk_nets if home(net) == group]
     widths = [row.width for row in rows if group == "core" or row.group == group]
     corridor = max(widths) + 2.0
+    if group == "core":
+        corridor = max(corridor, corridor_end + 2.0)
     trunk_x.update({net: corridor + i * TRACK_PITCH for i, net in enumerate(members)})
+    corridor_end = max(corridor_end, corridor + len(members) * TRACK_PITCH)
 
 for index, row in enumerate(rows):
     for side, ys in (("down", row.below), ("up", row.above)):
