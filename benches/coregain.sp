@@ -14,6 +14,8 @@ binn inns 0 v = 0.55 - 0.5*(0.15 + 0.05*sin(6.283185307*20k*time))
 
 .control
 set num_threads=1
+* The controller is an XSPICE device, and ngspice would cut trtol to 1 for the whole circuit.
+set xtrtol=30
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn)
