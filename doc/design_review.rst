@@ -93,8 +93,8 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
        the relay, so the step reverses the sense at the next strobe.
      - blocks every self-test row
      - The relay register follows the decision.
-     - `selftest` bench at every corner (54 clocks at typical and fast, schematic). The short deck
-       that forces one decision and prints the signs is open.
+     - `selftest` bench at every corner; `loopsign` deck and its row `loop_sign` at every corner
+       (a relay step after a forced decision of 1 moves V1 by +148 mV at typical, schematic).
    * - "Timestep too small": a Newton iterate goes to NaN in the PSP devices on a sharp phase
        edge reached without a breakpoint. Gain at slow, power at fast and every self-test run
        stopped.
@@ -110,19 +110,21 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
    * - OTA offsets put about 2.6 mV sigma at the sense point, against a window of +-0.40% of Vr.
      - blocks self-test under mismatch
      - A signed trim at the comparator input: 100 fF units beside Cs1 move in p2 to taps of an
-       rppd string from VREF, 0.5 mV a step at V1 and +-15.5 mV in all. The controller that sets
-       it is open.
+       rppd string from VREF, 0.5 mV a step at V1 and about +-15.4 mV in all, set by the
+       controller's successive-approximation search during the hold.
      - `comparator` bench at every corner (LSB, trip points of both signs, disabled current);
        `selftest` bench on 10 seeds (`selftest_freq_mismatch`, pending).
    * - TEST entry is asynchronous and overdrives OTA1; the relay clock can get a runt pulse.
      - blocks self-test rows
-     - Open. Both TEST edges through the synchronous reset.
-     - Pending bench case `selftest_entry_phases`.
+     - TEST is sampled at CLK rising and again a clock later; while the samples differ the reset is
+       cleared, and the second sample drives the whole test decode inside that reset.
+     - `clkgen` bench (reset at both TEST edges, decode and relay sequence); `selftest` bench
+       enters from a running filter with a tone. Entry at several phases is pending.
    * - The folding sinks sit at the triode edge when hot.
      - costs margin
      - Sinks twice as wide at the same length; the fold reference is a sink replica in triode plus
        an rppd drop, so it follows the sinks' Vdsat (36 to 48 mV above it at the three corners).
-     - Operating points of the `stability` bench; OTA block runs at the crossings (not built).
+     - Operating points of the `stability` bench; `stability` at the crossings (`make crossings`).
    * - The stability bench uses an ideal bias current and OTA1's p2 load only.
      - costs margin
      - The bench runs the real bias block, OTA1 integrating in p1 and holding in p2 with the
@@ -130,23 +132,24 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
      - `stability` bench at every corner.
    * - Whole-circuit simulation costs 6.5 CPU-s per simulated us.
      - blocks CI time
-     - Partly fixed. A clock generator with 141 devices in place of 212 whose edges end within
-       21 ns, so the breakpoint grid spans 30 ns; the disabled comparator no longer conducts.
-       4.6 CPU-s per us at typical, against the target of 3.
+     - Partly fixed. A clock generator whose edges end within 21 ns, so the breakpoint grid spans
+       30 ns; the disabled comparator no longer conducts. The trim, the TEST samplers and the
+       controller brought it back to 4.8 CPU-s per us at typical, against the target of 3
+       (pending).
      - CPU time of every whole-circuit run, in its log and in the README.
    * - Non-overlap of 6.1 ns at slow against the budget of 10 ns; stale comments; the power-down
        current read while the OTA bias still decays.
      - minor
-     - Non-overlap 11.7 ns at slow with the present clock generator; the OTA's resistor comment
-       mended. The stability bench's comment and the power-down reading are open.
+     - Non-overlap 11.7 ns at slow with the present clock generator; the stale comments mended;
+       the power bench also prints the floor over the last 2 us (`ipd_floor_ua`).
      - `clkgen` block bench at every corner; `power` bench.
    * - The comparator's V2 sense capacitor is 82 fF and the OTAs' CMFB and booster capacitors
        55 fF, under the 100 fF unit.
      - blocks the capacitor rule
-     - Sense caps of 6 and 1 units a side (w = 1/6); CMFB sense, refresh and booster caps of
-       100 fF units. The bias block's 50 fF detector cap is still under the unit. Note that the
-       calculator keeps 0.40% of Vr at w = 0.16 but only 0.05% once w = 1/6 moves by 2%.
-     - Netlist check of every cap_cmim (not built).
+     - Sense caps of 7 and 1 units a side (w = 1/7), chosen by the calculator's sweep over 6:1
+       (65 of 4500 cases out of the window against 4); CMFB sense, refresh and booster caps and
+       the bias block's detector cap of 100 fF units.
+     - `tests/test_netlists.py` checks every cap_cmim of `spice/` and the sense caps' units.
    * - At the fast corner the comparator's decision flipped for a few ns at every p2 rising edge,
        where the relay register samples it: the latch reset and the input step both start there.
      - blocks self-test rows
@@ -154,5 +157,62 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
      - `comparator` bench at fast (a flipped decision fails its measurement).
    * - The counter would be released before the loop starts.
      - blocks self-test pass
-     - Open. Counter clear until the forced reversal.
-     - Counter bench (not built).
+     - The controller ignores OSC until the reversal, and the OSC pin is held low until then.
+     - `tests/test_controller.py` (OSC toggling before the reversal); `clkgen` bench
+       (`osc_hold_mv`).
+
+Review of the changed self-test plan
+------------------------------------
+
+The plan's self-test and mode changes that followed the first review were read again against the
+specification, with the netlists traced and the calculator run. The findings are listed in the
+same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 30 38
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The comparator is non-inverting and the relay took the inverted decision, so with G held
+       the relay step reversed the sense at every clock (the 500 kHz lock). The calculator
+       treated the held G as inverting.
+     - blocks every self-test row
+     - The relay follows the decision. The calculator takes the netlist's polarity and writes it
+       into its include.
+     - `loopsign` deck (forces one decision; its measurement fails when the V1 step or the sense
+       step disagrees with the calculator), run by `make test`; `tests/test_ratios.py` shows the
+       2-clock lock for the opposite polarity.
+   * - A sense level stored once on capacitors is wiped by the comparator's per-clock auto-zero.
+     - blocks the self-test under mismatch
+     - No stored level. A signed 5-bit trim at the comparator input, set by successive
+       approximation in the controller while the relay is held, and held by logic through the
+       count.
+     - Calculator sweep of 300 offset seeds with loss and weight (`make sweep`); `selftest`
+       bench on 10 seeds.
+   * - A stored level droops at fast and 85 C (time constant about 34 us against a 2 ms count).
+     - blocks the self-test under mismatch
+     - As above; the trim is a logic state and cannot droop.
+     - `selftest` bench at fast.
+   * - Reset, hold, a skipped period and four periods need about 375 us against a 270 us cap.
+     - blocks self-test pass and CI time
+     - Hold of 40 clocks, 2 clocks a trim bit, count from the loop's first crossing after the
+       reversal with no skipped period; done by clock 300 from the reset release; the run is
+       320 us.
+     - `selftest` bench (`selftest.done_us`); CPU times in the README.
+   * - The counter is released before the loop starts, so decisions in the reset, hold and trim
+       reach it (188, 223 or 250 clocks on good dice).
+     - blocks self-test pass
+     - The controller is clear until en and ignores OSC until the reversal, and the OSC pin is
+       held low until the forced reversal.
+     - `tests/test_controller.py` (OSC toggling before the reversal); `clkgen` bench
+       (`osc_hold_mv`).
+   * - The TEST pin drove the test decode directly.
+     - blocks self-test rows
+     - TEST is sampled at CLK rising and again a clock later. While the samples differ the reset
+       is cleared, and the second sample drives the comparator enable, G's and C's switch modes
+       and the relay, inside the reset.
+     - `clkgen` bench (`rst_entry_ns`, `rst_release_test_ns`, `rst_exit_ns`, decode and relay
+       sequence); `selftest` bench enters from a running filter.

@@ -1,0 +1,117 @@
+Crossings
+=========
+
+The sign-off corners pair the slow process with cold and the fast process with hot. We ran each
+block's shortest bench once more, outside CI, at the crossings of the specification's ranges
+(`make crossings`, configuration `design/crossings.toml`, schematic netlists, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - fast_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - slow_passives_fast
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - fast_passives_slow
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+The rows are the specification's limits where a bench carries one and the block budgets
+elsewhere. A clock generator that works has its decode and relay sequence exact and a positive
+non-overlap, so those rows ask for that and for 3 ns of non-overlap.
+
+Results
+-------
+
+Every row was met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Limit
+     - Worst
+     - Where
+     - Range over the five crossings
+   * - startup
+     - start-up to 5% of the final current
+     - 20 us
+     - 1.02 us
+     - fast_cold
+     - 0.83 to 1.02 us
+   * - stability
+     - OTA1 phase margin, worst of its three phase and load cases
+     - 60 deg
+     - 77.2 deg
+     - fast_cold
+     - 77.2 to 86.6 deg
+   * - stability
+     - OTA2 phase margin
+     - 60 deg
+     - 83.8 deg
+     - fast_low
+     - 83.8 to 89.7 deg
+   * - stability
+     - common-mode loop phase margin
+     - 50 deg
+     - 75.5 deg
+     - slow_hot
+     - 75.5 to 77.5 deg
+   * - clkgen
+     - non-overlap, falling and rising clock edge
+     - 3 ns
+     - 4.95 and 4.90 ns
+     - fast_cold
+     - 4.90 to 13.9 ns
+   * - clkgen
+     - decode in filtering and test, relay sequence through reset, hold, reversal and three
+       decisions
+     - exact
+     - exact
+     - every crossing
+     - exact
+   * - comparator
+     - trim LSB referred to V1
+     - 0.55 mV
+     - 0.50 mV
+     - fast_cold
+     - 0.49 to 0.50 mV
+   * - comparator
+     - trim range referred to V1
+     - 11 mV
+     - 15.2 mV
+     - slow_hot
+     - 15.2 to 15.5 mV
+
+Not run
+-------
+
+- The core's shortest bench (the whole-circuit gain record, 140 us, about 12 CPU minutes a
+  crossing) was not run at the crossings. It stays listed in `signoff/pending`.
+- The clock generator's non-overlap at fast_cold (4.9 ns) is under the 10 ns that the plan
+  budgets at slow. That budget is for the slow corner, where the switches are slowest, and the
+  sign-off slow corner gives 11.7 ns.
