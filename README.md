@@ -18,9 +18,10 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
            |  | relay in test     +-------------[C] own switches <-------+               |
            +--|------------------------------------------------------------------------+
               |                        V1, V2
-              +-- clkgen relay <-- comparator (sense V1 + V2/6, auto-zeroed, trimmed) --> OSC
+              +-- clkgen relay <-- comparator (sense V1 + V2/7, auto-zeroed, trimmed) --> OSC
  CLK, PD, TEST --> clkgen: p1/p2, early copies, reset, test decode --> every switch
  bias: beta multiplier, start-up, biasok --> OTA1, OTA2, comparator;  VREF --> common mode
+ controller (SystemVerilog): en, decision --> run (relay hold), trim --> comparator; DONE, PASS
 ```
 
 ## Ports
@@ -34,7 +35,8 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
 | CLK | input | 1 MHz, 50% duty; p1 while high |
 | PD | input | 1 = power-down: no current, filter state reset |
 | TEST | input | 1 = oscillation self-test |
-| OSC | output | comparator decision, one per clock, to the self-test counter |
+| OSC | output | comparator decision, one per clock; low until the self-test loop starts |
+| DONE, PASS | output | self-test verdict from the controller; PASS = 1 only with a count in the band |
 
 ## Design
 
@@ -48,15 +50,21 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   sides, from the decision. A relay step then moves V1 by G/D of the step in the direction of the
   decision just made, which the loop needs to oscillate near the formula's frequency. The
   comparator decides as p2 falls and the relay moves at the next p2 rising edge.
-- The comparator senses V1 + V2/6 on whole units (Cs1 = 6 and Cs2 = 1 a side). Its offset trim
+- The comparator senses V1 + V2/7 on whole units (Cs1 = 7 and Cs2 = 1 a side), the cheapest
+  whole-unit ratio that the calculator's offset sweep found clearly better than 6 to 1. Its offset trim
   (trim5 the sign, trim4 to trim0 the magnitude) moves one 100 fF unit per bit beside Cs1 from
-  VREF in p1 to a tap 2^k x 3 mV below VREF in p2, which is 2^k x 0.5 mV at V1. The n side moves
+  VREF in p1 to a tap 2^k x 3.5 mV below VREF in p2, which is 2^k x 0.5 mV at V1. The n side moves
   for a positive trim and the p side for a negative one. The taps are on an rppd string from
-  VREF that draws about 1 uA, and only while the comparator is enabled. The output latch takes
+  VREF that draws about 1.2 uA, and only while the comparator is enabled. The output latch takes
   its set inputs only in p1, so the decision holds through the relay's sampling edge.
 - The OTA's folding sinks are wide (22.4 and 11.2 um at 4 um) so that their Vdsat stays under
   the fold level when hot. The fold reference is a sink replica pushed into triode plus an rppd
   drop, which follows the sinks' Vdsat over corners.
+- TEST is sampled at CLK rising and again one clock later. While the two samples differ the
+  reset is cleared, so both TEST edges reset the integrators for about two and a half clocks,
+  and the second sample, not the pin, drives the comparator enable, G's and C's switch modes and
+  the relay inside that reset. The relay register's clock is p2 gated by en and by the
+  controller's run, and OSC is held low until the forced reversal.
 - Power-down and reset tie the virtual grounds to VSS and short each output pair, so every wake
   starts from zero. The relay register is set during reset and its first update is forced low, so
   the self-test starts even when TEST is already high at wake-up.
@@ -127,6 +135,8 @@ redraws `doc/core_layout.png`). Device sizes sit in tables at the top of the scr
 - `make` runs the whole circuit at the typical corner and prints the gain and self-test figures.
 - `make test` regenerates the calculator's include, builds the controller, runs the unit tests and
   `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+- `make layout` draws the core (`build/layout/core.gds`); `make snapshot` redraws its picture.
+- `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`).
 - `make sweep` runs the calculator's offset-seed sweep of the self-test sequence (about 70 s) and
   keeps its output in `build/sweep.txt`.
 
@@ -135,29 +145,46 @@ machine (`signoff help` is its manual). Only a last line of `SIGNOFF PASS` is si
 row or part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 The project also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog
-(`iverilog`, `vvp` and the `ivlng` library that ngspice loads), Python 3 with numpy, and pytest,
-which `.ci/run` installs.
+(`iverilog`, `vvp` and the `ivlng` library that ngspice loads), KLayout with the kit's PCells,
+Python 3 with numpy, and pytest, which `.ci/run` installs.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from `make test` in a clean clone
-(`signoff run signoff/ermot.toml`, 55.6 minutes on 8 cores, verdict `SIGNOFF OPEN`) unless said.
-Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
+The figures below come from single `signoff sim` runs of the present circuit made while it was
+built (2026-12-23), on the schematic unless a line says otherwise. Typical is tt, 1.20 V, 27 C;
+slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C. CPU times are `rusage tranTime`, taken
+while other runs shared the machine.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| self-test verdict (`selftest.pass`) | 1 | 1 at typical, DONE at 309.5 us | `selftest`, typical, 2143 CPU-s for 320 us |
+| self-test frequency error (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) at typical | same run |
+| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.001 dB at typical | `gain`, typical 27 C, 669 CPU-s for 140 us |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.984 dB at typical | same run |
+| loop sign (`loopsign.sense_sign`) | 1 | 1; V1 steps +148.3 mV after a relay step that follows a decision of 1 | `loopsign`, typical, about 60 CPU-s |
+| comparator trim LSB and range, referred to V1 | 0.55 mV, 11 mV | 0.495 / 0.498 / 0.498 mV and +-15.35 / 15.2 / 15.35 mV (typical / slow / fast) | `comparator` |
+| comparator current, enabled and disabled | 15 uA, no branch | 8.3 uA and 1.3 nA typical, 12.6 uA and 48 nA fast | `comparator` |
+| OTA phase margins (`stability.pm1_deg`, `pm2_deg`, `pm_cm_deg`) | 60, 60, 50 deg | 80.3, 84.6, 76.0 typical; 88.9, 90.9, 78.4 slow; 75.9, 83.6, 77.5 fast | `stability` on the real bias block |
+| bias start-up (`startup.t_us`) | 20 us | 1.01 us typical, 1.04 slow, 0.85 fast | `startup` |
+| clock generator | exact sequence | reset at both TEST edges, held relay, forced reversal, decode and OSC gating as designed at typical and at the five crossings | `clkgen` |
+| drawn core | DRC, LVS | clean, 1.63e5 um2 | `signoff run signoff/core.toml --only lock,drc,lvs,pex` |
+
+The crossings of the block benches are in `doc/crossings.rst`. The gain at slow and fast, wake-up,
+power, noise, the mismatch seeds and the core's `coregain` rows on the present circuit come from
+the clean-clone `make test`, which takes longer than the present runs allowed to record here.
+
+Before the trim, the controller and the drawn core were added, the clean-clone `make test` of the
+previous circuit (55.6 minutes on 8 cores, `SIGNOFF OPEN`) gave, on the schematic:
 
 | figure | limit | result |
 |---|---|---|
 | DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.001 dB typical, -0.003 dB slow, -0.009 dB fast |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.981 to -2.989 dB at -40, 27 and 85 C at every corner |
-| the same under mismatch | -3.35 to -2.65 dB | -3.088 to -2.871 dB over 5 seeds at typical |
-| self-test frequency error (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) at typical, slow and fast |
-| the same under mismatch | +-3% | seeds 3, 6 and 9 at -3.6% (55 clocks), missed; seed 10 stops with "timestep too small" at 2.97 us; the nominal run and seeds 1, 2, 4, 5, 7 and 8 at -1.84% |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.981 to -2.989 dB at -40, 27 and 85 C at every corner; -3.088 to -2.871 dB over 5 seeds |
+| self-test frequency error | +-3% | -1.84% (54 clocks) at typical, slow and fast, with no trim |
 | wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 us typical, 58.0 us slow, 57.0 us fast |
 | supply current while filtering (`power.idd_ua`) | 200 uA | 82.3 uA at typical |
-| power-down current (`power.ipd_ua`) | 1 uA at fast | 0.367 uA at fast, read 10 to 20 us after PD rises |
-| OTA phase margins (`stability.pm1_deg`, `pm2_deg`, `pm_cm_deg`) | 60, 60, 50 deg | 84.9, 85.5, 90.2 deg (slow 115.3, 91.8, 91.6; fast 79.4, 82.4, 90.2) |
-| bias start-up (`startup.t_us`) | 20 us | 1.01 us (slow 1.05, fast 0.85) |
+| power-down current (`power.ipd_ua`) | 1 uA at fast | 0.367 uA at fast |
 | output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 146 uVrms typical, 146 slow, 162 fast |
-| clock non-overlap | 10 ns at slow | 11.7 ns slow, 8.2 ns typical, 6.2 ns fast; early copy leads by 5.1, 3.6 and 2.8 ns (`signoff sim ... clkgen`) |
 
 The self-test controller and the calculator's sequence sweep were run on their own. The sweep
 takes 300 offset seeds (0.9 mV sigma for each OTA) at integrator losses of 0, 0.5, 1, 1.5 and 2% and
@@ -167,10 +194,6 @@ in the window when the controller passes it by clock 300 and the settled loop st
 | check | result |
 |---|---|
 | Icarus directed test (`tests/test_controller.py`) | 22 passed |
-| controller bench through `d_cosim` (`signoff sim ... controller`) | trim -21, pass 1, run at clock 50, done at clock 290, at typical, slow and fast (1.6 s a run) |
-| sweep with Cs1 = 6, Cs2 = 1 (drawn) | 4435 of 4500 in the window; all 65 misses at 2% loss and the nominal (14) or +5% weight (51), counts down to 204 |
-| sweep with Cs1 = 7, Cs2 = 1 | 4496 of 4500; the 4 misses at zero loss and -5% weight with over 0.5 mV left after the trim, counts up to 219 |
-
-CPU time of each whole-circuit run in that clean-clone run (`rusage tranTime`): gain (140 us)
-480 to 510 s, about 3.5 CPU-s per simulated us; self-test (260 us) 1090 to 1230 s; wake-up
-(200 us) 780 to 820 s; power (80 us) 258 s at typical.
+| controller bench through `d_cosim` (`signoff sim ... controller`) | trim -21, pass 1, run at clock 50, done at clock 290, outputs low before the first clock edge |
+| sweep with Cs1 = 6, Cs2 = 1 | 4435 of 4500 in the window; all 65 misses at 2% loss and the nominal (14) or +5% weight (51), counts down to 204 |
+| sweep with Cs1 = 7, Cs2 = 1 (drawn) | 4496 of 4500; the 4 misses at zero loss and -5% weight with over 0.5 mV left after the trim, counts up to 219 |
