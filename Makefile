@@ -42,8 +42,18 @@ snapshot: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the core's short list fills the cores the whole
+# circuit leaves idle; each log is printed once both have ended.
 signoff: ratios rtl layout
-	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
+	  ( $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== $$config"; cat build/$$name.signoff.log; \
+	  [ "$$(cat build/$$name.signoff.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: ratios rtl unit signoff
 	@echo "== pending"
