@@ -18,9 +18,9 @@ set num_threads=1
 set xtrtol=30
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n)
 tran 10n 140u 0 20n uic
-wrdata waves v(outp) v(outn) v(inp) v(inn)
+wrdata waves v(outp) v(outn) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n)
 rusage tranTime tranpoints traniter
 .endc
 .end
