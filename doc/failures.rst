@@ -167,6 +167,12 @@ Decision glitch at p2 rising
    the relay register samples it, because the latch reset and the input step both start there.
    The output latch now takes its set inputs only in p1.
 
+Timestep stops in the supply ramp
+   The extracted core's gain record at slow stopped with "timestep too small" at 0.483 us, while
+   VDD was still ramping and away from every clock edge. A second breakpoint source now puts a
+   corner every nanosecond through the ramp and every 2 ns from 1.5 to 4 us, over the bias
+   start-up after PD falls. The same record then ran past that point; it was not run to its end.
+
 Open failures
 -------------
 
@@ -174,4 +180,6 @@ Timestep stop during the bias start-up
    In the clean-clone run the self-test record of mismatch seed 10 at typical stopped with
    "timestep too small" at 2.974 us, 474 ns after a falling clock edge and outside the grid's
    windows, about 1 us after PD fell. The other whole-circuit records of that run finished. The
-   device or node behind it has not been traced yet.
+   device or node behind it has not been traced yet. The start-up grid above now covers that
+   instant; whether that cures it is not known yet, because the mismatch draws changed with the
+   new devices.
