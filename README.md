@@ -159,6 +159,7 @@ while other runs shared the machine.
 |---|---|---|---|
 | self-test verdict (`selftest.pass`) | 1 | 1 at typical, DONE at 309.5 us | `selftest`, typical, 2143 CPU-s for 320 us |
 | self-test frequency error (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) at typical | same run |
+| self-test at slow, and mismatch seeds 3 and 5 at typical | pass 1, +-3% | pass 1 and -1.84% (54 clocks) in each, DONE at 309.5 us | `selftest`, slow and `--samples 10`, 2354 to 2408 CPU-s; the other seeds and fast were not finished when this was written |
 | DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.001 dB at typical | `gain`, typical 27 C, 669 CPU-s for 140 us |
 | gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.984 dB at typical | same run |
 | loop sign (`loopsign.sense_sign`) | 1 | 1; V1 steps +148.3 mV after a relay step that follows a decision of 1 | `loopsign`, typical, about 60 CPU-s |
