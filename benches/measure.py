@@ -335,17 +335,15 @@ def main(argv):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     include = os.path.join(root, "benches", "ratios.inc")
     try:
+        if argv[1] != "loopsign":
+            waves = read_waves(os.path.join(folder, "waves"))
         if argv[1] == "loopsign":
             log = os.path.join(folder, "run.log")
             if not os.path.isfile(log):
                 raise MeasureError(f"no run log {log}")
             figures = loop_sign(open(log).read(), parameter(include, "sense_weight"),
                                 int(parameter(include, "relay_polarity")))
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            return 0
-        waves = read_waves(os.path.join(folder, "waves"))
-        if argv[1] == "gain":
+        elif argv[1] == "gain":
             figures = gain_figures(waves, GAIN_TIMING)
             figures.update(settling_residue(waves, GAIN_TIMING["window"]))
         elif argv[1] == "selftest":
