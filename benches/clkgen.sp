@@ -58,7 +58,7 @@ xlenp chan en chan vdd sg13_lv_pmos w=2u l=0.13u
 closc osc 0 20f
 cdecision decision 0 5f
 
-.include benches/grid.inc
+.include benches/steplimit.inc
 
 .control
 set num_threads=1

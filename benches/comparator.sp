@@ -64,7 +64,7 @@ xdut v1p v1n v2p v2n vref vddc 0 ib en p1 p1e p1b p2 p2b p2b dec decb
 cdec dec 0 5f                                            ; relay register and counter input
 cdecb decb 0 5f
 
-.include benches/grid.inc
+.include benches/steplimit.inc
 
 .control
 set num_threads=1

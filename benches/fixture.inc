@@ -26,4 +26,4 @@ clpass pass 0 20f
 
 xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
 
-.include benches/grid.inc
+.include benches/steplimit.inc

@@ -1,6 +1,6 @@
 ERMOT loop sign: one forced decision through the relay and the held G
 .include benches/ratios.inc
-.include benches/grid.inc
+.include benches/steplimit.inc
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 pwl(0 0 1u {vdd})
