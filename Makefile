@@ -62,7 +62,7 @@ test: ratios rtl unit signoff
 # Block benches at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := startup stability clkgen comparator gain
 
-crossings: ratios rtl
+crossings: ratios rtl layout
 	mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim design/crossings.toml $$bench --out build/crossings/$$bench \

@@ -46,7 +46,8 @@ non-overlap, so those rows ask for that and for 3 ns of non-overlap.
 Results
 -------
 
-Every row was met at every crossing.
+Every block row was met at every crossing. The whole-circuit gain record on the drawn core missed
+its DC gain at one crossing, below.
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +108,46 @@ Every row was met at every crossing.
      - slow_hot
      - 15.2 to 15.5 mV
 
-Not run
--------
+Gain of the drawn core
+----------------------
 
-- The core's shortest bench (the whole-circuit gain record, 140 us, about 12 CPU minutes a
-  crossing) was not run at the crossings. It stays listed in `signoff/pending`.
+The whole-circuit gain record (140 us) was run at the five crossings with the drawn core extracted
+(capacitance only) and the other blocks as schematics (`signoff sim design/crossings.toml gain`,
+890 to 980 CPU-s a crossing with eight runs sharing the cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DC gain
+     - Gain at 20 kHz relative to DC
+   * - slow_hot
+     - -0.045 dB
+     - -2.965 dB
+   * - fast_cold
+     - +0.047 dB
+     - -3.047 dB
+   * - fast_low
+     - +0.039 dB
+     - -3.065 dB
+   * - slow_passives_fast
+     - -0.088 dB
+     - -2.909 dB
+   * - fast_passives_slow
+     - +0.103 dB
+     - -3.113 dB
+
+The gain at 20 kHz is met at every crossing (-3.35 to -2.65 dB). The DC gain misses the
+specification's +-0.1 dB at fast_passives_slow. On the schematic the DC gain stays within 0.01 dB
+at the sign-off corners, and the drawn core gives +0.001 dB at typical. The error follows the
+process, positive when fast and negative when slow, and OTA1's output moves in p2 by about 10% of
+its step against 0.03% on the schematic. Both point at a differential charge error from the
+layout's p and n halves, whose parasitics differ by up to 100 fF a net (see Design failures, under Whole circuit).
+The miss is listed in `signoff/pending` until the routing is made symmetric.
+
+Notes
+-----
+
 - The clock generator's non-overlap at fast_cold (4.9 ns) is under the 10 ns that the plan
   budgets at slow. That budget is for the slow corner, where the switches are slowest, and the
   sign-off slow corner gives 11.7 ns.

@@ -99,8 +99,9 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
        edge reached without a breakpoint. Gain at slow, power at fast and every self-test run
        stopped.
      - blocks most rows
-     - A breakpoint grid every nanosecond from each clock edge to 45 ns after it, in every
-       whole-circuit bench.
+     - A step limiter in every whole-circuit bench (`benches/steplimit.inc`) holds the step
+       near 1 ns over the 31 ns after each clock edge and near 0.25 ns over the clock's ramp;
+       it replaced a breakpoint grid over the same windows, which cost about a third more.
      - Every whole-circuit bench at every corner in `make test`.
    * - The disabled comparator conducts 141 uA at typical (224 uA at fast and 85 C): its tails
        were clamped to VDD with the inputs at VSS.
@@ -132,10 +133,11 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
      - `stability` bench at every corner.
    * - Whole-circuit simulation costs 6.5 CPU-s per simulated us.
      - blocks CI time
-     - Partly fixed. A clock generator whose edges end within 21 ns, so the breakpoint grid spans
-       30 ns; the disabled comparator no longer conducts. The trim, the TEST samplers and the
-       controller brought it back to 4.8 CPU-s per us at typical, against the target of 3
-       (pending).
+     - Partly fixed. A clock generator whose edges end within 21 ns, so the step is held short
+       over 31 ns of each edge; the disabled comparator no longer conducts; a step limiter in
+       place of the breakpoint grid. The trim, the TEST samplers and the controller brought it
+       back, and it stands at 5.2 CPU-s per us at typical with eight runs sharing the cores,
+       against the target of 3 (pending).
      - CPU time of every whole-circuit run, in its log and in the README.
    * - Non-overlap of 6.1 ns at slow against the budget of 10 ns; stale comments; the power-down
        current read while the OTA bias still decays.

@@ -125,6 +125,20 @@ Timestep stop on the reset synchroniser
    of each clock edge. The same deck then ran past that point in 311 CPU-s, and so did a copy
    with the ngspice default `trtol=7` in place of 30, which took 419 CPU-s.
 
+Cost of the breakpoint grid
+   ngspice cuts the step tenfold after every breakpoint, so the grid's corners, one a nanosecond
+   over 30 ns of every clock edge and four a nanosecond over its ramp, cost about four
+   timepoints for each nanosecond they covered. The grid was replaced by a step limiter
+   (`benches/steplimit.inc`): small sine sources into 1 pF capacitors, switched on smoothly in
+   the same windows, whose truncation-error check holds the step near 1 ns (0.25 ns over the
+   clock's ramp) without cutting it. A 20 us gain record at typical took 188 CPU-s and 36267
+   iterations against 259 CPU-s and 57618 with the grid, and the first 40 us of the self-test
+   record at typical 285 CPU-s against 374, both with the same other runs on the machine. Most
+   of the saving falls in the start-up prefix; in steady filtering the iterations per
+   microsecond fell by about a sixth. KLU in place of ngspice's SPARSE solver was tried on a
+   20 us gain record at fast and 27 C: 120 CPU-s against 127, with the same timepoints within
+   0.2%. The saving is too small to stand for the check of agreement it needs, so SPARSE stays.
+
 Self-test locked at 500 kHz
    With the transient stops cured, the self-test toggled OSC at every clock and V1 alternated by
    G/D times the relay step. The relay register took the inverted decision, following the
@@ -169,17 +183,32 @@ Decision glitch at p2 rising
 
 Timestep stops in the supply ramp
    The extracted core's gain record at slow stopped with "timestep too small" at 0.483 us, while
-   VDD was still ramping and away from every clock edge. A second breakpoint source now puts a
-   corner every nanosecond through the ramp and every 2 ns from 1.5 to 4 us, over the bias
-   start-up after PD falls. The same record then ran past that point; it was not run to its end.
+   VDD was still ramping and away from every clock edge. A second breakpoint source put a corner
+   every nanosecond through the ramp and every 2 ns from 1.5 to 4 us, over the bias start-up
+   after PD falls, and the record ran past that point. The step limiter keeps both windows. With
+   it the extracted core's gain records ran to their end at typical and at the five crossings,
+   and its self-test record at slow passed (pass 1, -1.84%).
+
+Timestep stop during the bias start-up
+   In a clean-clone run the self-test record of mismatch seed 10 at typical stopped with
+   "timestep too small" at 2.974 us, 474 ns after a falling clock edge and outside the grid's
+   windows, about 1 us after PD fell. The other whole-circuit records of that run finished. The
+   device or node behind it was not traced. The step limiter holds the step near 2 ns from 1.5 to
+   4 us, over the bias start-up; a copy of that record cut to 12 us, with the same seed and
+   netlist, then ran to its end in 82 CPU-s.
 
 Open failures
 -------------
 
-Timestep stop during the bias start-up
-   In the clean-clone run the self-test record of mismatch seed 10 at typical stopped with
-   "timestep too small" at 2.974 us, 474 ns after a falling clock edge and outside the grid's
-   windows, about 1 us after PD fell. The other whole-circuit records of that run finished. The
-   device or node behind it has not been traced yet. The start-up grid above now covers that
-   instant; whether that cures it is not known yet, because the mismatch draws changed with the
-   new devices.
+Differential charge error of the drawn core
+   With the drawn core extracted, the whole-circuit DC gain reached +0.103 dB at the crossing of
+   the fast process with slow passives, against the specification's 0.1 dB, and -0.088 dB at the
+   opposite crossing. On the schematic it stays within 0.01 dB. OTA1's output moves in p2 by
+   9.6% of its step at typical, against 0.03% on the schematic. The extraction shows the two
+   halves routed differently: V1P carries 99 fF to VSS and V1N 199 fF, the virtual grounds of the
+   two OTAs couple 78 fF on the n side and 128 fF on the p side, and a virtual ground or top plate
+   on one side couples 35 to 55 fF to a plate of the other side (VG1N to C's top plate TCP, VREF to
+   INP, V2P to A's bottom plate) where its twin couples under 1 fF. The p and n routes are to be
+   mirrored and the virtual grounds and top plates shielded. Until then `signoff/ermot.toml` keeps
+   the core's schematic.
+

@@ -72,11 +72,14 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   through one slow-rise stage (a weak PMOS charging a 100 fF unit), so the early copy leads the
   late falling edge. The other phase waits for a second slow-rise stage, the non-overlap. The
   reset synchroniser is four set latches that stop switching once released.
-- Every whole-circuit bench carries a breakpoint grid (`benches/grid.inc`), a corner every
-  nanosecond over the first 30 ns after each clock edge, where all phase edges fall, and every
-  0.25 ns over the clock's own ramp, where the reset synchroniser's latches flip. Without it
+- Every whole-circuit bench includes a step limiter (`benches/steplimit.inc`): small sine
+  sources into 1 pF capacitors that touch nothing in the circuit, switched on inside windows, so
+  that ngspice's truncation-error check holds the step near 1 ns over the first 31 ns after each
+  clock edge, where all phase edges fall, near 0.25 ns over the clock's own ramp, where the reset
+  synchroniser's latches flip, and through the supply ramp and the bias start-up. Without it
   the PSP devices' Newton iterate diverges on a sharp phase edge and ngspice stops with
-  "timestep too small".
+  "timestep too small". A grid of breakpoints did the same at about a third more CPU time,
+  because ngspice cuts the step after every breakpoint.
 
 ## Self-test controller
 
@@ -153,15 +156,16 @@ Python 3 with numpy, and pytest, which `.ci/run` installs.
 The figures below come from single `signoff sim` runs of the present circuit made while it was
 built (2026-12-23), on the schematic unless a line says otherwise. Typical is tt, 1.20 V, 27 C;
 slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C. CPU times are `rusage tranTime`, taken
-while other runs shared the machine.
+while eight or nine runs shared the 8 cores, which makes each run slower than it is alone.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| self-test verdict (`selftest.pass`) | 1 | 1 at typical, DONE at 309.5 us | `selftest`, typical, 2143 CPU-s for 320 us |
-| self-test frequency error (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) at typical | same run |
-| self-test at slow, and mismatch seeds 3 and 5 at typical | pass 1, +-3% | pass 1 and -1.84% (54 clocks) in each, DONE at 309.5 us | `selftest`, slow and `--samples 10`, 2354 to 2408 CPU-s; the other seeds and fast were not finished when this was written |
-| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.001 dB at typical | `gain`, typical 27 C, 669 CPU-s for 140 us |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.984 dB at typical | same run |
+| self-test verdict (`selftest.pass`) | 1 | 1 at typical, slow and fast, DONE at 309.5 us | `selftest`, 1562 / 1576 / 1761 CPU-s for 320 us (typical / slow / fast) |
+| self-test frequency error (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) at typical, slow and fast | same runs |
+| self-test on the extracted core | pass 1, +-3% | pass 1 and -1.84% at slow | `selftest`, slow, drawn core extracted, 2075 CPU-s |
+| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 dB typical, -0.002 dB fast (27 C); +0.001 dB typical on the extracted core | `gain`, 733 / 747 CPU-s for 140 us; extracted 940 CPU-s |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.985 dB typical and fast (27 C); -3.002 dB typical on the extracted core | same runs |
+| wake-up to 1% (`wakeup.t_us`) | 100 us | 58.0 us at slow (57.0 us in the duty-cycled case) | `wakeup`, slow, 943 CPU-s for 200 us |
 | loop sign (`loopsign.sense_sign`) | 1 | 1; V1 steps +148.3 mV after a relay step that follows a decision of 1 | `loopsign`, typical, about 60 CPU-s |
 | comparator trim LSB and range, referred to V1 | 0.55 mV, 11 mV | 0.495 / 0.498 / 0.498 mV and +-15.35 / 15.2 / 15.35 mV (typical / slow / fast) | `comparator` |
 | comparator current, enabled and disabled | 15 uA, no branch | 8.3 uA and 1.3 nA typical, 12.6 uA and 48 nA fast | `comparator` |
@@ -169,6 +173,10 @@ while other runs shared the machine.
 | bias start-up (`startup.t_us`) | 20 us | 1.01 us typical, 1.04 slow, 0.85 fast | `startup` |
 | clock generator | exact sequence | reset at both TEST edges, held relay, forced reversal, decode and OSC gating as designed at typical and at the five crossings | `clkgen` |
 | drawn core | DRC, LVS | clean, 1.63e5 um2 | `signoff run signoff/core.toml --only lock,drc,lvs,pex` |
+
+The extracted core also ran the gain record at the five crossings, where its DC gain misses at
+one (`doc/crossings.rst`). The whole-circuit benches in `signoff/ermot.toml` therefore still run
+the core's schematic.
 
 The crossings of the block benches are in `doc/crossings.rst`. The gain at slow and fast, wake-up,
 power, noise, the mismatch seeds and the core's `coregain` rows on the present circuit come from
