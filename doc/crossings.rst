@@ -46,8 +46,8 @@ non-overlap, so those rows ask for that and for 3 ns of non-overlap.
 Results
 -------
 
-Every block row was met at every crossing. The whole-circuit gain record on the drawn core missed
-its DC gain at one crossing, below.
+Every block row was met at every crossing. The whole-circuit gain record on the first drawn core
+missed its DC gain at one crossing, below.
 
 .. list-table::
    :header-rows: 1
@@ -111,9 +111,9 @@ its DC gain at one crossing, below.
 Gain of the drawn core
 ----------------------
 
-The whole-circuit gain record (140 us) was run at the five crossings with the drawn core extracted
-(capacitance only) and the other blocks as schematics (`signoff sim design/crossings.toml gain`,
-890 to 980 CPU-s a crossing with eight runs sharing the cores).
+The whole-circuit gain record (140 us) was run at the five crossings with the first drawn core
+extracted (capacitance only) and the other blocks as schematics (`signoff sim
+design/crossings.toml gain`, 890 to 980 CPU-s a crossing with eight runs sharing the cores).
 
 .. list-table::
    :header-rows: 1
@@ -137,13 +137,11 @@ The whole-circuit gain record (140 us) was run at the five crossings with the dr
      - +0.103 dB
      - -3.113 dB
 
-The gain at 20 kHz is met at every crossing (-3.35 to -2.65 dB). The DC gain misses the
-specification's +-0.1 dB at fast_passives_slow. On the schematic the DC gain stays within 0.01 dB
-at the sign-off corners, and the drawn core gives +0.001 dB at typical. The error follows the
-process, positive when fast and negative when slow, and OTA1's output moves in p2 by about 10% of
-its step against 0.03% on the schematic. Both point at a differential charge error from the
-layout's p and n halves, whose parasitics differ by up to 100 fF a net (see Design failures, under Whole circuit).
-The miss is listed in `signoff/pending` until the routing is made symmetric.
+The gain at 20 kHz was met at every crossing (-3.35 to -2.65 dB). The DC gain missed the
+specification's +-0.1 dB at fast_passives_slow, from a differential charge error of that core's
+asymmetric routing (Design failures, under Layout). The core has since been routed with mirrored
+halves, and its `coregain` record at the sign-off corners now gives -0.001 to -0.013 dB at DC. The
+re-routed core has not been run at the crossings yet, so the row stays listed in `signoff/pending`.
 
 Notes
 -----

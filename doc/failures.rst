@@ -197,18 +197,21 @@ Timestep stop during the bias start-up
    4 us, over the bias start-up; a copy of that record cut to 12 us, with the same seed and
    netlist, then ran to its end in 82 CPU-s.
 
-Open failures
--------------
+Layout
+------
 
 Differential charge error of the drawn core
-   With the drawn core extracted, the whole-circuit DC gain reached +0.103 dB at the crossing of
-   the fast process with slow passives, against the specification's 0.1 dB, and -0.088 dB at the
-   opposite crossing. On the schematic it stays within 0.01 dB. OTA1's output moves in p2 by
-   9.6% of its step at typical, against 0.03% on the schematic. The extraction shows the two
-   halves routed differently: V1P carries 99 fF to VSS and V1N 199 fF, the virtual grounds of the
-   two OTAs couple 78 fF on the n side and 128 fF on the p side, and a virtual ground or top plate
-   on one side couples 35 to 55 fF to a plate of the other side (VG1N to C's top plate TCP, VREF to
-   INP, V2P to A's bottom plate) where its twin couples under 1 fF. The p and n routes are to be
-   mirrored and the virtual grounds and top plates shielded. Until then `signoff/ermot.toml` keeps
-   the core's schematic.
+   With the first drawn core extracted, the whole-circuit DC gain reached +0.105 dB at fast in
+   the `coregain` bench and +0.103 dB at the crossing of the fast process with slow passives,
+   against the specification's 0.1 dB, where the schematic stays within 0.01 dB. OTA1's output
+   moved in p2 by 8 to 11% of its step against 0.03% on the schematic. The two halves were routed
+   differently: V1P carried 99 fF to VSS and V1N 199 fF, the virtual grounds of the two OTAs
+   coupled 78 fF on the n side and 128 fF on the p side, and a virtual ground or top plate on one
+   side coupled 35 to 55 fF to a plate of the other side (VG1N to C's top plate, VREF to INP, V2P
+   to A's bottom plate) where its twin coupled under 1 fF. Every virtual ground and top plate now
+   runs between two VSS tracks, every other net beside its twin over the same length, and taps
+   flank the output reset switches. Every mirrored pair of the extraction then agrees within 2 fF
+   or 5%. In `signoff run signoff/core.toml` the DC gain is -0.001, -0.006 and -0.013 dB and the
+   p2 residue 0.45, 0.19 and 0.75% at typical, slow and fast. The core grew from 303 by 538 um to
+   326 by 709 um.
 

@@ -166,8 +166,13 @@ OTA_PMOS_ROW = [(name, OTA_MOS[name][7]) for name in
 OTA_NMOS_ROW = [(name, OTA_MOS[name][7]) for name in
                 ["xmdn", "xmfr", "xmbp", "xmcn", "xmcp", "xmbld1", "xmbld2", "xmblp1", "xmblp2", "xsrop1",
                  "xsrop3", "xsron1", "xsron3", "xsrcp1", "xsrcp2", "xsrcn1", "xsrcn2"]]
+# Taps flank the output reset switches. Each switch has one output on each side, and without a
+# tap between them V1 and V2 would run side by side on one half only.
 CORE_NMOS_ROW = [(name, 1) for name, dev in CORE_MOS.items() if dev[0] == "n"]
 CORE_PMOS_ROW = [(name, 1) for name, dev in CORE_MOS.items() if dev[0] == "p"]
+CORE_NMOS_ROW.insert(CORE_NMOS_ROW.index(("xnrv2", 1)), ("tap", 0))
+CORE_PMOS_ROW.insert(CORE_PMOS_ROW.index(("xprv2", 1)), ("tap", 0))
+CORE_PMOS_ROW.insert(CORE_PMOS_ROW.index(("xprv1", 1)), ("tap", 0))
 
 # DRAWING RULES USED
 TRACK_PITCH = 0.8
@@ -177,13 +182,42 @@ DEVICE_GAP = 0.6
 GRID = 0.005
 TAP_SPACING = 15.0        # latch-up: every active within 20 um of a tap
 
-# Top plates and virtual grounds are kept off the bottom-plate wires: in every channel and in
-# the trunk corridor they are grouped together, with a vss track between them and the rest.
+# Every virtual ground and top plate runs between two vss tracks, and every other net runs beside
+# its twin, the pair flanked by vss. Both halves then see the same neighbours, and the p and n
+# tracks of a pair are drawn to the same length.
 QUIET = ["vg1p", "vg1n", "vg2p", "vg2n", "tgp", "tgn", "tcp", "tcn", "tap", "tan", "tfp", "tfn"]
+TWINS = {"rpb": "rnb", "rnb": "rpb"}
 
 
-def quiet_rank(net):
-    return 0 if net in QUIET else 1 if net == "vss" else 2
+def twin(net, present):
+    other = TWINS.get(net, net[:-1] + {"p": "n", "n": "p"}.get(net[-1], net[-1]))
+    return other if other != net and other in present else None
+
+
+def shielded(nets):
+    """Order nets across a channel or corridor, with vss wherever a shield is due."""
+    nets = [net for net in nets if net != "vss"]
+    quiet, pairs, loose, seen = [], [], [], set()
+    for net in nets:
+        if net in seen:
+            continue
+        other = twin(net, nets)
+        group = sorted([net, other], key=lambda name: name == "rnb" or name.endswith("n")) if other else [net]
+        seen.update(group)
+        if net in QUIET or other in QUIET:
+            quiet += group
+        elif other or twin(net, design_nets):
+            pairs.append(group)
+        else:
+            loose.append(net)
+    order = ["vss"]
+    for net in quiet:
+        order += [net, "vss"]
+    for group in pairs:
+        order += group + ["vss"]
+    if loose:
+        order += loose + ["vss"]
+    return order
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -264,9 +298,7 @@ class Row:
         for pin in self.pins:
             if pin[3] == side and pin[0] not in found:
                 found.append(pin[0])
-        if any(net in QUIET for net in found) and "vss" not in found:
-            found.append("vss")
-        return sorted(found, key=lambda net: (quiet_rank(net), found.index(net)))
+        return shielded(found) if found else []
 
 
 def mos_piece(row, kind, nets, w, l, fingers, x, y):
@@ -313,13 +345,16 @@ def tap_piece(row, kind, net, x, y):
 def mos_row(kind, table, order, rename, y):
     row = Row(kind)
     pieces = {}
-    height = max(table[name][5] / table[name][7] for name, _ in order)
+    height = max(table[name][5] / table[name][7] for name, _ in order if name != "tap")
     # The n-tap sits mid-row so that its buried layer lies wholly inside the one the deck derives from NWell.
     tap_y = y if kind == "n" else snap(y + (height - 1.0) / 2)
     x = 0.0 if kind == "n" else 1.5
     bulk = "vss" if kind == "n" else "vdd"
     x += tap_piece(row, kind, rename(bulk), x, tap_y) + DEVICE_GAP
     for name, fingers in order:
+        if name == "tap":
+            x += tap_piece(row, kind, rename(bulk), x, tap_y) + DEVICE_GAP
+            continue
         dev_kind, drain, gate, source, _, w, l, total = table[name]
         assert dev_kind == kind, name
         if x - row.taps[-1] > TAP_SPACING:
@@ -448,6 +483,14 @@ def core_rename(net):
     return net
 
 
+design_nets = {net for dev in CORE_MOS.values() for net in dev[1:4]}
+design_nets.update(net for group in ARRAY for side in "pn" for net in side_nets(group, side))
+for instance in OTAS:
+    rename = ota_rename(instance)
+    design_nets.update(rename(net) for dev in OTA_MOS.values() for net in dev[1:4])
+    design_nets.update(rename(net) for dev in OTA_CAPS.values() for net in dev[:2])
+    design_nets.update(rename(net) for dev in OTA_RES.values() for net in dev[1:3])
+
 builders = []                 # (group, row builder)
 for index in range(ARRAY_ROWS + 2):
     builders.append(("core", lambda y, index=index: cap_row(array_caps(index), y, pitch=UNIT + 1.8)))
@@ -499,11 +542,18 @@ def home(net):
     return groups.pop() if len(groups) == 1 and net not in CORE_PORTS else "core"
 
 
-trunk_nets = sorted((net for net, found in channels.items() if len(found) > 1 or net in CORE_PORTS),
-                    key=lambda net: (-quiet_rank(net), net))
+def reach(net):
+    ys = [track_y for name in (net, twin(net, channels)) if name for _, _, track_y in channels[name]]
+    return min(ys), max(ys)
+
+
+trunk_nets = sorted(net for net, found in channels.items()
+                    if net != "vss" and (len(found) > 1 or net in CORE_PORTS))
 # The core corridor starts past every OTA corridor, because a long resistor can make an OTA row
-# the widest one.
+# the widest one. Its shields run the full height, so that every vss track lands on one.
+all_ys = [track_y for found in channels.values() for _, _, track_y in found]
 trunk_x = {}
+shields = []                  # x, lowest and highest y of each vss trunk
 corridor_end = 0.0
 for group in list(OTAS) + ["core"]:
     members = [net for net in trunk_nets if home(net) == group]
@@ -511,39 +561,73 @@ for group in list(OTAS) + ["core"]:
     corridor = max(widths) + 2.0
     if group == "core":
         corridor = max(corridor, corridor_end + 2.0)
-    trunk_x.update({net: corridor + i * TRACK_PITCH for i, net in enumerate(members)})
-    corridor_end = max(corridor_end, corridor + len(members) * TRACK_PITCH)
+        low, high = min(all_ys) - 0.4, max(all_ys) + 0.4
+    else:
+        low = min(reach(net)[0] for net in members) - 2.0
+        high = max(reach(net)[1] for net in members) + 2.0
+    order = shielded(members)
+    for i, net in enumerate(order):
+        x = corridor + i * TRACK_PITCH
+        if net == "vss":
+            shields.append((x, low, high))
+        else:
+            trunk_x[net] = x
+    if group == "core":
+        trunk_x["vss"] = corridor
+    corridor_end = max(corridor_end, corridor + len(order) * TRACK_PITCH)
+guard_end = max(x for x, _, _ in shields)
 
 for index, row in enumerate(rows):
     for side, ys in (("down", row.below), ("up", row.above)):
-        track = dict(zip(row.nets(side), ys))
+        order = row.nets(side)
+        if not order:
+            continue
+        track = {net: track_y for net, track_y in zip(order, ys) if net != "vss"}
+        guards = [track_y for net, track_y in zip(order, ys) if net == "vss"]
         spans = {}
+        edge = None
         for net, x, yp, pin_side, strap in row.pins:
             if pin_side != side:
                 continue
-            ty = track[net]
+            ty = guards[0] if net == "vss" else track[net]
             half = STRAP_WIDTH / 2 if strap == "Metal2" else 0.15
             low, high = min(yp, ty) - 0.15, max(yp, ty) + 0.15
             rect(strap, x - half, low, x + half, high)
             via("Via2" if strap == "Metal2" else "Via3", x, ty)
-            left, right = spans.get(net, (x, x))
-            spans[net] = (min(left, x), max(right, x))
-        if "vss" in track and spans:
-            spans["vss"] = (min(left for left, _ in spans.values()), 0.0)
+            edge = x if edge is None else min(edge, x)
+            if net != "vss":
+                left, right = spans.get(net, (x, x))
+                spans[net] = (min(left, x), max(right, x))
+
+        # Twins are drawn over the union of their spans, so each pair has the same length.
+        for net, (left, right) in list(spans.items()):
+            other = twin(net, spans)
+            if other:
+                spans[net] = (min(left, spans[other][0]), max(right, spans[other][1]))
         for net, (left, right) in spans.items():
             if net in trunk_x:
                 right = trunk_x[net]
                 via("Via3", right, track[net])
             rect("Metal3", left - 0.15, track[net] - TRACK_WIDTH / 2, right + 0.15, track[net] + TRACK_WIDTH / 2)
 
+        # vss guard tracks
+        for track_y in guards:
+            rect("Metal3", edge - 0.15, track_y - TRACK_WIDTH / 2, guard_end + 0.15, track_y + TRACK_WIDTH / 2)
+            for x, low, high in shields:
+                if low <= track_y <= high:
+                    via("Via3", x, track_y)
+
 for net, x in trunk_x.items():
-    ys = [track_y for _, _, track_y in channels[net]]
-    rect("Metal4", x - 0.15, min(ys) - 0.4, x + 0.15, max(ys) + 0.4)
+    if net != "vss":
+        low, high = reach(net)
+        rect("Metal4", x - 0.15, low - 0.4, x + 0.15, high + 0.4)
+for x, low, high in shields:
+    rect("Metal4", x - 0.15, low, x + 0.15, high)
 
 # PORT LABELS
 for net in CORE_PORTS:
     x = trunk_x[net]
-    ys = [track_y for _, _, track_y in channels[net]]
+    ys = [track_y for _, _, track_y in channels[net]] if net != "vss" else [min(all_ys), max(all_ys)]
     y_mid = snap((min(ys) + max(ys)) / 2)
     rect("Metal4.pin", x - 0.15, y_mid - 0.15, x + 0.15, y_mid + 0.15)
     top.shapes(L["Metal4.text"]).insert(pya.DText(net, pya.DTrans(x, y_mid)))

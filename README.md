@@ -124,14 +124,44 @@ redraws `doc/core_layout.png`). Device sizes sit in tables at the top of the scr
   mirrored pairs about its centre, so every ratio is common-centroid. A ring of dummy units, both
   plates on VSS, surrounds each grid. Top plates leave on TopMetal1 and drop through TopVia1 beside
   the bottom plate.
-- Top plates and virtual grounds are grouped in every channel and at the right of the trunks, with
-  a VSS track between them and the bottom-plate wires. With the two plates' tracks side by side, G
+- The two halves are routed alike. Every virtual ground and top plate runs between two VSS
+  tracks, in each channel and in the trunk corridor, so no two of them and no other signal lie
+  side by side. They take the tracks nearest the row, which keeps their own straps short. Every
+  other net runs beside its twin, with VSS on the outer side of the pair. The tracks of a pair
+  span the union of both nets' pins and their trunks the same height, so the p and n wires have
+  the same length and the same neighbours. The VSS tracks run past the last trunk and land on
+  every VSS trunk they cross.
+- Top plates are kept off the bottom-plate wires. With the two plates' tracks side by side, G
   coupled 16 fF a unit across itself against about 0.9 fF for D and B, a 9% ratio error.
+- Taps flank the output reset switches. Each switch joins the two outputs of one OTA, and without
+  the tap V1 and V2 would run side by side on one half only.
 - Each OTA's input pair is interdigitated (tail halves at the ends, ABBA in pieces of two fingers)
   and its folding sinks are common-centroid, one finger a piece.
 - Substrate and n-well ties are placed at least every 15 um along each row for latch-up. The
   n-well tie sits mid-row, because its buried layer must lie inside the one the DRC deck derives
   from the well.
+
+We compare the halves on the extracted core by summing the coupling capacitors of each net pair
+against the pair with p and n swapped. Before the halves were routed alike the worst pairs
+differed by 100 fF on the outputs to VSS and by 35 to 50 fF on couplings that one half had and
+the other lacked. Every pair now agrees within 2 fF or 5%.
+
+| Coupling (fF) | p side before | n side before | p side now | n side now |
+|---|---|---|---|---|
+| V1 to VSS | 98.9 | 199.4 | 484.1 | 489.4 |
+| V2 to VSS | 112.0 | 178.6 | 509.4 | 515.9 |
+| vg1 to vg2, same side | 128.1 | 78.1 | 16.2 | 16.1 |
+| V2 to bottom plate of A | 50.0 | 0.6 | 0.7 | 0.6 |
+| VREF to input | 45.3 | 0.6 | 0.7 | 0.8 |
+
+The shields and the longer n-side tracks cost area and load. The core grew from 303 by 538 um
+to 326 by 709 um, and the wiring capacitance of each output rose to about 1 pF and that of each
+virtual ground to about 0.7 pF, almost all of it to VSS.
+
+The couplings of 2 to 16 fF left between a virtual ground and another signal are equal on both
+sides. Those to VDD and between the two inputs of one OTA come from the input pair. The rest
+appear to lie in the array itself, where neighbouring units face each other across a 1.8 um gap.
+D and B meet at 32 unit edges a side, and their top plates couple 16 fF.
 
 ## Commands
 
@@ -172,11 +202,13 @@ while eight or nine runs shared the 8 cores, which makes each run slower than it
 | OTA phase margins (`stability.pm1_deg`, `pm2_deg`, `pm_cm_deg`) | 60, 60, 50 deg | 80.3, 84.6, 76.0 typical; 88.9, 90.9, 78.4 slow; 75.9, 83.6, 77.5 fast | `stability` on the real bias block |
 | bias start-up (`startup.t_us`) | 20 us | 1.01 us typical, 1.04 slow, 0.85 fast | `startup` |
 | clock generator | exact sequence | reset at both TEST edges, held relay, forced reversal, decode and OSC gating as designed at typical and at the five crossings | `clkgen` |
-| drawn core | DRC, LVS | clean, 1.63e5 um2 | `signoff run signoff/core.toml --only lock,drc,lvs,pex` |
+| drawn core | DRC, LVS | clean, 2.31e5 um2 (326 by 709 um) | `signoff run signoff/core.toml` |
+| gain of the drawn core (`coregain`), extracted | -3.35 to -2.65 dB at 20 kHz | -2.990 / -2.978 / -2.992 dB at 20 kHz, -0.001 / -0.006 / -0.013 dB at DC (typical / slow / fast) | same run, 1258 / 1201 / 1269 CPU-s for 140 us |
 
-The extracted core also ran the gain record at the five crossings, where its DC gain misses at
-one (`doc/crossings.rst`). The whole-circuit benches in `signoff/ermot.toml` therefore still run
-the core's schematic.
+The first drawn core missed its DC gain at one crossing, from asymmetric routing
+(`doc/crossings.rst`); the rows above for the extracted core come from that core, except
+`coregain`, which runs the re-routed one. The whole-circuit benches in `signoff/ermot.toml` still
+run the core's schematic, because the extracted core costs about a quarter more CPU time.
 
 The crossings of the block benches are in `doc/crossings.rst`. The gain at slow and fast, wake-up,
 power, noise, the mismatch seeds and the core's `coregain` rows on the present circuit come from
