@@ -139,6 +139,20 @@ Cost of the breakpoint grid
    20 us gain record at fast and 27 C: 120 CPU-s against 127, with the same timepoints within
    0.2%. The saving is too small to stand for the check of agreement it needs, so SPARSE stays.
 
+Timestep stops at the latch strobe under mismatch
+   With the step limiter at 1 ns, the clean-clone self-test records of mismatch seeds 1 and 10
+   at typical stopped with "timestep too small" at 212.004 us and 68.0044 us, both about 4 ns
+   after a rising clock edge, where p2 falls and the comparator latch regenerates. The other
+   records of that run, the three corners and seeds 2 to 4, passed. Seed 1 had needed twice the
+   usual Newton iterations a timepoint before it stopped. Three limits were tried on copies of
+   both records cut just past the stop: the limiter at 0.5 ns over the whole edge window, and
+   the limiter with the old breakpoint grid over 0 to 31 ns or over 0 to 12 ns of each edge. All
+   three carried seed 1 past 212 us, in 1579, 1792 and 1538 CPU-s, and the 0.5 ns limiter carried
+   seed 10 past 68 us in 609 CPU-s, where the unchanged copy stopped again after 1183 CPU-s. The
+   limiter now holds 0.5 ns over the edge window. Seed 10 took 1712 Newton iterations a
+   microsecond over its first 70 us with it, against 1553 over the whole record of seed 2 at
+   1 ns.
+
 Self-test locked at 500 kHz
    With the transient stops cured, the self-test toggled OSC at every clock and V1 alternated by
    G/D times the relay step. The relay register took the inverted decision, following the
