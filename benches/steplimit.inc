@@ -1,15 +1,14 @@
 * STEP LIMIT
 * The PSP devices' Newton iterate goes to NaN when a sharp phase edge falls inside a long
-* step, and the run then stops with "timestep too small". A step of at most 0.5 ns over each
-* clock edge and the phase edges after it, and 0.25 ns over the clock's own ramp where the
-* reset synchroniser's latches flip, carries every corner through. With 1 ns, two mismatch
-* seeds of the self-test stopped at the latch strobe, 4 ns after a rising clock edge.
+* step, and the run then stops with "timestep too small". The step is held to 1 ns over each
+* clock edge and the phase edges after it, and to 0.25 ns over the clock's own ramp where the
+* reset synchroniser's latches flip.
 * The step is capped by the truncation-error check of eight 1 pF capacitors, each driven by an
 * ideal source with a millivolt sine that is switched on smoothly inside its window: a pair in
 * quadrature per window keeps the cap even at the sine's zeros. Their charge stays below chgtol,
 * so the tolerance is absolute and the cap loosens smoothly as a window closes. A grid of
 * breakpoints capped the step too, but ngspice cuts the step tenfold after every breakpoint,
-* which cost about four timepoints per nanosecond against two here.
+* which cost about four timepoints per nanosecond against one here.
 * These nodes touch nothing in the circuit.
 .param sl_amp=1m
 * sl_win: 1 between a and b (in ns), 0 outside a-r and b+r, with a seventh-order smooth step
@@ -18,7 +17,7 @@
 * ns after the last clock edge, from -5 to 495
 .func sl_half(t) { 500*(2e6*(t+5e-9) - floor(2e6*(t+5e-9))) - 5 }
 .func sl_on(t) { sl_step(1e9*t/3) }
-* Each clock edge and the phase edges after it: 0 to 31 ns, 0.5 ns
+* Each clock edge and the phase edges after it: 0 to 31 ns, 1 ns
 .func sl_edges(t) { sl_on(t)*sl_win(sl_half(t),0,31,4) }
 * The clock's own ramp: 0 to 2 ns, 0.25 ns
 .func sl_ramp(t) { sl_on(t)*sl_win(sl_half(t),0,2,1) }
@@ -26,8 +25,8 @@
 * falls at 2 us: to 4 us, 2 ns
 .func sl_fine(t) { sl_win(1e9*t,3,1500,3) }
 .func sl_coarse(t) { sl_win(1e9*t,1500,4000,5) }
-bsle sle 0 v = sl_amp*sl_edges(time)*sin(6.283185307*350e6*time)
-bcle cle 0 v = sl_amp*sl_edges(time)*cos(6.283185307*350e6*time)
+bsle sle 0 v = sl_amp*sl_edges(time)*sin(6.283185307*175e6*time)
+bcle cle 0 v = sl_amp*sl_edges(time)*cos(6.283185307*175e6*time)
 bslr slr 0 v = sl_amp*sl_ramp(time)*sin(6.283185307*720e6*time)
 bclr clr 0 v = sl_amp*sl_ramp(time)*cos(6.283185307*720e6*time)
 bslf slf 0 v = sl_amp*sl_fine(time)*sin(6.283185307*175e6*time)
@@ -42,3 +41,15 @@ cslf slf 0 1p
 cclf clf 0 1p
 cslc slc 0 1p
 cclc clc 0 1p
+
+* BREAKPOINTS
+* A timepoint at every nanosecond over the first 12 ns of each clock edge, where the late
+* phases fall and the comparator latch regenerates, and every 0.25 ns over the clock's ramp.
+* ngspice restarts its integration at first order at each one. With the step limit alone two
+* mismatch seeds of the self-test stopped there, 4 ns after a rising edge, and a limit of
+* 0.5 ns in their place stopped the fast gain record on the edge itself.
+vbreak break 0 pwl(
++ 0n 0 0.25n 0 0.5n 0 0.75n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0
++ 500n 0 500.25n 0 500.5n 0 500.75n 0 501n 0 501.25n 0 501.5n 0 501.75n 0 502n 0 503n 0 504n 0 505n 0 506n 0 507n 0 508n 0 509n 0 510n 0 511n 0 512n 0
++ 1u 0) r=0
+rbreak break 0 1meg

@@ -100,8 +100,8 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
        stopped.
      - blocks most rows
      - A step limiter in every whole-circuit bench (`benches/steplimit.inc`) holds the step
-       near 0.5 ns over the 31 ns after each clock edge and near 0.25 ns over the clock's ramp;
-       it replaced a breakpoint grid over the same windows.
+       near 1 ns over the 31 ns after each clock edge and near 0.25 ns over the clock's ramp,
+       with breakpoints every nanosecond over the first 12 ns of each edge.
      - Every whole-circuit bench at every corner in `make test`.
    * - The disabled comparator conducts 141 uA at typical (224 uA at fast and 85 C): its tails
        were clamped to VDD with the inputs at VSS.

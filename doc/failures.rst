@@ -140,18 +140,18 @@ Cost of the breakpoint grid
    0.2%. The saving is too small to stand for the check of agreement it needs, so SPARSE stays.
 
 Timestep stops at the latch strobe under mismatch
-   With the step limiter at 1 ns, the clean-clone self-test records of mismatch seeds 1 and 10
-   at typical stopped with "timestep too small" at 212.004 us and 68.0044 us, both about 4 ns
-   after a rising clock edge, where p2 falls and the comparator latch regenerates. The other
-   records of that run, the three corners and seeds 2 to 4, passed. Seed 1 had needed twice the
-   usual Newton iterations a timepoint before it stopped. Three limits were tried on copies of
-   both records cut just past the stop: the limiter at 0.5 ns over the whole edge window, and
-   the limiter with the old breakpoint grid over 0 to 31 ns or over 0 to 12 ns of each edge. All
-   three carried seed 1 past 212 us, in 1579, 1792 and 1538 CPU-s, and the 0.5 ns limiter carried
-   seed 10 past 68 us in 609 CPU-s, where the unchanged copy stopped again after 1183 CPU-s. The
-   limiter now holds 0.5 ns over the edge window. Seed 10 took 1712 Newton iterations a
-   microsecond over its first 70 us with it, against 1553 over the whole record of seed 2 at
-   1 ns.
+   With the step limiter alone, the clean-clone self-test records of mismatch seeds 1 and 10 at
+   typical stopped with "timestep too small" at 212.004 us and 68.0044 us, both about 4 ns after
+   a rising clock edge, where p2 falls and the comparator latch regenerates. The three corners
+   and seeds 2 to 4 of that run passed, and so did all 17 gain records. Seed 1 had needed twice
+   the usual Newton iterations a timepoint before it stopped. A limit of 0.5 ns over the edge
+   window carried both seeds through, but then the gain record at fast stopped at 67.000 us, on
+   a clock edge. On copies of the three records cut just past their stops we tried the 1 ns
+   limiter with the old breakpoint grid over the first 12 ns or all 31 ns of each edge, and the
+   0.5 ns limiter with the 12 ns grid. All three ran every copy through. The 1 ns limiter with
+   breakpoints over the first 12 ns was the cheapest (gain at fast to 75 us in 128222 Newton
+   iterations, seed 10 to 70 us in 118864, seed 1 to 214 us in 355764) and is now in every
+   whole-circuit bench. ngspice restarts its integration at first order at each breakpoint.
 
 Self-test locked at 500 kHz
    With the transient stops cured, the self-test toggled OSC at every clock and V1 alternated by

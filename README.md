@@ -74,12 +74,12 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   reset synchroniser is four set latches that stop switching once released.
 - Every whole-circuit bench includes a step limiter (`benches/steplimit.inc`): small sine
   sources into 1 pF capacitors that touch nothing in the circuit, switched on inside windows, so
-  that ngspice's truncation-error check holds the step near 0.5 ns over the first 31 ns after each
+  that ngspice's truncation-error check holds the step near 1 ns over the first 31 ns after each
   clock edge, where all phase edges fall, near 0.25 ns over the clock's own ramp, where the reset
-  synchroniser's latches flip, and through the supply ramp and the bias start-up. Without it
-  the PSP devices' Newton iterate diverges on a sharp phase edge and ngspice stops with
-  "timestep too small". A grid of breakpoints did the same at about a third more CPU time,
-  because ngspice cuts the step after every breakpoint.
+  synchroniser's latches flip, and through the supply ramp and the bias start-up. Breakpoints
+  every nanosecond over the first 12 ns of each edge, where the late phases fall and the
+  comparator latch regenerates, restart the integration there. Without these the PSP devices'
+  Newton iterate diverges on a sharp phase edge and ngspice stops with "timestep too small".
 
 ## Self-test controller
 
