@@ -136,8 +136,8 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
      - Partly fixed. A clock generator whose edges end within 21 ns, so the step is held short
        over 31 ns of each edge; the disabled comparator no longer conducts; a step limiter in
        place of the breakpoint grid. The trim, the TEST samplers and the controller brought it
-       back, and it stands at 5.2 CPU-s per us at typical with eight runs sharing the cores,
-       against the target of 3 (pending).
+       back, and it stands at 4.1 CPU-s per us for the self-test at typical with eight records
+       sharing the cores, against the target of 3 (pending).
      - CPU time of every whole-circuit run, in its log and in the README.
    * - Non-overlap of 6.1 ns at slow against the budget of 10 ns; stale comments; the power-down
        current read while the OTA bias still decays.

@@ -229,3 +229,20 @@ Differential charge error of the drawn core
    p2 residue 0.45, 0.19 and 0.75% at typical, slow and fast. The core grew from 303 by 538 um to
    326 by 709 um.
 
+Timestep stop of self-test seed 6 on a clock edge
+   In the clean-clone run with the 1 ns limiter and breakpoints over the first 12 ns of each edge,
+   the self-test record of mismatch seed 6 at typical stopped with "timestep too small" at
+   173.000 us, on a rising clock edge. Every other whole-circuit record of that run finished,
+   and the three corners and the other nine seeds counted 54 clocks (-1.84%). The attempts at
+   step control so far, each in a clean-clone run:
+
+   - A breakpoint grid every nanosecond over 0 to 30 ns of each edge, with a start-up grid. Seed
+     10 stopped at 2.974 us, and the self-test records ran past their time-out.
+   - The step limiter at 1 ns alone. Seeds 1 and 10 stopped at the latch strobe.
+   - The step limiter at 0.5 ns. The gain record at fast stopped at 67.000 us, on a clock edge,
+     among the first eight records, and the run was not finished.
+   - The step limiter at 1 ns with breakpoints over the first 12 ns. Seed 6 stopped.
+
+   Each change moves the stop to another record, so a step rule alone does not cure it. The row
+   `selftest_freq_mismatch` is listed in `signoff/pending` until the divergence is traced to its
+   device.

@@ -80,6 +80,7 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   every nanosecond over the first 12 ns of each edge, where the late phases fall and the
   comparator latch regenerates, restart the integration there. Without these the PSP devices'
   Newton iterate diverges on a sharp phase edge and ngspice stops with "timestep too small".
+  One self-test record under mismatch still stops (`doc/failures.rst`).
 
 ## Self-test controller
 
@@ -184,7 +185,8 @@ Python 3 with numpy, and pytest, which `.ci/run` installs.
 ## Results
 
 The figures below come from single `signoff sim` runs of the present circuit made while it was
-built (2026-12-23), on the schematic unless a line says otherwise. Typical is tt, 1.20 V, 27 C;
+built (2026-12-23) with the step limiter alone, before the breakpoints over the first 12 ns of
+each edge were added, on the schematic unless a line says otherwise. Typical is tt, 1.20 V, 27 C;
 slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C. CPU times are `rusage tranTime`, taken
 while eight or nine runs shared the 8 cores, which makes each run slower than it is alone.
 
@@ -210,22 +212,34 @@ The first drawn core missed its DC gain at one crossing, from asymmetric routing
 `coregain`, which runs the re-routed one. The whole-circuit benches in `signoff/ermot.toml` still
 run the core's schematic, because the extracted core costs about a quarter more CPU time.
 
-The crossings of the block benches are in `doc/crossings.rst`. The gain at slow and fast, wake-up,
-power, noise, the mismatch seeds and the core's `coregain` rows on the present circuit come from
-the clean-clone `make test`, which takes longer than the present runs allowed to record here.
+The crossings of the block benches are in `doc/crossings.rst`.
 
-Before the trim, the controller and the drawn core were added, the clean-clone `make test` of the
-previous circuit (55.6 minutes on 8 cores, `SIGNOFF OPEN`) gave, on the schematic:
+The clean-clone `make test` of the present circuit (2026-12-23) took 82.9 minutes on 8 cores
+(628 CPU-min), against the aim of 60. Its whole-circuit records ran eight at a time, and the
+drawn core's `coregain` three more beside the first eight. It ended `SIGNOFF PASS` for the core
+and `SIGNOFF FAIL` for the whole circuit, whose only failure not yet listed was the self-test
+record of mismatch seed 6, which stopped with "timestep too small" at 173 us. That row is now in
+`signoff/pending`. The whole circuit runs on the core's schematic, the core's own row on the
+extracted re-routed core. CPU times are per record, with eight to eleven records sharing the
+cores.
 
-| figure | limit | result |
-|---|---|---|
-| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.001 dB typical, -0.003 dB slow, -0.009 dB fast |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.981 to -2.989 dB at -40, 27 and 85 C at every corner; -3.088 to -2.871 dB over 5 seeds |
-| self-test frequency error | +-3% | -1.84% (54 clocks) at typical, slow and fast, with no trim |
-| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 us typical, 58.0 us slow, 57.0 us fast |
-| supply current while filtering (`power.idd_ua`) | 200 uA | 82.3 uA at typical |
-| power-down current (`power.ipd_ua`) | 1 uA at fast | 0.367 uA at fast |
-| output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 146 uVrms typical, 146 slow, 162 fast |
+| figure | limit | result | CPU-s per record |
+|---|---|---|---|
+| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 typical, -0.005 slow, -0.008 fast; -0.008 to -0.001 at -40, 27 and 85 C at every corner | 730 to 1090 for 140 us |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.981 to -2.988 at -40, 27 and 85 C at every corner; -3.089 to -2.882 over 5 seeds | same |
+| DC gain over the 5 mismatch seeds, no row | | -0.112 to +0.107 dB, from the OTAs' offsets against the 0.15 V DC input | same |
+| self-test verdict and frequency error | pass 1, +-3% | pass 1 and -1.84% (54 clocks) at typical, slow and fast | 1310 / 1319 / 1369 for 320 us |
+| self-test under mismatch (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) in seeds 1 to 5 and 7 to 10; seed 6 stopped at 173 us | 1303 to 1785 |
+| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 typical, 58.0 slow, 57.0 fast | 1000 / 982 / 1143 for 200 us |
+| supply current while filtering (`power.idd_ua`) | 200 uA | 82.5 uA at typical | 447 for 80 us |
+| power-down current (`power.ipd_ua`) | 1 uA at fast | 0.447 uA at fast | 436 |
+| loop sign (`loopsign.sense_sign`) | 1 | 1 at every corner; V1 steps +147.3 to +147.9 mV | 111 to 136 |
+| OTA phase margins | 60, 60, 50 deg | 80.3, 84.6, 76.0 typical; 88.9, 90.9, 78.4 slow; 75.9, 83.6, 77.5 fast | |
+| bias start-up (`startup.t_us`) | 20 us | 1.01 typical, 1.04 slow, 0.85 fast | |
+| output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 147 typical, 145 slow, 158 fast | |
+| gain of the drawn core, extracted (`coregain`) | -3.35 to -2.65 dB | -2.990 / -2.978 / -2.992 dB (typical / slow / fast), DC within 0.013 dB | 1413 to 1430 |
+| drawn core | DRC, LVS, layout fault | clean, matched, fault caught | |
+| start-up fault (`startup_kick_net`) | caught | caught | |
 
 The self-test controller and the calculator's sequence sweep were run on their own. The sweep
 takes 300 offset seeds (0.9 mV sigma for each OTA) at integrator losses of 0, 0.5, 1, 1.5 and 2% and
