@@ -46,8 +46,8 @@ non-overlap, so those rows ask for that and for 3 ns of non-overlap.
 Results
 -------
 
-Every block row was met at every crossing. The whole-circuit gain record on the first drawn core
-missed its DC gain at one crossing, below.
+Every row was met at every crossing. The whole-circuit gain record on the first drawn core had
+missed its DC gain at one crossing, below, and met it once the core was re-routed.
 
 .. list-table::
    :header-rows: 1
@@ -139,9 +139,33 @@ design/crossings.toml gain`, 890 to 980 CPU-s a crossing with eight runs sharing
 
 The gain at 20 kHz was met at every crossing (-3.35 to -2.65 dB). The DC gain missed the
 specification's +-0.1 dB at fast_passives_slow, from a differential charge error of that core's
-asymmetric routing (Design failures, under Layout). The core has since been routed with mirrored
-halves, and its `coregain` record at the sign-off corners now gives -0.001 to -0.013 dB at DC. The
-re-routed core has not been run at the crossings yet, so the row stays listed in `signoff/pending`.
+asymmetric routing (Design failures, under Layout). The core was then routed with mirrored
+halves, and the same command on the re-routed core (its step control with the breakpoints over
+the first 12 ns of each edge, 944 to 1000 CPU-s a crossing with five runs on the machine) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DC gain
+     - Gain at 20 kHz relative to DC
+   * - slow_hot
+     - -0.007 dB
+     - -2.994 dB
+   * - fast_cold
+     - +0.000 dB
+     - -2.990 dB
+   * - fast_low
+     - -0.018 dB
+     - -2.996 dB
+   * - slow_passives_fast
+     - -0.005 dB
+     - -2.981 dB
+   * - fast_passives_slow
+     - -0.012 dB
+     - -2.991 dB
+
+Both rows are met at every crossing, and OTA1's output moves in p2 by 0.30 to 0.80% of its step.
 
 Notes
 -----

@@ -207,9 +207,9 @@ while eight or nine runs shared the 8 cores, which makes each run slower than it
 | drawn core | DRC, LVS | clean, 2.31e5 um2 (326 by 709 um) | `signoff run signoff/core.toml` |
 | gain of the drawn core (`coregain`), extracted | -3.35 to -2.65 dB at 20 kHz | -2.990 / -2.978 / -2.992 dB at 20 kHz, -0.001 / -0.006 / -0.013 dB at DC (typical / slow / fast) | same run, 1258 / 1201 / 1269 CPU-s for 140 us |
 
-The first drawn core missed its DC gain at one crossing, from asymmetric routing
-(`doc/crossings.rst`); the rows above for the extracted core come from that core, except
-`coregain`, which runs the re-routed one. The whole-circuit benches in `signoff/ermot.toml` still
+The first drawn core missed its DC gain at one crossing, from asymmetric routing; the re-routed
+core meets both gain rows at all five crossings (`doc/crossings.rst`). The rows above for the
+extracted core come from the first core, except `coregain`, which runs the re-routed one. The whole-circuit benches in `signoff/ermot.toml` still
 run the core's schematic, because the extracted core costs about a quarter more CPU time.
 
 The crossings of the block benches are in `doc/crossings.rst`.
