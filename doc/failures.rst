@@ -148,10 +148,11 @@ Timestep stops at the latch strobe under mismatch
    window carried both seeds through, but then the gain record at fast stopped at 67.000 us, on
    a clock edge. On copies of the three records cut just past their stops we tried the 1 ns
    limiter with the old breakpoint grid over the first 12 ns or all 31 ns of each edge, and the
-   0.5 ns limiter with the 12 ns grid. All three ran every copy through. The 1 ns limiter with
-   breakpoints over the first 12 ns was the cheapest (gain at fast to 75 us in 128222 Newton
-   iterations, seed 10 to 70 us in 118864, seed 1 to 214 us in 355764) and is now in every
-   whole-circuit bench. ngspice restarts its integration at first order at each breakpoint.
+   0.5 ns limiter with the 12 ns grid. The first two ran all three copies through; the third ran
+   the gain and seed 10 copies through, and its seed 1 copy was stopped unfinished. The 1 ns
+   limiter with breakpoints over the first 12 ns was the cheapest (gain at fast to 75 us in
+   128222 Newton iterations, seed 10 to 70 us in 118864, seed 1 to 214 us in 355764) and is now
+   in every whole-circuit bench. ngspice restarts its integration at first order at each breakpoint.
 
 Self-test locked at 500 kHz
    With the transient stops cured, the self-test toggled OSC at every clock and V1 alternated by

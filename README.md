@@ -209,8 +209,9 @@ while eight or nine runs shared the 8 cores, which makes each run slower than it
 
 The first drawn core missed its DC gain at one crossing, from asymmetric routing; the re-routed
 core meets both gain rows at all five crossings (`doc/crossings.rst`). The rows above for the
-extracted core come from the first core, except `coregain`, which runs the re-routed one. The whole-circuit benches in `signoff/ermot.toml` still
-run the core's schematic, because the extracted core costs about a quarter more CPU time.
+extracted core come from the first core, except `coregain`, which runs the re-routed one. The
+whole-circuit benches in `signoff/ermot.toml` still run the core's schematic, because the
+extracted core costs about a quarter more CPU time.
 
 The crossings of the block benches are in `doc/crossings.rst`.
 
