@@ -3,11 +3,12 @@ ERMOT self-test: entered from a running filter, trimmed, counted by the controll
 .include benches/fixture.inc
 
 * STIMULUS
-* The filter wakes at 2 us and carries a 10 kHz tone, 0.3 V peak differential. TEST rises in
-* a p2 at 14.73 us, so the self-test starts from whatever the filter holds there, through
-* the synchronous reset.
+* The filter wakes at 2 us and carries a 10 kHz tone, 0.3 V peak differential. TEST rises at
+* test_us, by default in a p2 at 14.73 us, so the self-test starts from whatever the filter
+* holds there, through the synchronous reset. The entry cases move it to other clock phases.
+.param test_us=14.73
 vpdsrc pds 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0)
-vtestsrc tests 0 pwl(0 0 14.73u 0 14.731u {vdd})
+vtestsrc tests 0 pwl(0 0 {test_us*1e-6} 0 {test_us*1e-6+1e-9} {vdd})
 vinpsrc inps 0 sin(0.55 0.15 10k)
 vinnsrc inns 0 sin(0.55 -0.15 10k)
 

@@ -1,9 +1,11 @@
 Crossings
 =========
 
-The sign-off corners pair the slow process with cold and the fast process with hot. We ran each
-block's shortest bench once more, outside CI, at the crossings of the specification's ranges
-(`make crossings`, configuration `design/crossings.toml`, schematic netlists, 2026-12-23):
+The sign-off corners pair the slow process with cold and the fast process with hot. Each
+block's shortest bench was run once more, outside CI, at the crossings of the specification's
+ranges (`make crossings`, configuration `design/crossings.toml`, schematic netlists, 2026-12-23).
+These runs used `reltol=1e-4`; the configuration now sets 3e-4, as the sign-off does, and has
+not been run again at that setting.
 
 .. list-table::
    :header-rows: 1

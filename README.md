@@ -81,6 +81,21 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   comparator latch regenerates, restart the integration there. Without these the PSP devices'
   Newton iterate diverges on a sharp phase edge and ngspice stops with "timestep too small".
   One self-test record under mismatch still stops (`doc/failures.rst`).
+- Both configurations run ngspice with `method=gear reltol=3e-4 trtol=30`. On copies of the
+  typical gain record (schematic, single runs), 3e-4 gave the DC and 20 kHz gains within
+  0.0004 dB of 1e-4 (-0.0022 against -0.0026 dB, -2.9845 against -2.9849 dB) and a settling
+  residue of 0.043% against 0.028%, with 26% fewer Newton iterations. 1e-3 took 45% fewer
+  iterations than 1e-4 but moved the DC gain by 0.006 dB and read the residue as 0.37%, so it
+  was not taken.
+- The comparator's preamplifier loads are one multi-finger device each (three fingers for the
+  diode, two for the cross-coupled load), not repeated unit devices: 18 fewer PSP devices to
+  evaluate at every Newton iteration. The comparator bench at typical gave the same trim taps,
+  trip points, LSB and range as before, and 8.2573 uA against 8.2578 uA of supply current.
+- Besides the self-test rows, which enter TEST in a p2, own rows at typical enter it 5 ns before
+  the CLK rising edge that samples it, 12 ns after that edge where p1 begins, and in the middle
+  of p1 (`selftest_entry_pass`, `selftest_entry_freq`, bench parameter `test_us`).
+- The planted circuit fault `relay_drive_uncrossed` wires the relay switches of G's bottom plates
+  uncrossed, so a relay step moves V1 against the decision; the loop-sign row must fail on it.
 
 ## Self-test controller
 
