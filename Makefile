@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT ?= klayout
 
-.PHONY: all ratios rtl sweep layout snapshot unit test signoff crossings clean
+.PHONY: all ratios rtl sweep layout snapshot unit test signoff crossings selftest-cases clean
 
 # Whole circuit at typical: gain and self-test figures
 all: ratios rtl
@@ -58,6 +58,11 @@ signoff: ratios rtl layout
 test: ratios rtl unit signoff
 	@echo "== pending"
 	@cat signoff/pending
+
+# Self-test cases of the design review, outside CI: TEST entry at three more clock phases and a DC
+# error at the sense point, four whole self-test records at typical, about 25 CPU-min each
+selftest-cases: ratios rtl
+	$(SIGNOFF) sim design/selftest_cases.toml selftest_entry selftest_dc --out build/selftest_cases
 
 # Block benches at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := startup stability clkgen comparator gain

@@ -20,7 +20,9 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
        preamplifier; counter time-out.
      - `design/ratios.py` DC-error sweep (locks to 0.40% of Vr, 0.65% at nominal loss);
        `selftest` bench at every corner and on 10 seeds; comparator block bench (flip point within
-       0.12 mV); the 0.3% case on the bench and the counter cases are pending.
+       0.12 mV); `selftest_dc` bench at typical with 1.65 mV at V1 (0.3% of Vr) added at the
+       sense point once the trim is held (`make selftest-cases`; its record stops, pending);
+       the counter cases are pending.
    * - The +-3% window holds only one even period when the formula period is 52.2 clocks.
      - blocks corners
      - Counts A = C = G = 4, B = 32, D = 30, F = 6 give a formula period of 53.0 clocks, so both
@@ -33,7 +35,8 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
      - The latch strobes as p2 falls and the relay moves at the next p2 rising edge, half a
        clock later. One clock later already fails in the calculator.
      - Calculator relay-edge table (54 of 54 wrong decisions recover at the chosen edge, 4 of 54
-       one clock later); TEST entry at several phases on the bench is pending.
+       one clock later); `selftest` bench entering TEST at four clock phases (the self-test
+       rows, and three more at typical in `make selftest-cases`).
    * - Wake-up from power-down restarts from the old state of B and D, 107 us in the duty-cycled
        case.
      - blocks wake-up
@@ -120,7 +123,8 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
      - TEST is sampled at CLK rising and again a clock later; while the samples differ the reset is
        cleared, and the second sample drives the whole test decode inside that reset.
      - `clkgen` bench (reset at both TEST edges, decode and relay sequence); `selftest` bench
-       enters from a running filter with a tone. Entry at several phases is pending.
+       enters from a running filter with a tone, in a p2 at every corner, and 5 ns before, 12 ns
+       after and 250 ns after a CLK rising edge at typical (`make selftest-cases`).
    * - The folding sinks sit at the triode edge when hot.
      - costs margin
      - Sinks twice as wide at the same length; the fold reference is a sink replica in triode plus

@@ -247,3 +247,25 @@ Timestep stop of self-test seed 6 on a clock edge
    Each change moves the stop to another record, so a step rule alone does not cure it. The row
    `selftest_freq_mismatch` is listed in `signoff/pending` until the divergence is traced to its
    device.
+
+   A copy of the record (same netlist, seed and options, every node saved from 172 us) stopped
+   at the same instant after the same 82 200 timepoints. At the last accepted point every node
+   lay between -0.07 and 1.23 V, and the steps up to it were the 20 ns maximum. The stop came on
+   the steps after the breakpoint at the clock's rising edge, where by ngspice's breakpoint rule
+   the first step is at most 25 ps, and each failure cut it eightfold down to 2.5e-20 s. The log
+   names no node ("cause unrecorded"). The kit's PSP Verilog-A has no `$limit`, so nothing bounds
+   a Newton iterate, and the first divergent iterate was not seen.
+
+Timestep stops at reltol 3e-4
+   A clean-clone run (interrupted once the outcome was clear) set `reltol=3e-4` for both
+   configurations and merged each of the comparator's preamplifier loads into one multi-finger
+   device. Every gain record passed (DC -0.008 to -0.001 dB, 20 kHz -2.989 to -2.980 dB) with
+   26% fewer Newton iterations than at 1e-4, and the drawn core's configuration passed. Of the
+   first seven self-test records, typical and seeds 1 to 4 passed (-1.84%, 54 clocks), but slow
+   stopped with "timestep too small" at 231.518 us and seed 5 at 179.005 us; a single run of the
+   DC-error case stopped at 174.005 us. Each stopped record had taken about 7 Newton iterations a
+   timepoint, against 3.6 in the records that ran through, so these records struggle long before
+   they stop. In the DC-error case the last accepted point was 4.53 ns after a CLK rising edge,
+   with p2 falling through mid-rail and the latch strobe next; the failed step of 0.47 ns spanned
+   p2b's rising edge and the strobe. The whole circuit went back to 1e-4 and the unit loads, whose
+   records had run through apart from seed 6; the core keeps 3e-4.

@@ -182,10 +182,16 @@ xclo3n o3n enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm1t s1 ibd vdd vdd sg13_lv_pmos w=2u l=2u               ; 2 uA tail
 xm1p o1n tp s1 vdd sg13_lv_pmos w=4u l=0.5u
 xm1n o1p tn s1 vdd sg13_lv_pmos w=4u l=0.5u
-xm1dp o1p o1p vss vss sg13_lv_nmos w=3u l=1u ng=3 ; 3 diode fingers against 2 wider cross fingers, alpha 0.8
-xm1xp o1p o1n vss vss sg13_lv_nmos w=2.4u l=1u ng=2
-xm1dn o1n o1n vss vss sg13_lv_nmos w=3u l=1u ng=3
-xm1xn o1n o1p vss vss sg13_lv_nmos w=2.4u l=1u ng=2
+xm1da o1p o1p vss vss sg13_lv_nmos w=1u l=1u             ; 3 diode units against 2 wider cross units, alpha 0.8
+xm1db o1p o1p vss vss sg13_lv_nmos w=1u l=1u
+xm1dc o1p o1p vss vss sg13_lv_nmos w=1u l=1u
+xm1xa o1p o1n vss vss sg13_lv_nmos w=1.2u l=1u
+xm1xb o1p o1n vss vss sg13_lv_nmos w=1.2u l=1u
+xm1dd o1n o1n vss vss sg13_lv_nmos w=1u l=1u
+xm1de o1n o1n vss vss sg13_lv_nmos w=1u l=1u
+xm1df o1n o1n vss vss sg13_lv_nmos w=1u l=1u
+xm1xc o1n o1p vss vss sg13_lv_nmos w=1.2u l=1u
+xm1xd o1n o1p vss vss sg13_lv_nmos w=1.2u l=1u
 
 * OFFSET STORAGE 1
 xcc1p i2p o1p cap_cmim w=8.2u l=8.2u                     ; 100 fF, 7x the stage input
@@ -197,10 +203,16 @@ xr2n i2n tpr vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm2t s2 ibd vdd vdd sg13_lv_pmos w=2u l=2u
 xm2p o2n i2p s2 vdd sg13_lv_pmos w=2u l=0.5u
 xm2n o2p i2n s2 vdd sg13_lv_pmos w=2u l=0.5u
-xm2dp o2p o2p vss vss sg13_lv_nmos w=3u l=1u ng=3
-xm2xp o2p o2n vss vss sg13_lv_nmos w=2.4u l=1u ng=2
-xm2dn o2n o2n vss vss sg13_lv_nmos w=3u l=1u ng=3
-xm2xn o2n o2p vss vss sg13_lv_nmos w=2.4u l=1u ng=2
+xm2da o2p o2p vss vss sg13_lv_nmos w=1u l=1u
+xm2db o2p o2p vss vss sg13_lv_nmos w=1u l=1u
+xm2dc o2p o2p vss vss sg13_lv_nmos w=1u l=1u
+xm2xa o2p o2n vss vss sg13_lv_nmos w=1.2u l=1u
+xm2xb o2p o2n vss vss sg13_lv_nmos w=1.2u l=1u
+xm2dd o2n o2n vss vss sg13_lv_nmos w=1u l=1u
+xm2de o2n o2n vss vss sg13_lv_nmos w=1u l=1u
+xm2df o2n o2n vss vss sg13_lv_nmos w=1u l=1u
+xm2xc o2n o2p vss vss sg13_lv_nmos w=1.2u l=1u
+xm2xd o2n o2p vss vss sg13_lv_nmos w=1.2u l=1u
 
 * OFFSET STORAGE 2
 xcc2p i3p o2p cap_cmim w=8.2u l=8.2u
@@ -212,10 +224,16 @@ xr3n i3n tpr vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm3t s3 ibd vdd vdd sg13_lv_pmos w=2u l=2u
 xm3p o3n i3p s3 vdd sg13_lv_pmos w=4u l=1u             ; its offset is divided by the first two gains
 xm3n o3p i3n s3 vdd sg13_lv_pmos w=4u l=1u
-xm3dp o3p o3p vss vss sg13_lv_nmos w=6u l=2u ng=3
-xm3xp o3p o3n vss vss sg13_lv_nmos w=4.8u l=2u ng=2
-xm3dn o3n o3n vss vss sg13_lv_nmos w=6u l=2u ng=3
-xm3xn o3n o3p vss vss sg13_lv_nmos w=4.8u l=2u ng=2
+xm3da o3p o3p vss vss sg13_lv_nmos w=2u l=2u
+xm3db o3p o3p vss vss sg13_lv_nmos w=2u l=2u
+xm3dc o3p o3p vss vss sg13_lv_nmos w=2u l=2u
+xm3xa o3p o3n vss vss sg13_lv_nmos w=2.4u l=2u
+xm3xb o3p o3n vss vss sg13_lv_nmos w=2.4u l=2u
+xm3dd o3n o3n vss vss sg13_lv_nmos w=2u l=2u
+xm3de o3n o3n vss vss sg13_lv_nmos w=2u l=2u
+xm3df o3n o3n vss vss sg13_lv_nmos w=2u l=2u
+xm3xc o3n o3p vss vss sg13_lv_nmos w=2.4u l=2u
+xm3xd o3n o3p vss vss sg13_lv_nmos w=2.4u l=2u
 
 * REGENERATIVE LATCH
 * PMOS input pair, because the stage outputs sit near 0.35 V. Outputs reset low.

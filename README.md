@@ -81,19 +81,19 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   comparator latch regenerates, restart the integration there. Without these the PSP devices'
   Newton iterate diverges on a sharp phase edge and ngspice stops with "timestep too small".
   One self-test record under mismatch still stops (`doc/failures.rst`).
-- Both configurations run ngspice with `method=gear reltol=3e-4 trtol=30`. On copies of the
-  typical gain record (schematic, single runs), 3e-4 gave the DC and 20 kHz gains within
-  0.0004 dB of 1e-4 (-0.0022 against -0.0026 dB, -2.9845 against -2.9849 dB) and a settling
-  residue of 0.043% against 0.028%, with 26% fewer Newton iterations. 1e-3 took 45% fewer
-  iterations than 1e-4 but moved the DC gain by 0.006 dB and read the residue as 0.37%, so it
-  was not taken.
-- The comparator's preamplifier loads are one multi-finger device each (three fingers for the
-  diode, two for the cross-coupled load), not repeated unit devices: 18 fewer PSP devices to
-  evaluate at every Newton iteration. The comparator bench at typical gave the same trim taps,
-  trip points, LSB and range as before, and 8.2573 uA against 8.2578 uA of supply current.
-- Besides the self-test rows, which enter TEST in a p2, own rows at typical enter it 5 ns before
-  the CLK rising edge that samples it, 12 ns after that edge where p1 begins, and in the middle
-  of p1 (`selftest_entry_pass`, `selftest_entry_freq`, bench parameter `test_us`).
+- The whole circuit (`signoff/ermot.toml`) runs ngspice with `method=gear reltol=1e-4 trtol=30`,
+  the drawn core's configuration with `reltol=3e-4`. A clean-clone run with 3e-4 for the whole
+  circuit, and the comparator's preamplifier loads merged into multi-finger devices, took 26%
+  fewer Newton iterations and passed every gain record, but two self-test records stopped with
+  "timestep too small", so the whole circuit went back to 1e-4 and the unit loads
+  (`doc/failures.rst`). The core's three `coregain` records passed at 3e-4.
+- Besides the self-test records of the sign-off, which enter TEST in a p2, `make selftest-cases`
+  (`design/selftest_cases.toml`, outside CI) runs four more at typical. Three enter TEST 5 ns
+  before the CLK rising edge that samples it, 12 ns after that edge where p1 begins, and in the
+  middle of p1 (bench parameter `test_us`). The fourth (`selftest_dc`) adds a DC error at the
+  sense point from the forced reversal on, once the trim is held: 2.53 nA into the p side's
+  sense top plate, which moved the comparator bench's trip point by 1.650 mV at V1, 0.3% of the
+  relay's 0.55 V step. The self-test benches share `benches/selftest.inc`.
 - The planted circuit fault `relay_drive_uncrossed` wires the relay switches of G's bottom plates
   uncrossed, so a relay step moves V1 against the decision; the loop-sign row must fail on it.
 
@@ -186,6 +186,8 @@ D and B meet at 32 unit edges a side, and their top plates couple 16 fF.
   `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 - `make layout` draws the core (`build/layout/core.gds`); `make snapshot` redraws its picture.
 - `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`).
+- `make selftest-cases` runs the four self-test cases of the design review outside CI (entry at
+  three more clock phases, and a DC error at the sense point), about 25 CPU-min each.
 - `make sweep` runs the calculator's offset-seed sweep of the self-test sequence (about 70 s) and
   keeps its output in `build/sweep.txt`.
 
