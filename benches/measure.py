@@ -211,8 +211,9 @@ def selftest_result(waves):
 def loop_sign(log_text, weight, polarity):
     """Signs of the V1 step and of the sense step after a relay step that follows a decision of 1.
 
-    The calculator's polarity says which way that step moves V1; the netlist must agree, and the
-    sense must move the way of the decision, or the loop locks at half the clock.
+    The calculator's polarity says which way that step moves V1; the netlist must agree
+    (`calculator_agrees` = 1), and the sense must move the way of the decision (`sense_sign` = 1),
+    or the loop locks at half the clock. Wrong signs are figures for the rows to judge, not errors.
     """
     values = {}
     for name in ("v1_step_mv", "v2_step_mv", "relay_before", "relay_after"):
@@ -227,11 +228,8 @@ def loop_sign(log_text, weight, polarity):
         raise MeasureError("V1 does not step with the relay")
     v1_sign = 1 if values["v1_step_mv"] > 0 else -1
     sense_sign = 1 if sense_step > 0 else -1
-    if v1_sign != polarity:
-        raise MeasureError(f"V1 steps with sign {v1_sign}, the calculator assumes {polarity}")
-    if sense_sign != 1:
-        raise MeasureError("the sense moves against the decision")
-    return {"v1_sign": v1_sign, "sense_sign": sense_sign, "sense_step_mv": sense_step}
+    return {"v1_sign": v1_sign, "sense_sign": sense_sign,
+            "calculator_agrees": 1 if v1_sign == polarity else 0, "sense_step_mv": sense_step}
 
 
 def wakeup_figures(waves, cases):

@@ -6,7 +6,8 @@ ERMOT self-test with a DC error at the sense point once the trim is held
 * From the controller's run signal on, that is from the forced reversal after the trim search,
 * 2.53 nA flow into the p side's sense top plate. Over the plate's float from p1 to the latch
 * strobe this moves the comparator's decision by 1.65 mV at V1, 0.3% of the relay's 0.55 V step:
-* with 2.53 nA there the comparator bench at typical moved its trip point by 1.650 mV at V1.
+* with 2.53 nA there the comparator bench at typical moved its trip points at codes 0 and +31
+* by 1.650 mV at V1.
 bdcerr 0 xdut.xcmp.tp i = 2.53n*v(xdut.run)/{vdd}
 
 * STIMULUS

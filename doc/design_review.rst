@@ -21,7 +21,7 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
      - `design/ratios.py` DC-error sweep (locks to 0.40% of Vr, 0.65% at nominal loss);
        `selftest` bench at every corner and on 10 seeds; comparator block bench (flip point within
        0.12 mV); `selftest_dc` bench at typical with 1.65 mV at V1 (0.3% of Vr) added at the
-       sense point once the trim is held (`make selftest-cases`; its record stops, pending);
+       sense point once the trim is held (`make selftest-cases`: pass 1, -1.84%);
        the counter cases are pending.
    * - The +-3% window holds only one even period when the formula period is 52.2 clocks.
      - blocks corners
@@ -141,7 +141,9 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
        over 31 ns of each edge; the disabled comparator no longer conducts; a step limiter in
        place of the breakpoint grid. The trim, the TEST samplers and the controller brought it
        back, and it stands at 4.1 CPU-s per us for the self-test at typical with eight records
-       sharing the cores, against the target of 3 (pending).
+       sharing the cores, against the target of 3 (pending). `reltol=3e-4` cut the Newton
+       iterations by 26%, but two self-test records stopped with it (`doc/failures.rst`), so
+       only the drawn core's configuration runs at 3e-4.
      - CPU time of every whole-circuit run, in its log and in the README.
    * - Non-overlap of 6.1 ns at slow against the budget of 10 ns; stale comments; the power-down
        current read while the OTA bias still decays.

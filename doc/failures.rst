@@ -259,13 +259,27 @@ Timestep stop of self-test seed 6 on a clock edge
 Timestep stops at reltol 3e-4
    A clean-clone run (interrupted once the outcome was clear) set `reltol=3e-4` for both
    configurations and merged each of the comparator's preamplifier loads into one multi-finger
-   device. Every gain record passed (DC -0.008 to -0.001 dB, 20 kHz -2.989 to -2.980 dB) with
+   device. The eight gain records read before it was stopped (every corner, typical at -40, 27 and
+   85 C, slow at -40 and 27 C) passed, DC -0.008 to -0.001 dB and 20 kHz -2.989 to -2.980 dB, with
    26% fewer Newton iterations than at 1e-4, and the drawn core's configuration passed. Of the
    first seven self-test records, typical and seeds 1 to 4 passed (-1.84%, 54 clocks), but slow
    stopped with "timestep too small" at 231.518 us and seed 5 at 179.005 us; a single run of the
    DC-error case stopped at 174.005 us. Each stopped record had taken about 7 Newton iterations a
    timepoint, against 3.6 in the records that ran through, so these records struggle long before
-   they stop. In the DC-error case the last accepted point was 4.53 ns after a CLK rising edge,
-   with p2 falling through mid-rail and the latch strobe next; the failed step of 0.47 ns spanned
-   p2b's rising edge and the strobe. The whole circuit went back to 1e-4 and the unit loads, whose
-   records had run through apart from seed 6; the core keeps 3e-4.
+   they stop; seed 6 at 1e-4 took 6.9. In the DC-error case the last accepted point was 4.53 ns
+   after a CLK rising edge, with p2 falling through mid-rail and the latch strobe next; the step
+   from there, which the breakpoint at 5 ns holds to 0.47 ns at most, spans p2b's rising edge and
+   the strobe. The whole circuit went back to 1e-4 and the unit loads, whose records had all run
+   through apart from seed 6. The drawn core's configuration keeps 3e-4.
+
+   The comparator bench alone, with its ideal phases, stopped the same way once the DC-error
+   current (2.53 nA into the sense top plate) was added: "timestep too small" at 159.013 us, on
+   p1's rising edge, "trouble with node vref". Its sense ramp then stood within about 0.1 mV of the
+   code -31 trip point (13.7 mV against 13.62 mV), so the latch decided a near-balanced input in
+   that clock; the trip points at codes 0 and +31 had moved by 1.650 mV. That run used
+   `reltol=1e-4` and the unit loads. The self-test stops also fall at a strobe, at p1's or p2's
+   start, or on the clock edge before them; the stop of the fast gain record at 67.000 us, with
+   the comparator disabled, does not fit this. This points at a decision near balance: without
+   noise the latch then regenerates slowly, and the Newton iterate of devices with no voltage
+   limiting can diverge while it does. Not yet shown: the sense at the strobe in the stopped
+   self-test records.

@@ -280,21 +280,29 @@ def test_loop_sign_agrees():
     log = LOOP_LOG.format(v1=148.6, v2=-2.66, before=1e-7, after=1.2)
     figures = measure.loop_sign(log, 1.0 / 7, 1)
     assert figures["v1_sign"] == 1 and figures["sense_sign"] == 1
+    assert figures["calculator_agrees"] == 1
     assert figures["sense_step_mv"] == pytest.approx(148.6 - 2.66 / 7, abs=1e-6)
 
 
-def test_loop_sign_reversed_fails():
+def test_loop_sign_reversed_reads_minus_one():
     log = LOOP_LOG.format(v1=-148.6, v2=2.66, before=1e-7, after=1.2)
-    with pytest.raises(measure.MeasureError):
-        measure.loop_sign(log, 1.0 / 7, 1)
-    with pytest.raises(measure.MeasureError):
-        measure.loop_sign(log, 1.0 / 7, -1)
+    figures = measure.loop_sign(log, 1.0 / 7, 1)
+    assert figures["v1_sign"] == -1 and figures["sense_sign"] == -1
+    assert figures["calculator_agrees"] == 0
+    assert figures["sense_step_mv"] == pytest.approx(-148.6 + 2.66 / 7, abs=1e-6)
+    assert measure.loop_sign(log, 1.0 / 7, -1)["calculator_agrees"] == 1
 
 
-def test_loop_sign_against_calculator_fails():
+def test_loop_sign_against_calculator():
     log = LOOP_LOG.format(v1=148.6, v2=-2.66, before=1e-7, after=1.2)
-    with pytest.raises(measure.MeasureError):
-        measure.loop_sign(log, 1.0 / 7, -1)
+    assert measure.loop_sign(log, 1.0 / 7, -1)["calculator_agrees"] == 0
+
+
+def test_loop_sign_weight_can_reverse_the_sense():
+    # V1 steps up by 1.5 mV while V2 steps down by 14 mV: with a weight of 1/7 the sense falls.
+    log = LOOP_LOG.format(v1=1.5, v2=-14.0, before=1e-7, after=1.2)
+    figures = measure.loop_sign(log, 1.0 / 7, 1)
+    assert figures["v1_sign"] == 1 and figures["sense_sign"] == -1
 
 
 def test_loop_sign_needs_a_relay_step_and_every_line():

@@ -84,16 +84,18 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
 - The whole circuit (`signoff/ermot.toml`) runs ngspice with `method=gear reltol=1e-4 trtol=30`,
   the drawn core's configuration with `reltol=3e-4`. A clean-clone run with 3e-4 for the whole
   circuit, and the comparator's preamplifier loads merged into multi-finger devices, took 26%
-  fewer Newton iterations and passed every gain record, but two self-test records stopped with
-  "timestep too small", so the whole circuit went back to 1e-4 and the unit loads
-  (`doc/failures.rst`). The core's three `coregain` records passed at 3e-4.
+  fewer Newton iterations and passed the eight gain records read before it was stopped, but two
+  self-test records stopped with "timestep too small", so the whole circuit went back to 1e-4 and
+  the unit loads (`doc/failures.rst`).
 - Besides the self-test records of the sign-off, which enter TEST in a p2, `make selftest-cases`
   (`design/selftest_cases.toml`, outside CI) runs four more at typical. Three enter TEST 5 ns
   before the CLK rising edge that samples it, 12 ns after that edge where p1 begins, and in the
   middle of p1 (bench parameter `test_us`). The fourth (`selftest_dc`) adds a DC error at the
   sense point from the forced reversal on, once the trim is held: 2.53 nA into the p side's
   sense top plate, which moved the comparator bench's trip point by 1.650 mV at V1, 0.3% of the
-  relay's 0.55 V step. The self-test benches share `benches/selftest.inc`.
+  relay's 0.55 V step. The self-test benches share `benches/selftest.inc`. In `make
+  selftest-cases` at 038ab4a (schematic, 1739 to 1766 CPU-s each) all four passed with -1.84%
+  (54 clocks), DONE at 309.5 and 310.5 us for the entries and 308.5 us with the DC error.
 - The planted circuit fault `relay_drive_uncrossed` wires the relay switches of G's bottom plates
   uncrossed, so a relay step moves V1 against the decision; the loop-sign row must fail on it.
 
@@ -232,32 +234,38 @@ extracted core costs about a quarter more CPU time.
 
 The crossings of the block benches are in `doc/crossings.rst`.
 
-The clean-clone `make test` of the present circuit (2026-12-23) took 82.9 minutes on 8 cores
-(628 CPU-min), against the aim of 60. Its whole-circuit records ran eight at a time, and the
-drawn core's `coregain` three more beside the first eight. It ended `SIGNOFF PASS` for the core
-and `SIGNOFF FAIL` for the whole circuit, whose only failure not yet listed was the self-test
-record of mismatch seed 6, which stopped with "timestep too small" at 173 us. That row is now in
-`signoff/pending`. The whole circuit runs on the core's schematic, the core's own row on the
-extracted re-routed core. CPU times are per record, with eight to eleven records sharing the
-cores.
+The clean-clone `make test` at 038ab4a (2026-12-24) took 89.2 minutes on 8 cores (668 CPU-min),
+against the aim of 60. For part of it up to two comparator-bench simulations shared the cores,
+and for its first 40 minutes four self-test cases at the lowest priority. The whole-circuit netlists and options were those of the earlier clean-clone run
+(2026-12-23, 82.9 minutes), and every whole-circuit figure came out the same to the printed
+digit. It ended `SIGNOFF PASS` for the core. For the whole circuit every row not in
+`signoff/pending` was met, but the fault check failed: with `relay_drive_uncrossed` the loop-sign
+measurement stopped with an error instead of printing a sign of -1, which signoff does not count
+as a row going from pass to fail. The measurement now prints the signs (`loopsign.sense_sign`,
+`loopsign.calculator_agrees`, row `loop_polarity`); on the records of that run it gives 1 and 1
+at every corner, and -1 and 0 at every corner with the fault, read by running the measurement
+again on them, not by a new `make test`. The whole circuit runs on the core's schematic, the
+core's own row on the extracted re-routed core. CPU times are per record, with eight to eleven
+records sharing the cores.
 
 | figure | limit | result | CPU-s per record |
 |---|---|---|---|
-| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 typical, -0.005 slow, -0.008 fast; -0.008 to -0.001 at -40, 27 and 85 C at every corner | 730 to 1090 for 140 us |
+| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 typical, -0.005 slow, -0.008 fast; -0.008 to -0.001 at -40, 27 and 85 C at every corner | 758 to 1078 for 140 us |
 | gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.981 to -2.988 at -40, 27 and 85 C at every corner; -3.089 to -2.882 over 5 seeds | same |
 | DC gain over the 5 mismatch seeds, no row | | -0.112 to +0.107 dB, from the OTAs' offsets against the 0.15 V DC input | same |
-| self-test verdict and frequency error | pass 1, +-3% | pass 1 and -1.84% (54 clocks) at typical, slow and fast | 1310 / 1319 / 1369 for 320 us |
-| self-test under mismatch (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) in seeds 1 to 5 and 7 to 10; seed 6 stopped at 173 us | 1303 to 1785 |
-| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 typical, 58.0 slow, 57.0 fast | 1000 / 982 / 1143 for 200 us |
-| supply current while filtering (`power.idd_ua`) | 200 uA | 82.5 uA at typical | 447 for 80 us |
-| power-down current (`power.ipd_ua`) | 1 uA at fast | 0.447 uA at fast | 436 |
-| loop sign (`loopsign.sense_sign`) | 1 | 1 at every corner; V1 steps +147.3 to +147.9 mV | 111 to 136 |
+| self-test verdict and frequency error | pass 1, +-3% | pass 1 and -1.84% (54 clocks) at typical, slow and fast | 1792 / 1728 / 1831 for 320 us |
+| self-test under mismatch (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) in seeds 1 to 5 and 7 to 10; seed 6 stopped at 173 us (pending) | 1595 to 1918 |
+| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 typical, 58.0 slow, 57.0 fast | 1038 / 1036 / 993 for 200 us |
+| supply current while filtering (`power.idd_ua`) | 200 uA | 82.5 uA at typical | 345 for 80 us |
+| power-down current (`power.ipd_ua`) | 1 uA at fast | 0.447 uA at fast | 333 |
+| loop sign (`loopsign.sense_sign`) | 1 | 1 at every corner; V1 steps +147.3 to +147.9 mV | 76 to 85 |
 | OTA phase margins | 60, 60, 50 deg | 80.3, 84.6, 76.0 typical; 88.9, 90.9, 78.4 slow; 75.9, 83.6, 77.5 fast | |
 | bias start-up (`startup.t_us`) | 20 us | 1.01 typical, 1.04 slow, 0.85 fast | |
 | output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 147 typical, 145 slow, 158 fast | |
-| gain of the drawn core, extracted (`coregain`) | -3.35 to -2.65 dB | -2.990 / -2.978 / -2.992 dB (typical / slow / fast), DC within 0.013 dB | 1413 to 1430 |
+| gain of the drawn core, extracted (`coregain`, reltol 3e-4) | -3.35 to -2.65 dB | -2.991 / -2.977 / -2.992 dB (typical / slow / fast), DC -0.001 / -0.006 / -0.013 dB | 1036 to 1062 |
 | drawn core | DRC, LVS, layout fault | clean, matched, fault caught | |
 | start-up fault (`startup_kick_net`) | caught | caught | |
+| relay fault (`relay_drive_uncrossed`) | caught | loop-sign records with the fault: V1 and the sense step by -147.3 to -147.9 mV at every corner; not counted as caught in that run (see above) | 76 to 83 |
 
 The self-test controller and the calculator's sequence sweep were run on their own. The sweep
 takes 300 offset seeds (0.9 mV sigma for each OTA) at integrator losses of 0, 0.5, 1, 1.5 and 2% and
