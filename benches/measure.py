@@ -67,16 +67,6 @@ def clock_samples(time, value, start, stop, period=CLOCK_PERIOD, offset=SAMPLE_O
 
 # DISCRETE-TIME FIGURES
 
-def tone_phasor(samples, frequency, rate=1 / CLOCK_PERIOD):
-    """Complex amplitude of one tone over a whole number of its periods."""
-    periods = len(samples) * frequency / rate
-    if len(samples) < 4 or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
-        raise MeasureError(f"{len(samples)} samples hold {periods:g} periods, not a whole number")
-    index = np.arange(len(samples))
-    basis = np.exp(-2j * math.pi * frequency / rate * index)
-    return 2 * np.sum(samples * basis) / len(samples)
-
-
 def edge_times(time, value, threshold, rising=True):
     """Crossing times of a threshold, by linear interpolation."""
     above = value > threshold
@@ -126,26 +116,100 @@ def differential(waves, positive, negative):
     return column(waves, positive) - column(waves, negative)
 
 
-def gain_figures(waves, timing):
-    """DC and tone gain from one record in which a DC level and a tone are applied together.
+def filter_pole(counts):
+    """Upper pole of the sampled biquad A*G z^-1 / (D(F+B) - (2DB + DF - AC) z^-1 + DB z^-2)."""
+    a, b, c, d, f = (counts[name] for name in ("a", "b", "c", "d", "f"))
+    roots = np.roots([d * (f + b), -(2 * d * b + d * f - a * c), d * b])
+    upper = roots[np.argmax(roots.imag)]
+    if upper.imag <= 0 or abs(upper) >= 1:
+        raise MeasureError(f"the counts give poles {roots}, not a stable complex pair")
+    return upper
 
-    Over a whole number of tone periods the mean holds the DC part alone and the tone's bin
-    holds the tone alone, so one window gives both gains.
+
+def natural_response(instants, event, decay, angle):
+    """Free response of a pole pair in clocks from the first sample after `event`, zero before it."""
+    count = np.floor((instants - event) / CLOCK_PERIOD + 1e-9)
+    envelope = np.where(count >= 0, np.exp(-decay * np.clip(count, 0, None)), 0.0)
+    return [envelope * np.cos(angle * count), envelope * np.sin(angle * count)]
+
+
+def linear_fit(columns, samples):
+    """Least-squares coefficients of the columns and the rms of what they leave."""
+    matrix = np.column_stack(columns)
+    scale = np.linalg.norm(matrix, axis=0)
+    if np.any(scale == 0):
+        raise MeasureError("a column of the fit is zero over the window")
+    coefficients = np.linalg.lstsq(matrix / scale, samples, rcond=None)[0] / scale
+    return coefficients, math.sqrt(np.mean((samples - matrix @ coefficients) ** 2))
+
+
+def pole_search(model, samples, pole, span=0.3, points=9, rounds=40):
+    """Decay and angle per clock of the pole pair whose model leaves the least residual.
+
+    With the pole pair given, the model is linear, so only the pair is searched: a grid of
+    +-span about the start, halved about its best point each round.
+    """
+    decay, angle = -math.log(abs(pole)), float(np.angle(pole))
+    steps = np.linspace(-1, 1, points)
+    half_decay, half_angle = span * decay, span * angle
+    for _ in range(rounds):
+        trials = [(decay + half_decay * i, angle + half_angle * j) for i in steps for j in steps]
+        misfits = [linear_fit(model(*trial), samples)[1] for trial in trials]
+        decay, angle = trials[int(np.argmin(misfits))]
+        half_decay /= 2
+        half_angle /= 2
+    return decay, angle
+
+
+def check_misfit(what, misfit, samples):
+    size = math.sqrt(np.mean(samples ** 2))
+    if not misfit <= GAIN_MISFIT * size:
+        raise MeasureError(f"the {what} fit leaves {1e3 * misfit:.3g} mV rms of {1e3 * size:.3g} mV")
+
+
+def gain_figures(waves, timing, pole):
+    """DC gain, output offset and the 20 kHz gain relative to DC, from a DC step under a tone.
+
+    The output samples are fitted with the input's DC part, a constant, the tone, and the natural
+    response of the filter from the wake and from the step. The step between DC levels of opposite
+    sign separates the gain from the offset.
     """
     time = waves["time"]
     output = differential(waves, "outp", "outn")
     source = differential(waves, "inp", "inn")
-    _, out_samples = clock_samples(time, output, *timing["window"])
+    instants, out_samples = clock_samples(time, output, *timing["window"])
     _, in_samples = clock_samples(time, source, *timing["window"])
-    frequency = timing["frequency"]
-    out_tone = tone_phasor(out_samples, frequency)
-    in_tone = tone_phasor(in_samples, frequency)
-    dc_gain = out_samples.mean() / in_samples.mean()
+
+    # DC part of the input
+    phase = 2 * math.pi * timing["frequency"] * instants
+    tone = [np.cos(phase), np.sin(phase)]
+    constant = np.ones_like(instants)
+    step = (instants >= timing["step"]).astype(float)
+    fit, misfit = linear_fit([constant, step] + tone, in_samples)
+    check_misfit("input", misfit, in_samples)
+    before, after = fit[0], fit[0] + fit[1]
+    if not before * after < 0:
+        raise MeasureError(f"the input holds {before:.4g} and {after:.4g} V, "
+                           "not two DC levels of opposite sign")
+    level = fit[0] + fit[1] * step
+    in_tone = math.hypot(fit[2], fit[3])
+
+    # Output model and pole pair
+    def model(decay, angle):
+        return ([level, constant] + tone
+                + natural_response(instants, timing["wake"], decay, angle)
+                + natural_response(instants, timing["step"], decay, angle))
+
+    decay, angle = pole_search(model, out_samples, pole)
+    fit, misfit = linear_fit(model(decay, angle), out_samples)
+    check_misfit("output", misfit, out_samples)
+    dc_gain = fit[0]
     if dc_gain <= 0:
         raise MeasureError(f"DC gain {dc_gain:g} is not positive")
-    tone_gain = abs(out_tone) / abs(in_tone)
+    tone_gain = math.hypot(fit[2], fit[3]) / in_tone
     return {
         "dc_db": 20 * math.log10(dc_gain),
+        "offset_mv": 1e3 * fit[1],
         "rel_20k_db": 20 * math.log10(tone_gain / dc_gain),
     }
 
@@ -177,22 +241,30 @@ def settling_residue(waves, window, positive="xdut.v1p", negative="xdut.v1n"):
 
 
 def selftest_figures(waves, formula_hz, start):
-    """Mean period over four periods of OSC, from eight alternate edges after `start`."""
+    """OSC frequency over the last up to four whole periods after `start`, from alternate edges.
+
+    An oscillation that stops early or never starts is a result, not a broken record, so it
+    gives fewer periods, and without a whole period no frequency.
+    """
     time = waves["time"]
     osc = column(waves, "osc")
     swing = osc.max() - osc.min()
-    if swing < 0.5:
-        raise MeasureError(f"OSC swings {swing:.3f} V, no oscillation")
-    threshold = osc.min() + swing / 2
-    edges = np.sort(np.concatenate([edge_times(time, osc, threshold, rising=True),
-                                    edge_times(time, osc, threshold, rising=False)]))
-    edges = edges[edges >= start]
-    period = 2 * mean_period(edges, 8)
-    return {
-        "fosc_khz": 1e-3 / period,
-        "period_clocks": period / CLOCK_PERIOD,
-        "fosc_err_pct": 100 * (1 / period - formula_hz) / formula_hz,
-    }
+    edges = np.array([])
+    if swing >= 0.5:
+        threshold = osc.min() + swing / 2
+        edges = np.sort(np.concatenate([edge_times(time, osc, threshold, rising=True),
+                                        edge_times(time, osc, threshold, rising=False)]))
+        edges = edges[edges >= start]
+    periods = min(4, max(len(edges) - 1, 0) // 2)
+    figures = {"periods": periods}
+    if periods:
+        period = 2 * mean_period(edges, 2 * periods)
+        figures.update({
+            "fosc_khz": 1e-3 / period,
+            "period_clocks": period / CLOCK_PERIOD,
+            "fosc_err_pct": 100 * (1 / period - formula_hz) / formula_hz,
+        })
+    return figures
 
 
 def selftest_result(waves):
@@ -206,6 +278,28 @@ def selftest_result(waves):
     if len(rises):
         figures["done_us"] = 1e6 * rises[0]
     return figures
+
+
+def operating_point(log_text):
+    """The record's start: an operating point that ngspice reports as solved, never `uic`.
+
+    ngspice falls back to a transient start when its operating point fails and goes on, which
+    would leave latches undecided without an error.
+    """
+    if "skipped by 'uic'" in log_text:
+        raise MeasureError("the record starts with uic, not from an operating point")
+    if re.search(r"stepping failed|op failed|no convergence in (dc|operating point)", log_text, re.IGNORECASE):
+        raise MeasureError("the operating point did not converge")
+    if "Initial Transient Solution" not in log_text:
+        raise MeasureError("no solved operating point in the run log")
+    return {"operating_point": 1}
+
+
+def read_log(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"no run log {path}")
+    return open(path).read()
 
 
 def loop_sign(log_text, weight, polarity):
@@ -304,10 +398,18 @@ def comparator_figures(waves, timing):
     figures["undecided_mv"] = undecided
     return figures
 
+# The deck wakes the filter at 2 us and steps the DC level from +0.15 to -0.15 V at 89.75 us,
+# between two samples, under a 20 kHz tone.
 GAIN_TIMING = {
-    "window": (90e-6, 140e-6),
+    "window": (40e-6, 140e-6),
+    "wake": 2e-6,
+    "step": 89.75e-6,
     "frequency": 20e3,
+    "residue_window": (90e-6, 140e-6),
 }
+# A misfit of 0.2 % of the signal, 0.017 dB, is a sixth of the DC gain limit. A record that
+# leaves more holds something the model lacks, so its figures are not trusted.
+GAIN_MISFIT = 0.002
 SELFTEST_START = 10e-6
 # Clock numbers of the comparator deck: codes count +0 to +31 and -0 to -31 at a sense of
 # -7.25 and +7.25 mV, then codes 0, +31 and -31 each see a sense ramp of 0.15 mV a clock.
@@ -326,27 +428,30 @@ WAKEUP_CASES = {
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("gain", "selftest", "wakeup", "comparator", "loopsign"):
-        print("usage: measure.py gain|selftest|wakeup|comparator|loopsign", file=sys.stderr)
+    benches = ("gain", "selftest", "wakeup", "power", "comparator", "loopsign")
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: measure.py {'|'.join(benches)}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     include = os.path.join(root, "benches", "ratios.inc")
     try:
-        if argv[1] != "loopsign":
+        if argv[1] not in ("loopsign", "power"):
             waves = read_waves(os.path.join(folder, "waves"))
         if argv[1] == "loopsign":
-            log = os.path.join(folder, "run.log")
-            if not os.path.isfile(log):
-                raise MeasureError(f"no run log {log}")
-            figures = loop_sign(open(log).read(), parameter(include, "sense_weight"),
+            figures = loop_sign(read_log(folder), parameter(include, "sense_weight"),
                                 int(parameter(include, "relay_polarity")))
+        elif argv[1] == "power":
+            figures = operating_point(read_log(folder))
         elif argv[1] == "gain":
-            figures = gain_figures(waves, GAIN_TIMING)
-            figures.update(settling_residue(waves, GAIN_TIMING["window"]))
+            figures = operating_point(read_log(folder))
+            counts = {name: parameter(include, f"units_{name}") for name in ("a", "b", "c", "d", "f")}
+            figures.update(gain_figures(waves, GAIN_TIMING, filter_pole(counts)))
+            figures.update(settling_residue(waves, GAIN_TIMING["residue_window"]))
         elif argv[1] == "selftest":
+            figures = operating_point(read_log(folder))
             formula = parameter(include, "formula_freq_hz")
-            figures = selftest_result(waves)
+            figures.update(selftest_result(waves))
             figures.update(selftest_figures(waves, formula, SELFTEST_START))
         elif argv[1] == "wakeup":
             figures = wakeup_figures(waves, WAKEUP_CASES)

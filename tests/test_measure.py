@@ -53,7 +53,7 @@ def test_columns_are_read(tmp_path):
         measure.column(waves, "osc")
 
 
-# SAMPLING AND TONES
+# SAMPLING
 
 def test_samples_fall_before_rising_clock():
     time = np.linspace(0, 10e-6, 10001)
@@ -67,19 +67,6 @@ def test_window_outside_run_fails():
     time = np.linspace(0, 10e-6, 101)
     with pytest.raises(measure.MeasureError):
         measure.clock_samples(time, time, 5e-6, 20e-6)
-
-
-def test_tone_amplitude_and_phase():
-    index = np.arange(100)
-    samples = 0.3 * np.cos(2 * math.pi * 20e3 * index * 1e-6 - 0.5) + 0.1
-    phasor = measure.tone_phasor(samples, 20e3)
-    assert abs(phasor) == pytest.approx(0.3, rel=1e-9)
-    assert np.angle(phasor) == pytest.approx(-0.5, abs=1e-9)
-
-
-def test_tone_needs_whole_periods():
-    with pytest.raises(measure.MeasureError):
-        measure.tone_phasor(np.ones(75), 20e3)
 
 
 # EDGES AND PERIODS
@@ -121,49 +108,209 @@ def test_settling_that_never_ends_fails():
 
 # BENCH FIGURES
 
-def filter_waves(dc_gain, tone_gain, tone_frequency=20e3):
-    time = np.arange(0, 140e-6, 5e-9)
-    instants = np.arange(0, 141) * 1e-6 - 10e-9
-    tone = np.sin(2 * math.pi * tone_frequency * instants)
-    source = 0.15 + 0.05 * tone
-    output = dc_gain * 0.15 + tone_gain * 0.05 * np.sin(2 * math.pi * tone_frequency * instants - 1.0)
-    half_in = held(time, instants, source) / 2
-    half_out = held(time, instants, output) / 2
+INCLUDE = os.path.join(os.path.dirname(__file__), "..", "benches", "ratios.inc")
+
+
+def drawn_counts():
+    return {name: measure.parameter(INCLUDE, f"units_{name}") for name in ("a", "b", "c", "d", "f", "g")}
+
+
+def biquad(shift=(0.0, 0.0)):
+    """Feedback coefficients of the drawn biquad, its poles optionally moved in radius and angle.
+
+    The filter made from them is scaled to unity DC gain, as the drawn counts give.
+    """
+    n = drawn_counts()
+    first = (2 * n["d"] * n["b"] + n["d"] * n["f"] - n["a"] * n["c"]) / (n["d"] * (n["f"] + n["b"]))
+    second = n["b"] / (n["f"] + n["b"])
+    radius = math.sqrt(second) * (1 + shift[0])
+    angle = math.acos(first / (2 * math.sqrt(second))) * (1 + shift[1])
+    return 2 * radius * math.cos(angle), radius ** 2
+
+
+def biquad_db(coefficients, frequency):
+    first, second = coefficients
+    z = np.exp(-2j * math.pi * frequency * 1e-6)
+    return 20 * math.log10(abs((1 - first + second) * z / (1 - first * z + second * z * z)))
+
+
+def gain_waves(dc_gain, offset, coefficients=None, levels=(0.15, -0.15), stop=140e-6):
+    """The biquad scaled to dc_gain, woken at 2 us with an output offset, on the deck's stimulus."""
+    first, second = coefficients or biquad()
+    clocks = np.arange(0, round(stop * 1e6) + 1)
+    instants = clocks * 1e-6 - 10e-9
+    level = np.where(instants < 89.75e-6, levels[0], levels[1])
+    source = level + 0.05 * np.sin(2 * math.pi * 20e3 * instants)
+    drive = np.where(instants > 2e-6, dc_gain * source + offset, 0.0)
+    output = np.zeros(len(clocks))
+    for k in range(2, len(clocks)):
+        output[k] = (1 - first + second) * drive[k - 1] + first * output[k - 1] - second * output[k - 2]
+    time = np.arange(0, round(stop / 10e-9) + 1) * 10e-9
+    # Each value stands from half a clock before its sample instant, so sampling never meets a step.
+    half_in = held(time, instants - 0.5e-6, source) / 2
+    half_out = held(time, instants - 0.5e-6, output) / 2
     return {"time": time, "v(inp)": 0.55 + half_in, "v(inn)": 0.55 - half_in,
             "v(outp)": 0.55 + half_out, "v(outn)": 0.55 - half_out}
 
 
-def test_gain_figures_of_a_known_filter():
-    figures = measure.gain_figures(filter_waves(0.5, 0.5 / math.sqrt(2)), measure.GAIN_TIMING)
-    assert figures["dc_db"] == pytest.approx(-6.021, abs=0.01)
-    assert figures["rel_20k_db"] == pytest.approx(-3.010, abs=0.01)
+def gain_of(waves):
+    return measure.gain_figures(waves, measure.GAIN_TIMING, measure.filter_pole(drawn_counts()))
 
 
-def test_tone_does_not_leak_into_dc():
-    low = measure.gain_figures(filter_waves(1.0, 0.2), measure.GAIN_TIMING)
-    high = measure.gain_figures(filter_waves(1.0, 2.0), measure.GAIN_TIMING)
-    assert low["dc_db"] == pytest.approx(0.0, abs=1e-6)
-    assert high["dc_db"] == pytest.approx(0.0, abs=1e-6)
-    assert high["rel_20k_db"] - low["rel_20k_db"] == pytest.approx(20.0, abs=1e-6)
+def test_filter_pole_of_the_drawn_counts():
+    pole = measure.filter_pole(drawn_counts())
+    first, second = biquad()
+    assert abs(pole) ** 2 == pytest.approx(second, rel=1e-12)
+    assert 2 * pole.real == pytest.approx(first, rel=1e-12)
+    assert pole.imag > 0
+    counts = drawn_counts()
+    numerator = counts["a"] * counts["g"] / (counts["d"] * (counts["f"] + counts["b"]))
+    assert 1 - first + second == pytest.approx(numerator, rel=1e-12)
+
+
+@pytest.mark.parametrize("offset", [1.9e-3, -1.9e-3])
+def test_gain_and_offset_of_a_known_biquad(offset):
+    figures = gain_of(gain_waves(0.98, offset))
+    assert figures["dc_db"] == pytest.approx(20 * math.log10(0.98), abs=0.001)
+    assert figures["offset_mv"] == pytest.approx(1e3 * offset, abs=0.01)
+    assert figures["rel_20k_db"] == pytest.approx(biquad_db(biquad(), 20e3), abs=0.001)
+    assert -3.1 < figures["rel_20k_db"] < -2.9
+
+
+@pytest.mark.parametrize("shift", [(0.003, -0.003), (-0.003, 0.003)])
+def test_gain_search_finds_moved_poles(shift):
+    coefficients = biquad(shift)
+    figures = gain_of(gain_waves(0.98, 1.9e-3, coefficients))
+    assert figures["dc_db"] == pytest.approx(20 * math.log10(0.98), abs=0.001)
+    assert figures["offset_mv"] == pytest.approx(1.9, abs=0.01)
+    assert figures["rel_20k_db"] == pytest.approx(biquad_db(coefficients, 20e3), abs=0.001)
+    assert abs(figures["rel_20k_db"] - biquad_db(biquad(), 20e3)) > 0.01
+
+
+def test_gain_factor_of_two_reads_six_db():
+    single = gain_of(gain_waves(0.98, 1.9e-3))
+    double = gain_of(gain_waves(1.96, 1.9e-3))
+    assert double["dc_db"] - single["dc_db"] == pytest.approx(20 * math.log10(2), abs=0.001)
+    assert double["rel_20k_db"] == pytest.approx(single["rel_20k_db"], abs=0.001)
 
 
 def test_inverted_filter_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.gain_figures(filter_waves(-1.0, 0.7), measure.GAIN_TIMING)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        gain_of(gain_waves(-0.98, 1.9e-3))
+
+
+def test_gain_needs_two_dc_levels():
+    with pytest.raises(measure.MeasureError, match="opposite sign"):
+        gain_of(gain_waves(0.98, 1.9e-3, levels=(0.15, 0.15)))
+    with pytest.raises(measure.MeasureError, match="opposite sign"):
+        gain_of(gain_waves(0.98, 1.9e-3, levels=(0.15, 0.05)))
+
+
+def test_gain_needs_every_column():
+    waves = gain_waves(0.98, 1.9e-3)
+    del waves["v(outn)"]
+    with pytest.raises(measure.MeasureError, match="outn"):
+        gain_of(waves)
+
+
+def test_gain_window_outside_run_fails():
+    with pytest.raises(measure.MeasureError, match="not inside the run"):
+        gain_of(gain_waves(0.98, 1.9e-3, stop=120e-6))
+
+
+def test_output_the_model_cannot_hold_fails():
+    waves = gain_waves(0.98, 1.9e-3)
+    harmonic = 0.5 * 1e-3 * np.sin(2 * math.pi * 60e3 * waves["time"])
+    waves["v(outp)"] = waves["v(outp)"] + harmonic
+    waves["v(outn)"] = waves["v(outn)"] - harmonic
+    with pytest.raises(measure.MeasureError, match="output fit"):
+        gain_of(waves)
 
 
 def test_selftest_frequency_error():
     time = np.linspace(0, 240e-6, 240001)
     osc = square(time, 53e-6, high_first=False)
     figures = measure.selftest_figures({"time": time, "v(osc)": osc}, 1e6 / 52.0, measure.SELFTEST_START)
+    assert figures["periods"] == 4
     assert figures["period_clocks"] == pytest.approx(53.0, abs=0.01)
     assert figures["fosc_err_pct"] == pytest.approx(100 * (52.0 / 53.0 - 1), abs=0.01)
 
 
-def test_stuck_osc_fails():
-    time = np.linspace(0, 290e-6, 2901)
+def selftest_waves(edges, done_at, pass_level):
+    """OSC toggling at the given times in microseconds, starting low, with 0.2 us ramps."""
+    time = np.linspace(0, 320e-6, 3201)
+    knots, levels = [0.0], [0.0]
+    for number, edge in enumerate(edges):
+        low_high = (0.0, 1.2) if number % 2 == 0 else (1.2, 0.0)
+        knots += [(edge - 0.1) * 1e-6, (edge + 0.1) * 1e-6]
+        levels += list(low_high)
+    waves = verdict_waves(done_at, pass_level)
+    waves["v(osc)"] = np.interp(time, knots, levels)
+    return waves
+
+
+SOLVED_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+"""
+
+
+def printed_selftest(tmp_path, monkeypatch, capsys, waves):
+    write_waves(tmp_path / "waves", waves)
+    (tmp_path / "run.log").write_text(SOLVED_LOG)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = measure.main(["measure.py", "selftest"])
+    lines = capsys.readouterr().out.splitlines()
+    return code, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def formula_error(period_clocks):
+    formula = measure.parameter(INCLUDE, "formula_freq_hz")
+    return 100 * (1e6 / period_clocks - formula) / formula
+
+
+def test_selftest_uses_the_last_four_whole_periods(tmp_path, monkeypatch, capsys):
+    # An early period of 60 clocks, then 53 with 25 clocks high and 28 low
+    edges = [20, 50, 80, 105, 133, 158, 186, 211, 239, 264, 292]
+    code, figures = printed_selftest(tmp_path, monkeypatch, capsys, selftest_waves(edges, 300e-6, 1.2))
+    assert code == 0
+    assert figures["pass"] == 1 and figures["done_us"] == pytest.approx(300.0, abs=0.2)
+    assert figures["periods"] == 4
+    assert figures["period_clocks"] == pytest.approx(53.0, abs=1e-6)
+    assert figures["fosc_khz"] == pytest.approx(1e3 / 53.0, abs=1e-4)
+    assert figures["fosc_err_pct"] == pytest.approx(formula_error(53.0), abs=1e-4)
+
+
+def test_selftest_with_too_few_edges_prints_its_verdict(tmp_path, monkeypatch, capsys):
+    edges = [15, 45, 73, 98, 126, 151]
+    code, figures = printed_selftest(tmp_path, monkeypatch, capsys, selftest_waves(edges, 300e-6, 0.0))
+    assert code == 0
+    assert figures["pass"] == 0 and figures["done_us"] == pytest.approx(300.0, abs=0.2)
+    assert figures["periods"] == 2
+    assert figures["period_clocks"] == pytest.approx(53.0, abs=1e-6)
+    assert figures["fosc_err_pct"] == pytest.approx(formula_error(53.0), abs=1e-4)
+
+
+def test_selftest_with_osc_stuck_prints_no_frequency(tmp_path, monkeypatch, capsys):
+    code, figures = printed_selftest(tmp_path, monkeypatch, capsys, selftest_waves([], 300e-6, 0.0))
+    assert code == 0
+    assert figures["pass"] == 0 and figures["periods"] == 0
+    assert not {"fosc_khz", "period_clocks", "fosc_err_pct"} & set(figures)
+
+
+def test_selftest_with_half_a_period_prints_no_frequency(tmp_path, monkeypatch, capsys):
+    code, figures = printed_selftest(tmp_path, monkeypatch, capsys, selftest_waves([20, 45], 300e-6, 0.0))
+    assert code == 0
+    assert figures["periods"] == 0 and "fosc_khz" not in figures
+
+
+def test_selftest_needs_osc(tmp_path, monkeypatch, capsys):
+    waves = selftest_waves([20, 45, 73], 300e-6, 1.2)
+    del waves["v(osc)"]
+    code, figures = printed_selftest(tmp_path, monkeypatch, capsys, waves)
+    assert code == 1 and figures == {}
     with pytest.raises(measure.MeasureError):
-        measure.selftest_figures({"time": time, "v(osc)": np.zeros_like(time)}, 18.9e3, 60e-6)
+        measure.selftest_figures(waves, 18.9e3, measure.SELFTEST_START)
 
 
 def wake_waves(first_tau, second_tau):
@@ -213,14 +360,14 @@ def test_residue_of_a_known_settling():
     tau = 100e-9
     left = math.exp(-(0.5e-6 - 1e-9) / tau)
     expected = 100 * (left - math.exp(-(1e-6 - 10e-9) / tau)) / (1 - left)
-    figures = measure.settling_residue(settling_waves(tau), measure.GAIN_TIMING["window"])
+    figures = measure.settling_residue(settling_waves(tau), measure.GAIN_TIMING["residue_window"])
     assert figures["residue_pct"] == pytest.approx(expected, rel=0.02)
     assert 0.5 < figures["residue_pct"] < 0.8
 
 
 def test_residue_falls_with_faster_settling():
-    slow = measure.settling_residue(settling_waves(100e-9), measure.GAIN_TIMING["window"])
-    fast = measure.settling_residue(settling_waves(50e-9), measure.GAIN_TIMING["window"])
+    slow = measure.settling_residue(settling_waves(100e-9), measure.GAIN_TIMING["residue_window"])
+    fast = measure.settling_residue(settling_waves(50e-9), measure.GAIN_TIMING["residue_window"])
     assert fast["residue_pct"] < slow["residue_pct"] / 10
 
 
@@ -228,12 +375,12 @@ def test_residue_needs_v1():
     waves = settling_waves(100e-9)
     del waves["v(xdut.v1n)"]
     with pytest.raises(measure.MeasureError):
-        measure.settling_residue(waves, measure.GAIN_TIMING["window"])
+        measure.settling_residue(waves, measure.GAIN_TIMING["residue_window"])
 
 
 def test_residue_window_outside_run_fails():
     with pytest.raises(measure.MeasureError):
-        measure.settling_residue(settling_waves(100e-9, stop=120e-6), measure.GAIN_TIMING["window"])
+        measure.settling_residue(settling_waves(100e-9, stop=120e-6), measure.GAIN_TIMING["residue_window"])
 
 
 # SELF-TEST VERDICT
@@ -401,3 +548,35 @@ def test_comparator_missing_column_fails():
     del waves["v(sense)"]
     with pytest.raises(measure.MeasureError):
         measure.comparator_figures(waves, measure.COMPARATOR_TIMING)
+
+
+# OPERATING POINT
+
+def test_solved_operating_point_is_read():
+    assert measure.operating_point(SOLVED_LOG) == {"operating_point": 1}
+
+
+@pytest.mark.parametrize("log", [
+    "Operating point simulation skipped by 'uic',\n  now using transient initial conditions.\n",
+    "Warning: Dynamic gmin stepping failed\nInitial Transient Solution\n",
+    "Note: Transient op failed\nInitial Transient Solution\n",
+    "",
+])
+def test_unsolved_operating_point_fails(log):
+    with pytest.raises(measure.MeasureError):
+        measure.operating_point(log)
+
+
+def test_selftest_without_run_log_fails(tmp_path, monkeypatch, capsys):
+    code, figures = printed_selftest(tmp_path, monkeypatch, capsys, selftest_waves([], 300e-6, 0.0))
+    assert code == 0
+    (tmp_path / "run.log").unlink()
+    assert measure.main(["measure.py", "selftest"]) == 1
+
+
+def test_power_checks_the_operating_point(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Operating point simulation skipped by 'uic',\n")
+    assert measure.main(["measure.py", "power"]) == 1
+    (tmp_path / "run.log").write_text(SOLVED_LOG)
+    assert measure.main(["measure.py", "power"]) == 0
