@@ -5,12 +5,20 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT ?= klayout
 
-.PHONY: all ratios rtl sweep layout snapshot unit test signoff crossings selftest-cases clean
+.PHONY: all ratios rtl sweep layout snapshot unit test signoff crossings selftest-cases selftest-seeds clean
 
-# Whole circuit at typical: gain and self-test figures
-all: ratios rtl
-	$(SIGNOFF) sim signoff/ermot.toml gain --corner typical --samples 0
-	$(SIGNOFF) sim signoff/ermot.toml selftest --corner typical --samples 0
+# Whole circuit at typical: the gain and self-test records side by side, with the CPU time of each
+# printed every minute while they run
+all: ratios rtl layout
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/ermot.toml gain --corner typical --samples 0 --at temp=27 --out build/main/gain \
+	  > build/main.gain.log 2>&1 & gain=$$!; \
+	$(SIGNOFF) sim signoff/ermot.toml selftest --corner typical --samples 0 --out build/main/selftest \
+	  > build/main.selftest.log 2>&1 & selftest=$$!; \
+	sleep 5; tools/watch.sh $$selftest build/main 60 & \
+	wait $$gain; gain_status=$$?; wait $$selftest; selftest_status=$$?; \
+	cat build/main.gain.log build/main.selftest.log; \
+	[ $$gain_status = 0 ] && [ $$selftest_status = 0 ]
 
 ratios: benches/ratios.inc
 
@@ -55,14 +63,21 @@ signoff: ratios rtl layout
 	  [ "$$(cat build/$$name.signoff.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
-test: ratios rtl unit signoff
-	@echo "== pending"
-	@cat signoff/pending
+# Total CPU time of the unit tests and both sign-off runs, children included
+test: ratios rtl layout
+	@mkdir -p build
+	@/usr/bin/time -f "%U %S" -o build/test.cpu $(MAKE) --no-print-directory unit signoff; \
+	status=$$?; echo "== pending"; cat signoff/pending; \
+	awk '{printf "CPU time of make test: %.1f CPU-min\n", ($$1 + $$2) / 60}' build/test.cpu; exit $$status
 
 # Self-test cases of the design review, outside CI: TEST entry at three more clock phases and a DC
 # error at the sense point, four whole self-test records at typical, about 25 CPU-min each
-selftest-cases: ratios rtl
+selftest-cases: ratios rtl layout
 	$(SIGNOFF) sim design/selftest_cases.toml selftest_entry selftest_dc --out build/selftest_cases
+
+# Self-test at typical for ten mismatch samples drawn apart from the sign-off's, outside CI
+selftest-seeds: ratios rtl layout
+	$(SIGNOFF) sim signoff/ermot.toml selftest --corner typical --samples 10 --seed 2 --out build/selftest_seeds
 
 # Block benches at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := startup stability clkgen comparator gain

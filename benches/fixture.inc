@@ -1,9 +1,3 @@
-* SUPPLIES AND REFERENCE
-* Every run powers up from zero (tran ... uic), so supply and reference ramp in 1 us
-vdd vdd 0 pwl(0 0 1u {vdd})
-vrefsrc vrefs 0 pwl(0 0 1u 0.55)
-rref vrefs vref 1k
-
 * CLOCK
 * 1 MHz, 50% duty, 1 ns edges through 50 Ohm; p1 while CLK is high
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
@@ -25,5 +19,3 @@ cldone done 0 20f
 clpass pass 0 20f
 
 xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
-
-.include benches/steplimit.inc

@@ -1,11 +1,6 @@
 ERMOT loop sign: one forced decision through the relay and the held G
 .include benches/ratios.inc
-.include benches/steplimit.inc
-
-* SUPPLIES AND REFERENCE
-vdd vdd 0 pwl(0 0 1u {vdd})
-vrefsrc vrefs 0 pwl(0 0 1u 0.55)
-rref vrefs vref 1k
+.include benches/powerup.inc
 
 * CLOCK
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)

@@ -1,5 +1,6 @@
 ERMOT wake-up: from power-up with -0.4 V applied, then a duty cycle to +0.04 V
 .include spice/ermot.sp
+.include benches/powerup.inc
 .include benches/fixture.inc
 
 * STIMULUS
@@ -16,8 +17,9 @@ set xtrtol=30
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 10n 200u 0 20n uic
+tran 10n 200u 0 100n uic
 wrdata waves v(outp) v(outn)
 rusage tranTime tranpoints traniter
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end
