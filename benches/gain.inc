@@ -15,7 +15,7 @@ set xtrtol=30
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n)
-tran 10n 140u 0 100n
+tran 10n 140u 0 20n
 wrdata waves v(outp) v(outn) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n)
 rusage tranTime tranpoints traniter
 shell sh $ROOT/benches/cputime.sh

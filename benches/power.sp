@@ -14,7 +14,7 @@ set num_threads=1
 * The controller is an XSPICE device, and ngspice would cut trtol to 1 for the whole circuit.
 set xtrtol=30
 save i(vdd) v(outp)
-tran 10n 80u 0 100n
+tran 10n 80u 0 20n
 meas tran iactive avg i(vdd) from=30u to=60u
 meas tran ipowerdown avg i(vdd) from=70u to=80u
 * The OTA bias diodes still discharge after PD rises, so the last 2 us are printed too,

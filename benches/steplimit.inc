@@ -3,7 +3,7 @@
 * step, and the run then stops with "timestep too small". The step is held to 1 ns over each
 * clock edge and the phase edges after it, and to 0.25 ns over the clock's own ramp where the
 * reset synchroniser's latches flip.
-* The step is capped by the truncation-error check of eight 1 pF capacitors, each driven by an
+* The step is capped by the truncation-error check of 1 pF capacitors, each driven by an
 * ideal source with a millivolt sine that is switched on smoothly inside its window: a pair in
 * quadrature per window keeps the cap even at the sine's zeros. Their charge stays below chgtol,
 * so the tolerance is absolute and the cap loosens smoothly as a window closes. A grid of
@@ -21,24 +21,18 @@
 .func sl_edges(t) { sl_on(t)*sl_win(sl_half(t),0,31,4) }
 * The clock's own ramp: 0 to 2 ns, 0.25 ns
 .func sl_ramp(t) { sl_on(t)*sl_win(sl_half(t),0,2,1) }
-* The supply ramp and the latches' power-up: to 1.5 us, 1 ns; the bias start-up after PD
-* falls at 2 us: to 4 us, 2 ns
-.func sl_fine(t) { sl_win(1e9*t,3,1500,3) }
+* The bias start-up after PD falls at 2 us: to 4 us, 2 ns
 .func sl_coarse(t) { sl_win(1e9*t,1500,4000,5) }
 bsle sle 0 v = sl_amp*sl_edges(time)*sin(6.283185307*175e6*time)
 bcle cle 0 v = sl_amp*sl_edges(time)*cos(6.283185307*175e6*time)
 bslr slr 0 v = sl_amp*sl_ramp(time)*sin(6.283185307*720e6*time)
 bclr clr 0 v = sl_amp*sl_ramp(time)*cos(6.283185307*720e6*time)
-bslf slf 0 v = sl_amp*sl_fine(time)*sin(6.283185307*175e6*time)
-bclf clf 0 v = sl_amp*sl_fine(time)*cos(6.283185307*175e6*time)
 bslc slc 0 v = sl_amp*sl_coarse(time)*sin(6.283185307*87.5e6*time)
 bclc clc 0 v = sl_amp*sl_coarse(time)*cos(6.283185307*87.5e6*time)
 csle sle 0 1p
 ccle cle 0 1p
 cslr slr 0 1p
 cclr clr 0 1p
-cslf slf 0 1p
-cclf clf 0 1p
 cslc slc 0 1p
 cclc clc 0 1p
 

@@ -5,4 +5,4 @@ vdd vdd 0 {vdd}
 vrefsrc vrefs 0 0.55
 rref vrefs vref 1k
 
-.include benches/breakpoints.inc
+.include benches/steplimit.inc

@@ -17,7 +17,7 @@ set xtrtol=30
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 10n 200u 0 100n uic
+tran 10n 200u 0 20n uic
 wrdata waves v(outp) v(outn)
 rusage tranTime tranpoints traniter
 shell sh $ROOT/benches/cputime.sh
