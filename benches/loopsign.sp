@@ -41,6 +41,7 @@ set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(rp)
 tran 10n 14.5u 0 20n uic
 rusage tranTime tranpoints traniter
+shell sh $ROOT/benches/cputime.sh
 
 * sense at the end of p2, just before the strobe
 meas tran v1p_a find v(v1p) at=12.99u
