@@ -224,3 +224,69 @@ same form.
        and the relay, inside the reset.
      - `clkgen` bench (`rst_entry_ns`, `rst_release_test_ns`, `rst_exit_ns`, decode and relay
        sequence); `selftest` bench enters from a running filter.
+
+Review of the self-test, the corners and the drawn core
+-------------------------------------------------------
+
+The whole circuit with the controller, the trim and the drawn core was reviewed with the runs behind
+it. The findings are listed in the same form. Rows marked open are in `signoff/pending`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 30 38
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The drawn core was not put back into the whole circuit, so no whole-circuit row saw the
+       0.7 pF of wiring on each virtual ground and the 1 pF on each output.
+     - blocks every whole-circuit row
+     - The core's layout key in `signoff/ermot.toml`: every whole-circuit bench runs the core
+       extracted with its wiring capacitance.
+     - Every whole-circuit bench at every corner in `make test`; the README names the netlist of
+       each figure.
+   * - A whole-circuit record costs several CPU-s per simulated us, and CI sits at the edge of
+       its walls.
+     - blocks CI time
+     - Partly fixed. Each deck prints the CPU time of its ngspice process (`cpu_s`), and `make`
+       runs its two records side by side. A charge tolerance of 1e-12 C made records up to 2.35
+       times cheaper but flipped latches inside a single step, so ngspice's default stays, and
+       the operating-point start saved no time. On the extracted core a typical gain record
+       costs 1104 CPU-s, 1.38 times the schematic record of the earlier deck (799 CPU-s side by
+       side), against a target of a third; its cost is per iteration, from one device a finger,
+       the dummy MIM units and the wiring capacitors (`doc/failures.rst`).
+     - CPU time of every record in its log (`cpu_s`) and in the README; `make test` prints its
+       total. Open (`simulation_cost`).
+   * - The simulator stop moves with every change, so no record is safe.
+     - blocks every whole-circuit row
+     - TBD_STOP
+     - Every whole-circuit record of `make test`; `make selftest-seeds` on ten more seeds.
+   * - The gain bench mixes the output offset into the DC gain.
+     - blocks the gain rows under mismatch
+     - The input holds +0.15 V differential and steps to -0.15 V at 89.75 us, so one fit of the
+       filter's natural modes gives the DC gain with the offset cancelled (`gain.dc_db`) and the
+       output offset on its own (`gain.offset_mv`).
+     - `tests/test_measure.py` (a known biquad with and without offset, a factor of two, an
+       inverted filter, one DC level only); `gain` bench at every corner and seed.
+   * - The README's results disagreed with each other.
+     - minor
+     - One table from one clean-clone run of the released commit, with the netlist and CPU time
+       of each record.
+     - README, Results.
+   * - The main job took about 45 minutes, one record after the other.
+     - minor
+     - `make` runs the gain and self-test records at typical side by side and prints the CPU time
+       of each every minute (`tools/watch.sh`).
+     - `make`.
+   * - The drawn core is four times larger than its capacitors need.
+     - costs area
+     - Not fixed. It meets its row; a compact core waits until the specification stands.
+     - `signoff run signoff/core.toml` (area in the README).
+   * - The self-test measurement failed on a faulty circuit instead of reporting it.
+     - blocks the self-test rows on a faulty die
+     - `selftest.pass` and `done_us` come from DONE and PASS alone; the frequency comes from the
+       whole periods that exist, with their number printed (`selftest.periods`), and is left out
+       when there is none.
+     - `tests/test_measure.py` (too few edges with a known verdict, OSC stuck, half a period,
+       no OSC column, no log).

@@ -283,3 +283,81 @@ Timestep stops at reltol 3e-4
    noise the latch then regenerates slowly, and the Newton iterate of devices with no voltage
    limiting can diverge while it does. Not yet shown: the sense at the strobe in the stopped
    self-test records.
+
+Simulation cost and stops
+-------------------------
+
+The runs below were made on one 8-core machine on 2026-12-24 while other simulations shared it.
+CPU times are those of the ngspice process (`/usr/bin/time`, or `cpu_s`, which
+`benches/cputime.sh` reads from `/proc`), not `rusage tranTime`, which is elapsed time. "Today's
+deck" is the whole-circuit deck of the released circuit before these changes (start from zero
+volts with `uic`, step limiter and breakpoints, 20 ns maximum step, schematic core).
+
+Where the timepoints go
+   In a 20 us copy of the typical gain record most timepoints fall in the first 31 ns after each
+   clock edge. With ngspice's default charge tolerance (1e-14 C) the steps there follow the
+   truncation error of femtocoulomb charges on the logic and latch nodes, and the breakpoint grid
+   over the first 12 ns costs about 80 of the 95 points of each edge, because ngspice restarts at
+   first order and a tenth of the gap after each breakpoint. Copies without the breakpoints, or
+   with a coarser grid, stopped with "timestep too small" (at 7.51 us at typical, and at
+   25.02 us at slow, both with `chgtol=1e-12`, see below), so the grid stays. The step
+   limiter's sine sources add about a third of the points of a 20 us copy with the
+   operating-point start and a 100 ns maximum step (9830 against 6228 on the schematic core).
+
+Charge tolerance of 1e-12 C flips latches
+   With `chgtol=1e-12` the 12 to 31 ns window fell from about 95 to 26 points per us and a
+   typical gain record without the sine sources and with a 100 ns maximum step cost 2.35 times
+   less CPU (341 against 802 CPU-s) with its gain unchanged within 0.0011 dB. The
+   self-test did not survive it. On the schematic core at fast the self-test record ran to its
+   end but counted 4.5 clocks a period, `pass` 0, against 54 clocks and `pass` 1 at the default
+   tolerance. On the extracted core at typical the relay register flipped in the hold, with its
+   clock gated off, in one 1.39 ns step 15.3 ns after a clock edge: relay, relayb and the kick
+   latch all changed state between two accepted timepoints with nothing driving them, OSC rose
+   25 clocks before the forced reversal, and the loop then toggled at every clock. The same deck
+   at the default tolerance kept the register still. The tolerance is about a thousand times the
+   charge of a logic node (a few fF at 1.2 V), so the truncation check no longer controls the
+   steps of any latch, and the implicit step of a bistable node can then converge to the other
+   state. Every deck keeps ngspice's default. Gain records hide this fault, because they never
+   use the relay or the comparator.
+
+Maximum step of 100 ns moves the gain
+   With `chgtol=1e-12` and a 100 ns maximum step the extracted core read -3.0116 dB at 20 kHz
+   against -2.9868 dB with the 20 ns step, a 0.025 dB error from steps that cross the filter's
+   settling. The 20 ns maximum step stays. A wake-up record with the 100 ns step stopped at 87 us.
+
+Operating-point start
+   Records that do not measure power-up (`gain`, `coregain`, `selftest`, `power`) now begin at the
+   operating point solved with PD high and constant supplies; the log of each record must show
+   that it converged ("Initial Transient Solution", no failed stepping), which
+   `benches/measure.py` checks. The operating point converges by dynamic gmin stepping at every
+   corner run. On the schematic core the typical gain record then read `dc_db` -0.002629 and
+   `rel_20k_db` -2.9848, the same to every printed digit as today's deck, in 821 CPU-s against
+   799 for today's deck side by side, so the start saves no time worth having. It removes the
+   supply ramp, where two 20 us copies had stopped, from every record but `wakeup` and
+   `loopsign`, which measure or need the power-up.
+
+Why a stop never recovers
+   At a stop ngspice cuts the step eightfold after every failed Newton solve, down to 1e-19 s,
+   and never converges again. The reason lies in how ngspice hands the kit's Verilog-A devices
+   their first iterate. Its OSDI load (read in ngspice's public source, not traced in this
+   build) evaluates every PSP and r3_cmc device at the last Newton iterate, and the transient
+   loop restores nothing after a failed solve. ngspice's built-in devices predict their first
+   iterate from the last accepted states, so a step that fails is retried from a sane point; the
+   OSDI devices are retried from the diverged one. At the stops read here the r3_cmc
+   resistors warned "V(i1,c) voltage is greater than specified by vmax" (9.9e9 V) on every poly
+   resistor of the circuit at once, so the whole solution had diverged, not one resistor. The
+   kit's PSP has no voltage limiting, so nothing bounds the first divergent iterate. The records
+   that stopped had struggled long before: 8 to 10 Newton iterations a timepoint against 3.2 to
+   4.5 in the records that ran through.
+
+Extracted core
+   At equal options the extracted core takes 0.7% more timepoints than the schematic with
+   `chgtol=1e-12` and 7% more at the default tolerance (20 us copies). Its cost is in each
+   iteration, about 1.45 times the schematic's: 256 MOS in place of 146, because the extraction
+   gives one device a finger, 80 dummy MIM units and 1580 wiring capacitors. Merging the fingers
+   and dropping the dummies in a diagnostic copy of the netlist brought a 20 us copy with
+   `chgtol=1e-12` to within 13% of the schematic's CPU time, but signoff extracts the core itself, so the whole circuit
+   pays it. The earlier reading of twice the timepoints compared an extracted record at the
+   default tolerance with a schematic record at 1e-12. A whole gain record at typical on the
+   extracted core costs 1104 CPU-s against 799 for today's schematic record, 1.38 times, so the
+   target of a third (266 CPU-s) is far away and stays in `signoff/pending`.

@@ -76,11 +76,16 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   sources into 1 pF capacitors that touch nothing in the circuit, switched on inside windows, so
   that ngspice's truncation-error check holds the step near 1 ns over the first 31 ns after each
   clock edge, where all phase edges fall, near 0.25 ns over the clock's own ramp, where the reset
-  synchroniser's latches flip, and through the supply ramp and the bias start-up. Breakpoints
-  every nanosecond over the first 12 ns of each edge, where the late phases fall and the
+  synchroniser's latches flip, and through the bias start-up. Breakpoints every nanosecond over
+  the first 12 ns of each edge (`benches/breakpoints.inc`), where the late phases fall and the
   comparator latch regenerates, restart the integration there. Without these the PSP devices'
   Newton iterate diverges on a sharp phase edge and ngspice stops with "timestep too small".
-  One self-test record under mismatch still stops (`doc/failures.rst`).
+- The gain, self-test and power records begin at the operating point solved with PD high and
+  constant supplies (`benches/supply.inc`), and their measurement fails unless the log shows it
+  converged. The wake-up and loop-sign records ramp the supplies from zero (`benches/powerup.inc`),
+  with the step limiter held near 1 ns through the ramp. ngspice keeps its default charge
+  tolerance: at 1e-12 C the records were up to 2.35 times cheaper, but latches flipped inside a
+  single step and the self-test failed (`doc/failures.rst`, simulation cost and stops).
 - The whole circuit (`signoff/ermot.toml`) runs ngspice with `method=gear reltol=1e-4 trtol=30`,
   the drawn core's configuration with `reltol=3e-4`. A clean-clone run with 3e-4 for the whole
   circuit, and the comparator's preamplifier loads merged into multi-finger devices, took 26%
