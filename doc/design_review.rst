@@ -260,7 +260,13 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        total. Open (`simulation_cost`).
    * - The simulator stop moves with every change, so no record is safe.
      - blocks every whole-circuit row
-     - TBD_STOP
+     - Fixed at its cause in the deck. The stops on a clock edge came from ngspice dropping the
+       next breakpoint of both the clock and the breakpoint grid where they share a corner, so
+       the step after the edge spanned the whole clock ramp; the grid now runs 0.1 ns behind
+       the clock. Records that do not measure power-up start from the operating point solved
+       with PD high, checked in each log. A diverged Newton solve still ends a record, because
+       ngspice retries the kit's Verilog-A devices from the diverged iterate
+       (`doc/failures.rst`).
      - Every whole-circuit record of `make test`; `make selftest-seeds` on ten more seeds.
    * - The gain bench mixes the output offset into the DC gain.
      - blocks the gain rows under mismatch

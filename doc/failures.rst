@@ -336,6 +336,24 @@ Operating-point start
    supply ramp, where two 20 us copies had stopped, from every record but `wakeup` and
    `loopsign`, which measure or need the power-up.
 
+Lost breakpoints at the clock edge
+   The stops on a rising clock edge (72, 92, 116, 163 and 173 us in the records that stopped)
+   have one cause in the deck. A typical self-test record on the schematic core, started from
+   the operating point with the breakpoint grid and no sine sources, stopped at 116.000 us. Its
+   last accepted point lay one rounding step below 116 us. There ngspice placed the clock source
+   and the breakpoint grid, which share the corner at each clock edge, at one period less
+   3e-21 s, so both set their next breakpoint about 1e-21 s ahead and it was discarded. The
+   breakpoints over the clock's ramp were lost, and the next step was a tenth of the last one,
+   10 ns with the 100 ns maximum step of that copy, over the whole 1 ns ramp. On the third
+   Newton iterate the clock input inverter's output (`clkb`) stood at -4.97 V, and the error
+   spread through the phase generator into the core and the comparator. In a deck with the
+   clock and the grid, 32 rising edges of 320 lose their breakpoints this way, all five stop
+   times among them. At 19 of them before 116 us the first step happened to be 0.3 to 0.6 ns
+   and the record went on, so which edge stops a record is chance. With the grid 0.1 ns behind the clock the same record ran through 320 us (pass 1,
+   DONE at 309.5 us, 54 clocks). The same copy with every rppd and rhigh resistor replaced by a
+   plain resistor still stopped, at 92.000 us with the same first iterate, so the poly resistor
+   model is not the cause.
+
 Why a stop never recovers
    At a stop ngspice cuts the step eightfold after every failed Newton solve, down to 1e-19 s,
    and never converges again. The reason lies in how ngspice hands the kit's Verilog-A devices
