@@ -254,7 +254,8 @@ Timestep stop of self-test seed 6 on a clock edge
    the steps after the breakpoint at the clock's rising edge, where by ngspice's breakpoint rule
    the first step is at most 25 ps, and each failure cut it eightfold down to 2.5e-20 s. The log
    names no node ("cause unrecorded"). The kit's PSP Verilog-A has no `$limit`, so nothing bounds
-   a Newton iterate, and the first divergent iterate was not seen.
+   a Newton iterate, and the first divergent iterate was not seen. It was traced later to the
+   breakpoints lost at the clock edge (simulation cost and stops, below).
 
 Timestep stops at reltol 3e-4
    A clean-clone run (interrupted once the outcome was clear) set `reltol=3e-4` for both
