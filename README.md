@@ -188,9 +188,13 @@ D and B meet at 32 unit edges a side, and their top plates couple 16 fF.
 
 ## Commands
 
-- `make` runs the whole circuit at the typical corner and prints the gain and self-test figures.
+- `make` runs the gain and self-test records of the whole circuit at typical side by side, prints
+  the CPU time of each record every minute while they run (`tools/watch.sh`), then their figures.
 - `make test` regenerates the calculator's include, builds the controller, runs the unit tests and
-  `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+  `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and its own
+  CPU time, children included.
+- `make selftest-seeds` runs the self-test at typical on ten mismatch samples drawn apart from the
+  sign-off's (`--seed 2`), outside CI (`doc/selftest_seeds.rst`).
 - `make layout` draws the core (`build/layout/core.gds`); `make snapshot` redraws its picture.
 - `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`).
 - `make selftest-cases` runs the four self-test cases of the design review outside CI (entry at
