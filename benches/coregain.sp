@@ -3,7 +3,7 @@ ERMOT coregain: the gain bench around the drawn core, with the other blocks as s
 .include spice/bias.sp
 .include spice/clkgen.sp
 .include spice/comparator.sp
-.include benches/supply.inc
+.include benches/powerup.inc
 .include benches/fixture.inc
 
 .include benches/gain.inc

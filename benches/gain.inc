@@ -1,7 +1,7 @@
 * STIMULUS
 * 0.05 V peak at 20 kHz throughout, on +0.15 V differential DC that steps to -0.15 V between two
 * samples at 89.75 us; both DC levels and the tone are fitted over 40 to 140 us
-vpdsrc pds 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vpdsrc pds 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0)
 vtestsrc tests 0 0
 vlevelsrc level 0 pwl(0 0.15 89.74u 0.15 89.76u -0.15)
 rlevel level 0 1meg
@@ -15,7 +15,7 @@ set xtrtol=30
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n)
-tran 10n 140u 0 20n
+tran 10n 140u 0 20n uic
 wrdata waves v(outp) v(outn) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n)
 rusage tranTime tranpoints traniter
 shell sh $ROOT/benches/cputime.sh

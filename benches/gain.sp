@@ -1,6 +1,6 @@
 ERMOT gain: DC levels of both signs and a 20 kHz tone, gains and output offset from one record
 .include spice/ermot.sp
-.include benches/supply.inc
+.include benches/powerup.inc
 .include benches/fixture.inc
 
 .include benches/gain.inc

@@ -280,21 +280,6 @@ def selftest_result(waves):
     return figures
 
 
-def operating_point(log_text):
-    """The record's start: an operating point that ngspice reports as solved, never `uic`.
-
-    ngspice falls back to a transient start when its operating point fails and goes on, which
-    would leave latches undecided without an error.
-    """
-    if "skipped by 'uic'" in log_text:
-        raise MeasureError("the record starts with uic, not from an operating point")
-    if re.search(r"stepping failed|op failed|no convergence in (dc|operating point)", log_text, re.IGNORECASE):
-        raise MeasureError("the operating point did not converge")
-    if "Initial Transient Solution" not in log_text:
-        raise MeasureError("no solved operating point in the run log")
-    return {"operating_point": 1}
-
-
 def read_log(folder):
     path = os.path.join(folder, "run.log")
     if not os.path.isfile(path):
@@ -428,7 +413,7 @@ WAKEUP_CASES = {
 
 
 def main(argv):
-    benches = ("gain", "selftest", "wakeup", "power", "comparator", "loopsign")
+    benches = ("gain", "selftest", "wakeup", "comparator", "loopsign")
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: measure.py {'|'.join(benches)}", file=sys.stderr)
         return 2
@@ -436,22 +421,18 @@ def main(argv):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     include = os.path.join(root, "benches", "ratios.inc")
     try:
-        if argv[1] not in ("loopsign", "power"):
+        if argv[1] != "loopsign":
             waves = read_waves(os.path.join(folder, "waves"))
         if argv[1] == "loopsign":
             figures = loop_sign(read_log(folder), parameter(include, "sense_weight"),
                                 int(parameter(include, "relay_polarity")))
-        elif argv[1] == "power":
-            figures = operating_point(read_log(folder))
         elif argv[1] == "gain":
-            figures = operating_point(read_log(folder))
             counts = {name: parameter(include, f"units_{name}") for name in ("a", "b", "c", "d", "f")}
-            figures.update(gain_figures(waves, GAIN_TIMING, filter_pole(counts)))
+            figures = gain_figures(waves, GAIN_TIMING, filter_pole(counts))
             figures.update(settling_residue(waves, GAIN_TIMING["residue_window"]))
         elif argv[1] == "selftest":
-            figures = operating_point(read_log(folder))
             formula = parameter(include, "formula_freq_hz")
-            figures.update(selftest_result(waves))
+            figures = selftest_result(waves)
             figures.update(selftest_figures(waves, formula, SELFTEST_START))
         elif argv[1] == "wakeup":
             figures = wakeup_figures(waves, WAKEUP_CASES)

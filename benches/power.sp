@@ -1,10 +1,10 @@
 ERMOT supply current: filtering a 5 kHz tone, then power-down
 .include spice/ermot.sp
-.include benches/supply.inc
+.include benches/powerup.inc
 .include benches/fixture.inc
 
 * STIMULUS
-vpdsrc pds 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 60u 0 60.001u {vdd})
+vpdsrc pds 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0 60u 0 60.001u {vdd})
 vtestsrc tests 0 0
 vinpsrc inps 0 sin(0.55 0.1 5k)
 vinnsrc inns 0 sin(0.55 -0.1 5k)
@@ -14,7 +14,7 @@ set num_threads=1
 * The controller is an XSPICE device, and ngspice would cut trtol to 1 for the whole circuit.
 set xtrtol=30
 save i(vdd) v(outp)
-tran 10n 80u 0 20n
+tran 10n 80u 0 20n uic
 meas tran iactive avg i(vdd) from=30u to=60u
 meas tran ipowerdown avg i(vdd) from=70u to=80u
 * The OTA bias diodes still discharge after PD rises, so the last 2 us are printed too,

@@ -12,7 +12,7 @@ set xtrtol=30
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(done) v(pass)
-tran 10n 320u 0 20n
+tran 10n 320u 0 20n uic
 wrdata waves v(osc) v(done) v(pass)
 rusage tranTime tranpoints traniter
 shell sh $ROOT/benches/cputime.sh

@@ -1,6 +1,6 @@
 ERMOT self-test with a DC error at the sense point once the trim is held
 .include spice/ermot.sp
-.include benches/supply.inc
+.include benches/powerup.inc
 .include benches/fixture.inc
 
 * DC ERROR AT THE SENSE POINT
@@ -13,7 +13,7 @@ bdcerr 0 xdut.xcmp.tp i = 2.53n*v(xdut.run)/{vdd}
 
 * STIMULUS
 * The filter wakes at 2 us. TEST rises in a p2 at 14.73 us, as in the self-test bench.
-vpdsrc pds 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vpdsrc pds 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0)
 vtestsrc tests 0 pwl(0 0 14.73u 0 14.731u {vdd})
 .include benches/selftest.inc
 .end

@@ -249,15 +249,8 @@ def selftest_waves(edges, done_at, pass_level):
     return waves
 
 
-SOLVED_LOG = """Note: Starting dynamic gmin stepping
-Note: Dynamic gmin stepping completed
-Initial Transient Solution
-"""
-
-
 def printed_selftest(tmp_path, monkeypatch, capsys, waves):
     write_waves(tmp_path / "waves", waves)
-    (tmp_path / "run.log").write_text(SOLVED_LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     code = measure.main(["measure.py", "selftest"])
     lines = capsys.readouterr().out.splitlines()
@@ -550,33 +543,3 @@ def test_comparator_missing_column_fails():
         measure.comparator_figures(waves, measure.COMPARATOR_TIMING)
 
 
-# OPERATING POINT
-
-def test_solved_operating_point_is_read():
-    assert measure.operating_point(SOLVED_LOG) == {"operating_point": 1}
-
-
-@pytest.mark.parametrize("log", [
-    "Operating point simulation skipped by 'uic',\n  now using transient initial conditions.\n",
-    "Warning: Dynamic gmin stepping failed\nInitial Transient Solution\n",
-    "Note: Transient op failed\nInitial Transient Solution\n",
-    "",
-])
-def test_unsolved_operating_point_fails(log):
-    with pytest.raises(measure.MeasureError):
-        measure.operating_point(log)
-
-
-def test_selftest_without_run_log_fails(tmp_path, monkeypatch, capsys):
-    code, figures = printed_selftest(tmp_path, monkeypatch, capsys, selftest_waves([], 300e-6, 0.0))
-    assert code == 0
-    (tmp_path / "run.log").unlink()
-    assert measure.main(["measure.py", "selftest"]) == 1
-
-
-def test_power_checks_the_operating_point(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("Operating point simulation skipped by 'uic',\n")
-    assert measure.main(["measure.py", "power"]) == 1
-    (tmp_path / "run.log").write_text(SOLVED_LOG)
-    assert measure.main(["measure.py", "power"]) == 0

@@ -80,12 +80,13 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   the first 12 ns of each edge (`benches/breakpoints.inc`), where the late phases fall and the
   comparator latch regenerates, restart the integration there. Without these the PSP devices'
   Newton iterate diverges on a sharp phase edge and ngspice stops with "timestep too small".
-- The gain, self-test and power records begin at the operating point solved with PD high and
-  constant supplies (`benches/supply.inc`), and their measurement fails unless the log shows it
-  converged. The wake-up and loop-sign records ramp the supplies from zero (`benches/powerup.inc`),
-  with the step limiter held near 1 ns through the ramp. ngspice keeps its default charge
-  tolerance: at 1e-12 C the records were up to 2.35 times cheaper, but latches flipped inside a
-  single step and the self-test failed (`doc/failures.rst`, simulation cost and stops).
+- Every whole-circuit record ramps the supplies from zero in 1 us with PD high (`tran ... uic`,
+  `benches/powerup.inc`), with the step limiter held near 1 ns through the ramp. A start from the
+  operating point solved with PD high saved no time, and at -40 C that operating point does not
+  converge (gmin and source stepping fail, and ngspice falls back to a transient start).
+  ngspice keeps its default charge tolerance: at 1e-12 C the records were up to 2.35 times
+  cheaper, but latches flipped inside a single step and the self-test failed
+  (`doc/failures.rst`, simulation cost and stops).
 - The whole circuit (`signoff/ermot.toml`) runs ngspice with `method=gear reltol=1e-4 trtol=30`,
   the drawn core's configuration with `reltol=3e-4`. A clean-clone run with 3e-4 for the whole
   circuit, and the comparator's preamplifier loads merged into multi-finger devices, took 26%
