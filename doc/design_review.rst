@@ -263,8 +263,8 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
      - Fixed at its cause in the deck. The stops on a clock edge came from ngspice dropping the
        next breakpoint of both the clock and the breakpoint grid where they share a corner, so
        the step after the edge spanned the whole clock ramp; the grid now runs 0.1 ns behind
-       the clock. Records that do not measure power-up start from the operating point solved
-       with PD high, checked in each log. A diverged Newton solve still ends a record, because
+       the clock. An operating-point start with PD high was tried and dropped, because it does
+       not converge at -40 C. A diverged Newton solve still ends a record, because
        ngspice retries the kit's Verilog-A devices from the diverged iterate
        (`doc/failures.rst`).
      - Every whole-circuit record of `make test`; `make selftest-seeds` on ten more seeds.

@@ -327,15 +327,17 @@ Maximum step of 100 ns moves the gain
    settling. The 20 ns maximum step stays. A wake-up record with the 100 ns step stopped at 87 us.
 
 Operating-point start
-   Records that do not measure power-up (`gain`, `coregain`, `selftest`, `power`) now begin at the
-   operating point solved with PD high and constant supplies; the log of each record must show
-   that it converged ("Initial Transient Solution", no failed stepping), which
-   `benches/measure.py` checks. The operating point converges by dynamic gmin stepping at every
-   corner run. On the schematic core the typical gain record then read `dc_db` -0.002629 and
-   `rel_20k_db` -2.9848, the same to every printed digit as today's deck, in 821 CPU-s against
-   799 for today's deck side by side, so the start saves no time worth having. It removes the
-   supply ramp, where two 20 us copies had stopped, from every record but `wakeup` and
-   `loopsign`, which measure or need the power-up.
+   Records that do not measure power-up were started at the operating point solved with PD high
+   and constant supplies, to keep them off the supply ramp, where two 20 us copies had stopped.
+   On the schematic core the typical gain record then read `dc_db` -0.002629 and `rel_20k_db`
+   -2.9848, the same to every printed digit as today's deck, in 821 CPU-s against 799 for today's
+   deck run beside it, so the start saved no time. At -40 C the operating point did not converge
+   at any corner run (slow self-test, gain at slow and -40 C, coregain at slow): dynamic and true
+   gmin stepping and source stepping failed, and ngspice fell back to its transient operating
+   point, which is no proof of a converged point. At 27 C it converged by gmin stepping, and
+   removing the clock generator or the controller from the circuit let it converge at -40 C
+   too. The records therefore start from the supply ramp again, with PD high, as `wakeup` and
+   `loopsign` always did; the ramp copies had stopped only with the loosened tolerances above.
 
 Lost breakpoints at the clock edge
    The stops on a rising clock edge (72, 92, 116, 163 and 173 us in the records that stopped)
@@ -378,5 +380,6 @@ Extracted core
    `chgtol=1e-12` to within 13% of the schematic's CPU time, but signoff extracts the core itself, so the whole circuit
    pays it. The earlier reading of twice the timepoints compared an extracted record at the
    default tolerance with a schematic record at 1e-12. A whole gain record at typical on the
-   extracted core costs 1104 CPU-s against 799 for today's schematic record, 1.38 times, so the
+   extracted core (operating-point start, default tolerance) cost 1104 CPU-s against 799 for
+   today's schematic record, 1.38 times, so the
    target of a third (266 CPU-s) is far away and stays in `signoff/pending`.
