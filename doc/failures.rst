@@ -271,7 +271,9 @@ Timestep stops at reltol 3e-4
    after a CLK rising edge, with p2 falling through mid-rail and the latch strobe next; the step
    from there, which the breakpoint at 5 ns holds to 0.47 ns at most, spans p2b's rising edge and
    the strobe. The whole circuit went back to 1e-4 and the unit loads, whose records had all run
-   through apart from seed 6. The drawn core's configuration keeps 3e-4.
+   through apart from seed 6. The drawn core's configuration kept 3e-4 until its gain record at
+   slow, with the stimulus of two DC levels, stopped with "timestep too small" at 119.021 us in a
+   clean-clone run; it now runs at 1e-4 too.
 
    The comparator bench alone, with its ideal phases, stopped the same way once the DC-error
    current (2.53 nA into the sense top plate) was added: "timestep too small" at 159.013 us, on

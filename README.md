@@ -87,12 +87,10 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   ngspice keeps its default charge tolerance: at 1e-12 C the records were up to 2.35 times
   cheaper, but latches flipped inside a single step and the self-test failed
   (`doc/failures.rst`, simulation cost and stops).
-- The whole circuit (`signoff/ermot.toml`) runs ngspice with `method=gear reltol=1e-4 trtol=30`,
-  the drawn core's configuration with `reltol=3e-4`. A clean-clone run with 3e-4 for the whole
-  circuit, and the comparator's preamplifier loads merged into multi-finger devices, took 26%
-  fewer Newton iterations and passed the eight gain records read before it was stopped, but two
-  self-test records stopped with "timestep too small", so the whole circuit went back to 1e-4 and
-  the unit loads (`doc/failures.rst`).
+- Both configurations run ngspice with `method=gear reltol=1e-4 trtol=30`. A clean-clone run with
+  3e-4 for the whole circuit took 26% fewer Newton iterations, but two self-test records stopped
+  with "timestep too small", and the drawn core's own gain record, which kept 3e-4, stopped at
+  slow once its stimulus changed, so both went back to 1e-4 (`doc/failures.rst`).
 - Besides the self-test records of the sign-off, which enter TEST in a p2, `make selftest-cases`
   (`design/selftest_cases.toml`, outside CI) runs four more at typical. Three enter TEST 5 ns
   before the CLK rising edge that samples it, 12 ns after that edge where p1 begins, and in the
