@@ -383,5 +383,6 @@ Extracted core
    pays it. The earlier reading of twice the timepoints compared an extracted record at the
    default tolerance with a schematic record at 1e-12. A whole gain record at typical on the
    extracted core (operating-point start, default tolerance) cost 1104 CPU-s against 799 for
-   today's schematic record, 1.38 times, so the
-   target of a third (266 CPU-s) is far away and stays in `signoff/pending`.
+   today's schematic record, 1.38 times, and the fifteen gain records of the clean-clone run
+   at aa1bcaa, from the supply ramp with nine to twelve records sharing the cores, 1073 to
+   1282 CPU-s. The target of a third (266 CPU-s) is far away and stays in `signoff/pending`.

@@ -211,69 +211,43 @@ Python 3 with numpy, and pytest, which `.ci/run` installs.
 
 ## Results
 
-The figures below come from single `signoff sim` runs of the present circuit made while it was
-built (2026-12-23) with the step limiter alone, before the breakpoints over the first 12 ns of
-each edge were added, on the schematic unless a line says otherwise. Typical is tt, 1.20 V, 27 C;
-slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C. CPU times are `rusage tranTime`, taken
-while eight or nine runs shared the 8 cores, which makes each run slower than it is alone.
+The whole-circuit figures below come from one clean-clone `.ci/run` started on 2026-12-24 at
+aa1bcaa on an 8-core machine, with the drawn core extracted (capacitance only) in every record and
+the bias, clock generator and comparator as schematics. That run had not finished when these
+notes were written: RUN_STATE. The drawn core's own configuration (`signoff/core.toml`) comes
+from a clean-clone `signoff run` at bf541ac, which moved it from `reltol=3e-4` to 1e-4 after its
+slow gain record had stopped in the first run. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V,
+-40 C; fast is ff, 1.32 V, 85 C. CPU time is that of each record's ngspice process (`cpu_s`),
+with nine to twelve records sharing the 8 cores.
 
-| figure | limit | result | run |
-|---|---|---|---|
-| self-test verdict (`selftest.pass`) | 1 | 1 at typical, slow and fast, DONE at 309.5 us | `selftest`, 1562 / 1576 / 1761 CPU-s for 320 us (typical / slow / fast) |
-| self-test frequency error (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) at typical, slow and fast | same runs |
-| self-test on the extracted core | pass 1, +-3% | pass 1 and -1.84% at slow | `selftest`, slow, drawn core extracted, 2075 CPU-s |
-| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 dB typical, -0.002 dB fast (27 C); +0.001 dB typical on the extracted core | `gain`, 733 / 747 CPU-s for 140 us; extracted 940 CPU-s |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.985 dB typical and fast (27 C); -3.002 dB typical on the extracted core | same runs |
-| wake-up to 1% (`wakeup.t_us`) | 100 us | 58.0 us at slow (57.0 us in the duty-cycled case) | `wakeup`, slow, 943 CPU-s for 200 us |
-| loop sign (`loopsign.sense_sign`) | 1 | 1; V1 steps +148.3 mV after a relay step that follows a decision of 1 | `loopsign`, typical, about 60 CPU-s |
-| comparator trim LSB and range, referred to V1 | 0.55 mV, 11 mV | 0.495 / 0.498 / 0.498 mV and +-15.35 / 15.2 / 15.35 mV (typical / slow / fast) | `comparator` |
-| comparator current, enabled and disabled | 15 uA, no branch | 8.3 uA and 1.3 nA typical, 12.6 uA and 48 nA fast | `comparator` |
-| OTA phase margins (`stability.pm1_deg`, `pm2_deg`, `pm_cm_deg`) | 60, 60, 50 deg | 80.3, 84.6, 76.0 typical; 88.9, 90.9, 78.4 slow; 75.9, 83.6, 77.5 fast | `stability` on the real bias block |
-| bias start-up (`startup.t_us`) | 20 us | 1.01 us typical, 1.04 slow, 0.85 fast | `startup` |
-| clock generator | exact sequence | reset at both TEST edges, held relay, forced reversal, decode and OSC gating as designed at typical and at the five crossings | `clkgen` |
-| drawn core | DRC, LVS | clean, 2.31e5 um2 (326 by 709 um) | `signoff run signoff/core.toml` |
-| gain of the drawn core (`coregain`), extracted | -3.35 to -2.65 dB at 20 kHz | -2.990 / -2.978 / -2.992 dB at 20 kHz, -0.001 / -0.006 / -0.013 dB at DC (typical / slow / fast) | same run, 1258 / 1201 / 1269 CPU-s for 140 us |
+TABLE_HERE
 
-The first drawn core missed its DC gain at one crossing, from asymmetric routing; the re-routed
-core meets both gain rows at all five crossings (`doc/crossings.rst`). The rows above for the
-extracted core come from the first core, except `coregain`, which runs the re-routed one. The
-whole-circuit benches in `signoff/ermot.toml` still run the core's schematic, because the
-extracted core costs about a quarter more CPU time.
+Over the five mismatch seeds the output offset reaches 2.8 mV while the offset-cancelled DC gain
+stays within 0.013 dB of unity. Before the fit cancelled the offset, the same seeds read -0.112 to
++0.107 dB.
 
-The crossings of the block benches are in `doc/crossings.rst`.
+### Simulation cost
 
-The clean-clone `make test` at 038ab4a (2026-12-24) took 89.2 minutes on 8 cores (668 CPU-min),
-against the aim of 60. For part of it up to two comparator-bench simulations shared the cores,
-and for its first 40 minutes four self-test cases at the lowest priority. The whole-circuit netlists and options were those of the earlier clean-clone run
-(2026-12-23, 82.9 minutes), and every whole-circuit figure came out the same to the printed
-digit. It ended `SIGNOFF PASS` for the core. For the whole circuit every row not in
-`signoff/pending` was met, but the fault check failed: with `relay_drive_uncrossed` the loop-sign
-measurement stopped with an error instead of printing a sign of -1, which signoff does not count
-as a row going from pass to fail. The measurement now prints the signs (`loopsign.sense_sign`,
-`loopsign.calculator_agrees`, row `loop_polarity`); on the records of that run it gives 1 and 1
-at every corner, and -1 and 0 at every corner with the fault, read by running the measurement
-again on them, not by a new `make test`. The whole circuit runs on the core's schematic, the
-core's own row on the extracted re-routed core. CPU times are per record, with eight to eleven
-records sharing the cores.
+Records of the typical gain bench at 27 C, run beside each other on the machine above. The earlier
+deck is the released one before these changes (start from the supply ramp, step limiter and
+breakpoints on the clock's corners, schematic core), and its stimulus holds one DC level, so its
+DC figure includes the output offset. The present deck on the schematic core was run with that
+same stimulus for the comparison.
 
-| figure | limit | result | CPU-s per record |
-|---|---|---|---|
-| DC gain (`gain.dc_db`) | -0.1 to 0.1 dB | -0.003 typical, -0.005 slow, -0.008 fast; -0.008 to -0.001 at -40, 27 and 85 C at every corner | 758 to 1078 for 140 us |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.981 to -2.988 at -40, 27 and 85 C at every corner; -3.089 to -2.882 over 5 seeds | same |
-| DC gain over the 5 mismatch seeds, no row | | -0.112 to +0.107 dB, from the OTAs' offsets against the 0.15 V DC input | same |
-| self-test verdict and frequency error | pass 1, +-3% | pass 1 and -1.84% (54 clocks) at typical, slow and fast | 1792 / 1728 / 1831 for 320 us |
-| self-test under mismatch (`selftest.fosc_err_pct`) | +-3% | -1.84% (54 clocks) in seeds 1 to 5 and 7 to 10; seed 6 stopped at 173 us (pending) | 1595 to 1918 |
-| wake-up to 1% (`wakeup.t_us`) | 100 us | 57.0 typical, 58.0 slow, 57.0 fast | 1038 / 1036 / 993 for 200 us |
-| supply current while filtering (`power.idd_ua`) | 200 uA | 82.5 uA at typical | 345 for 80 us |
-| power-down current (`power.ipd_ua`) | 1 uA at fast | 0.447 uA at fast | 333 |
-| loop sign (`loopsign.sense_sign`) | 1 | 1 at every corner; V1 steps +147.3 to +147.9 mV | 76 to 85 |
-| OTA phase margins | 60, 60, 50 deg | 80.3, 84.6, 76.0 typical; 88.9, 90.9, 78.4 slow; 75.9, 83.6, 77.5 fast | |
-| bias start-up (`startup.t_us`) | 20 us | 1.01 typical, 1.04 slow, 0.85 fast | |
-| output noise, estimate (`noise.vn_uvrms`) | 300 uVrms, stretch | 147 typical, 145 slow, 158 fast | |
-| gain of the drawn core, extracted (`coregain`, reltol 3e-4) | -3.35 to -2.65 dB | -2.991 / -2.977 / -2.992 dB (typical / slow / fast), DC -0.001 / -0.006 / -0.013 dB | 1036 to 1062 |
-| drawn core | DRC, LVS, layout fault | clean, matched, fault caught | |
-| start-up fault (`startup_kick_net`) | caught | caught | |
-| relay fault (`relay_drive_uncrossed`) | caught | loop-sign records with the fault: V1 and the sense step by -147.3 to -147.9 mV at every corner; not counted as caught in that run (see above) | 76 to 83 |
+| deck | core | CPU-s | timepoints | `dc_db` | `rel_20k_db` |
+|---|---|---|---|---|---|
+| earlier deck | schematic | 799 | 68657 | -0.002629 | -2.9848 |
+| start from the operating point with PD high | schematic | 821 | 66761 | -0.002629 | -2.9848 |
+| present deck (breakpoint grid 0.1 ns behind the clock) | schematic | 825 | 69810 | -0.002440 | -2.9848 |
+| present deck, two DC levels, offset cancelled | extracted | 1237 | 75485 | -0.0086 | -2.9868 |
+
+The present deck keeps the figures of the schematic core within 0.0002 dB and costs about the
+same. The extracted core costs 1.4 to 1.6 times the schematic record, so a whole-circuit record
+costs about as much as before, not a third, and `simulation_cost` stays in `signoff/pending`.
+Records that took a charge tolerance of 1e-12 C ran 2.35 times faster but flipped latches
+(`doc/failures.rst`).
+
+### Runs outside sign-off
 
 The self-test controller and the calculator's sequence sweep were run on their own. The sweep
 takes 300 offset seeds (0.9 mV sigma for each OTA) at integrator losses of 0, 0.5, 1, 1.5 and 2% and
