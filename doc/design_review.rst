@@ -242,10 +242,11 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
    * - The drawn core was not put back into the whole circuit, so no whole-circuit row saw the
        0.7 pF of wiring on each virtual ground and the 1 pF on each output.
      - blocks every whole-circuit row
-     - The core's layout key in `signoff/ermot.toml`: every whole-circuit bench runs the core
-       extracted with its wiring capacitance.
-     - Every whole-circuit bench at every corner in `make test`; the README names the netlist of
-       each figure.
+     - Open. With the core's layout key in `signoff/ermot.toml` every gain record met its rows on
+       the extracted core and the self-test counted 54 clocks, but a clean-clone `make test` then
+       needed well over two hours on 8 cores, past CI's wall, so the key stays out of CI until a
+       record costs less (`core_in_whole_circuit` in `signoff/pending`).
+     - The clean-clone run with the key, in the README; `make test` runs the schematic core.
    * - A whole-circuit record costs several CPU-s per simulated us, and CI sits at the edge of
        its walls.
      - blocks CI time

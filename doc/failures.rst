@@ -386,3 +386,6 @@ Extracted core
    today's schematic record, 1.38 times, and the fifteen gain records of the clean-clone run
    at aa1bcaa, from the supply ramp with nine to twelve records sharing the cores, 1073 to
    1282 CPU-s. The target of a third (266 CPU-s) is far away and stays in `signoff/pending`.
+   The self-test records of that run cost about 2400 CPU-s each, and the whole run was still
+   going after two hours, past CI's wall, so the core's layout key was taken out of
+   `signoff/ermot.toml` again and the extracted core's figures stand in the README.

@@ -213,7 +213,9 @@ Python 3 with numpy, and pytest, which `.ci/run` installs.
 
 The whole-circuit figures below come from one clean-clone `.ci/run` started on 2026-12-24 at
 aa1bcaa on an 8-core machine, with the drawn core extracted (capacitance only) in every record and
-the bias, clock generator and comparator as schematics. That run had not finished when these
+the bias, clock generator and comparator as schematics. With the extracted core that run needed
+well over two hours, so `signoff/ermot.toml` now runs the core's schematic again and the
+extracted core's rows stand here (`core_in_whole_circuit` in `signoff/pending`). That run had not finished when these
 notes were written: RUN_STATE. The drawn core's own configuration (`signoff/core.toml`) comes
 from a clean-clone `signoff run` at bf541ac, which moved it from `reltol=3e-4` to 1e-4 after its
 slow gain record had stopped in the first run. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V,
