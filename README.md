@@ -230,7 +230,8 @@ stays within 0.013 dB of unity. Before the fit cancelled the offset, the same se
 
 ### Simulation cost
 
-Records of the typical gain bench at 27 C, run beside each other on the machine above. The earlier
+Records of the typical gain bench at 27 C on the machine above. The first three ran beside each
+other; the last two ran while the clean-clone run filled the cores, the extracted one inside it. The earlier
 deck is the released one before these changes (start from the supply ramp, step limiter and
 breakpoints on the clock's corners, schematic core), and its stimulus holds one DC level, so its
 DC figure includes the output offset. The present deck on the schematic core was run with that
@@ -241,10 +242,12 @@ same stimulus for the comparison.
 | earlier deck | schematic | 799 | 68657 | -0.002629 | -2.9848 |
 | start from the operating point with PD high | schematic | 821 | 66761 | -0.002629 | -2.9848 |
 | present deck (breakpoint grid 0.1 ns behind the clock) | schematic | 825 | 69810 | -0.002440 | -2.9848 |
+| present deck, two DC levels, offset cancelled | schematic | 855 | 69795 | -0.0022 | -2.9885 |
 | present deck, two DC levels, offset cancelled | extracted | 1237 | 75485 | -0.0086 | -2.9868 |
 
 The present deck keeps the figures of the schematic core within 0.0002 dB and costs about the
-same. The extracted core costs 1.4 to 1.6 times the schematic record, so a whole-circuit record
+same. With two DC levels the schematic core reads -2.9885 dB at 20 kHz, because the DC gain the
+fit takes no longer carries the output offset. The extracted core costs 1.4 to 1.6 times the schematic record, so a whole-circuit record
 costs about as much as before, not a third, and `simulation_cost` stays in `signoff/pending`.
 Records that took a charge tolerance of 1e-12 C ran 2.35 times faster but flipped latches
 (`doc/failures.rst`).
