@@ -246,8 +246,8 @@ same stimulus for the comparison.
 | present deck, two DC levels, offset cancelled | extracted | 1237 | 75485 | -0.0086 | -2.9868 |
 
 The present deck keeps the figures of the schematic core within 0.0002 dB and costs about the
-same. With two DC levels the schematic core reads -2.9885 dB at 20 kHz, because the DC gain the
-fit takes no longer carries the output offset. The extracted core costs 1.4 to 1.6 times the schematic record, so a whole-circuit record
+same. With two DC levels the schematic core reads -2.9885 dB at 20 kHz, 0.004 dB from the one-level
+reading; stimulus and fit differ, so the decks are compared on the one-level stimulus. The extracted core costs 1.4 to 1.6 times the schematic record, so a whole-circuit record
 costs about as much as before, not a third, and `simulation_cost` stays in `signoff/pending`.
 Records that took a charge tolerance of 1e-12 C ran 2.35 times faster but flipped latches
 (`doc/failures.rst`).
