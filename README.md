@@ -215,14 +215,24 @@ The whole-circuit figures below come from one clean-clone `.ci/run` started on 2
 aa1bcaa on an 8-core machine, with the drawn core extracted (capacitance only) in every record and
 the bias, clock generator and comparator as schematics. With the extracted core that run needed
 well over two hours, so `signoff/ermot.toml` now runs the core's schematic again and the
-extracted core's rows stand here (`core_in_whole_circuit` in `signoff/pending`). That run had not finished when these
-notes were written: RUN_STATE. The drawn core's own configuration (`signoff/core.toml`) comes
+extracted core's rows stand here (`core_in_whole_circuit` in `signoff/pending`). That run did not reach its end: the
+machine it ran on was restarted about two hours after the start, with the wake-up, power,
+loop-sign and block benches, the planted faults and self-test seeds 6 to 10 not yet finished, so
+those have no extracted-core figure here. The drawn core's own configuration (`signoff/core.toml`) comes
 from a clean-clone `signoff run` at bf541ac, which moved it from `reltol=3e-4` to 1e-4 after its
 slow gain record had stopped in the first run. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V,
 -40 C; fast is ff, 1.32 V, 85 C. CPU time is that of each record's ngspice process (`cpu_s`),
 with nine to twelve records sharing the 8 cores.
 
-TABLE_HERE
+| figure | limit | result (extracted core) | records and CPU time |
+|---|---|---|---|
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0183 to -0.0068 dB at -40, 27 and 85 C at each corner; -0.0120 to -0.0001 dB over seeds 1 to 5 | 15 records, 1073 to 1282 CPU-s each |
+| output offset (`gain.offset_mv`) | none | 0.10 to 0.14 mV at the corners; -1.89 to 2.80 mV over seeds 1 to 5 | the same records |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.991 to -2.979 dB at the corners and temperatures; -2.994 to -2.981 dB over seeds 1 to 5 | the same records |
+| self-test at the corners (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks), DONE at 309.5 us at typical, slow and fast | 3 records, 2377 to 2451 CPU-s each |
+| self-test under mismatch | pass 1, -3 to 3% | pass 1, -1.84% at seeds 1 to 5; seeds 6 to 10 not finished | 5 records, 2514 to 2554 CPU-s each |
+| drawn core's gain (`coregain`, core's own configuration at bf541ac) | as `gain` | -2.990 to -2.979 dB at 20 kHz, DC -0.0183 to -0.0086 dB | 3 records, 1052 to 1069 CPU-s each; that run ended SIGNOFF PASS in 1564 s |
+| wake-up, power, loop sign, block benches, planted faults | see `signoff/ermot.limits.toml` | not finished in that run | |
 
 Over the five mismatch seeds the output offset reaches 2.8 mV while the offset-cancelled DC gain
 stays within 0.013 dB of unity. Before the fit cancelled the offset, the same seeds read -0.112 to
