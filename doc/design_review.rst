@@ -142,7 +142,7 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
        place of the breakpoint grid. The trim, the TEST samplers and the controller brought it
        back, and it stands at 4.1 CPU-s per us for the self-test at typical with eight records
        sharing the cores, against the target of 3 (pending). `reltol=3e-4` cut the Newton
-       iterations by 26%, but two self-test records stopped with it (`doc/failures.rst`), so
+       iterations by 26%, but two self-test records stopped with it (Design failures, "Simulation cost and stops"), so
        only the drawn core's configuration runs at 3e-4.
      - CPU time of every whole-circuit run, in its log and in the README.
    * - Non-overlap of 6.1 ns at slow against the budget of 10 ns; stale comments; the power-down
@@ -256,7 +256,7 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        the operating-point start saved no time. On the extracted core a typical gain record
        costs 1104 CPU-s, 1.38 times the schematic record of the earlier deck (799 CPU-s side by
        side), against a target of a third; its cost is per iteration, from one device a finger,
-       the dummy MIM units and the wiring capacitors (`doc/failures.rst`).
+       the dummy MIM units and the wiring capacitors (Design failures, "Simulation cost and stops").
      - CPU time of every record in its log (`cpu_s`) and in the README; `make test` prints its
        total. Open (`simulation_cost`).
    * - The simulator stop moves with every change, so no record is safe.
@@ -267,7 +267,7 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        the clock. An operating-point start with PD high was tried and dropped, because it does
        not converge at -40 C. A diverged Newton solve still ends a record, because
        ngspice retries the kit's Verilog-A devices from the diverged iterate
-       (`doc/failures.rst`).
+       (Design failures, "Simulation cost and stops").
      - Every whole-circuit record of `make test`; `make selftest-seeds` on ten more seeds.
    * - The gain bench mixes the output offset into the DC gain.
      - blocks the gain rows under mismatch

@@ -373,6 +373,43 @@ Why a stop never recovers
    that stopped had struggled long before: 8 to 10 Newton iterations a timepoint against 3.2 to
    4.5 in the records that ran through.
 
+Where the CPU time goes
+   A 20 us copy of the typical gain record on the schematic core (present deck, run on
+   2026-12-25 beside other simulations) spent 85% of its analysis time loading the matrix
+   (`rusage all`: 33.8 of 39.8 s in a 6 us copy); factoring took 6% and solving 2%. Under
+   `perf`, 61% of all samples fell in the kit's PSP model (`psp103.osdi`) and about 15% more
+   in the `pow`, `log` and `exp` it calls. The whole circuit holds 532 PSP transistors on the
+   schematic core: 146 in the core, 175 in the clock generator, 167 in the comparator and 44 in
+   the bias. ngspice gives its OSDI devices no bypass, so every Newton iteration evaluates all
+   of them, the comparator too while it idles with TEST low. The cost of a record is therefore
+   its Newton iterations times the transistor count, and the iterations fall mostly in the
+   first 31 ns after each clock edge, where the late phases (`gs`, `gx`, `gse`, `p1b`,
+   `p2b`) switch at up to 10 V/ns one after the other.
+
+Nothing forcing the steps
+   The same 20 us copy without the breakpoint grid and the step limiter's sources took 6250
+   timepoints and 29407 iterations against 12690 and 39617 with them: the step control of
+   ngspice itself sets three quarters of the iterations, about 244 timepoints per us, with a
+   median step of 0.1 ns from 12 to 31 ns after each edge. At the decks' tolerances that
+   copy ran through its 20 us, but no whole record was run without the forcing, and copies
+   without it stopped with a loosened charge tolerance (above) and at `reltol=1e-3` (below).
+   Taking it out could save a quarter at most, far from the two thirds sought, so it stays.
+
+KLU in place of SPARSE 1.3
+   With `.option klu` the 20 us copy took 39463 iterations against 39617 and its outputs
+   agreed within 15 uV; run side by side it cost 104.6 CPU-s against 115.7, a tenth less,
+   because factoring and solving are a tenth of the time. The kit's own start-up file warns
+   that KLU does not yet work for every simulation, and a tenth does not reach the target, so
+   the decks keep SPARSE 1.3.
+
+Relative tolerance of 1e-3
+   ngspice's default `reltol=1e-3` halved the iterations of the 20 us copy (20124). A whole
+   typical gain record at 1e-3 cost 383.8 CPU-s against 855 at 1e-4, but read `dc_db`
+   +0.0030 and `rel_20k_db` -2.9801 against -0.0022 and -2.9885: it moved the gain at 20 kHz
+   by 0.008 dB, more than the 0.005 dB that a cheaper deck may move it. The same copy at 1e-3
+   without the grid and the limiter stopped with "timestep too small" at 8.51 us. The decks
+   keep 1e-4.
+
 Extracted core
    At equal options the extracted core takes 0.7% more timepoints than the schematic with
    `chgtol=1e-12` and 7% more at the default tolerance (20 us copies). Its cost is in each

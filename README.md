@@ -86,11 +86,11 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   converge (gmin and source stepping fail, and ngspice falls back to a transient start).
   ngspice keeps its default charge tolerance: at 1e-12 C the records were up to 2.35 times
   cheaper, but latches flipped inside a single step and the self-test failed
-  (`doc/failures.rst`, simulation cost and stops).
+  (Design failures, "Simulation cost and stops").
 - Both configurations run ngspice with `method=gear reltol=1e-4 trtol=30`. A clean-clone run with
   3e-4 for the whole circuit took 26% fewer Newton iterations, but two self-test records stopped
   with "timestep too small", and the drawn core's own gain record, which kept 3e-4, stopped at
-  slow once its stimulus changed, so both went back to 1e-4 (`doc/failures.rst`).
+  slow once its stimulus changed, so both went back to 1e-4 (Design failures, "Simulation cost and stops").
 - Besides the self-test records of the sign-off, which enter TEST in a p2, `make selftest-cases`
   (`design/selftest_cases.toml`, outside CI) runs four more at typical. Three enter TEST 5 ns
   before the CLK rising edge that samples it, 12 ns after that edge where p1 begins, and in the
@@ -260,7 +260,15 @@ same. With two DC levels the schematic core reads -2.9885 dB at 20 kHz, 0.004 dB
 reading; stimulus and fit differ, so the decks are compared on the one-level stimulus. The extracted core costs 1.4 to 1.6 times the schematic record, so a whole-circuit record
 costs about as much as before, not a third, and `simulation_cost` stays in `signoff/pending`.
 Records that took a charge tolerance of 1e-12 C ran 2.35 times faster but flipped latches
-(`doc/failures.rst`).
+(Design failures, "Simulation cost and stops").
+
+Most of the cost is the kit's PSP model: about three quarters of a record's CPU time is spent
+evaluating its 532 transistors (schematic core) at every Newton iteration, and ngspice's step
+control itself, without the breakpoint grid and the step limiter, still sets three quarters of
+the iterations of a 20 us copy. Two more options were run on 2026-12-25 and left out: the KLU
+solver cost a tenth less CPU time with the same outputs, and `reltol=1e-3` cost 383.8 CPU-s
+for a whole typical gain record (schematic core) but moved `rel_20k_db` to -2.9801 dB, 0.008 dB
+from the 1e-4 reading (Design failures, "Simulation cost and stops").
 
 ### Runs outside sign-off
 
