@@ -268,7 +268,8 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        not converge at -40 C. A diverged Newton solve still ends a record, because
        ngspice retries the kit's Verilog-A devices from the diverged iterate
        (Design failures, "Simulation cost and stops").
-     - Every whole-circuit record of `make test`; `make selftest-seeds` on ten more seeds.
+     - Every whole-circuit record of `make test`; `make selftest-seeds` on ten more seeds, run
+       once at 62125a1: all ten and the nominal record ran to their end and passed.
    * - The gain bench mixes the output offset into the DC gain.
      - blocks the gain rows under mismatch
      - The input holds +0.15 V differential and steps to -0.15 V at 89.75 us, so one fit of the

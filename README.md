@@ -193,7 +193,8 @@ D and B meet at 32 unit edges a side, and their top plates couple 16 fF.
   `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and its own
   CPU time, children included.
 - `make selftest-seeds` runs the self-test at typical on ten mismatch samples drawn apart from the
-  sign-off's (`--seed 2`), outside CI (`doc/selftest_seeds.rst`).
+  sign-off's (`--seed 2`), outside CI; its last run is written up in `doc/` under "Self-test on
+  further mismatch samples": all ten ran to their end and passed with 54 clocks.
 - `make layout` draws the core (`build/layout/core.gds`); `make snapshot` redraws its picture.
 - `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`).
 - `make selftest-cases` runs the four self-test cases of the design review outside CI (entry at
