@@ -256,7 +256,11 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        the operating-point start saved no time. On the extracted core a typical gain record
        costs 1104 CPU-s, 1.38 times the schematic record of the earlier deck (799 CPU-s side by
        side), against a target of a third; its cost is per iteration, from one device a finger,
-       the dummy MIM units and the wiring capacitors (Design failures, "Simulation cost and stops").
+       the dummy MIM units and the wiring capacitors. About three quarters of the CPU time is
+       the kit's PSP model, evaluated for all 532 transistors at each Newton iteration; the KLU
+       solver saved a tenth and `reltol=1e-3` moved the gain at 20 kHz by 0.008 dB, so neither
+       was taken (Design failures, "Simulation cost and stops"). A clean-clone `make test` at
+       424b845, schematic core, took 81.3 minutes on 8 cores against a target of 40.
      - CPU time of every record in its log (`cpu_s`) and in the README; `make test` prints its
        total. Open (`simulation_cost`).
    * - The simulator stop moves with every change, so no record is safe.

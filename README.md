@@ -212,36 +212,64 @@ Python 3 with numpy, and pytest, which `.ci/run` installs.
 
 ## Results
 
-The whole-circuit figures below come from one clean-clone `.ci/run` started on 2026-12-24 at
-aa1bcaa on an 8-core machine, with the drawn core extracted (capacitance only) in every record and
-the bias, clock generator and comparator as schematics. With the extracted core that run needed
-well over two hours, so `signoff/ermot.toml` now runs the core's schematic again and the
-extracted core's rows stand here (`core_in_whole_circuit` in `signoff/pending`). That run did not reach its end: the
-machine it ran on was restarted about two hours after the start, with the wake-up, power,
-loop-sign and block benches, the planted faults and self-test seeds 6 to 10 not yet finished, so
-those have no extracted-core figure here. The drawn core's own configuration (`signoff/core.toml`) comes
-from a clean-clone `signoff run` at bf541ac, which moved it from `reltol=3e-4` to 1e-4 after its
-slow gain record had stopped in the first run. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V,
--40 C; fast is ff, 1.32 V, 85 C. CPU time is that of each record's ngspice process (`cpu_s`),
-with nine to twelve records sharing the 8 cores.
+The figures below come from one clean-clone `.ci/run` of 424b845 on 2026-12-25, run alone on an
+8-core machine (the commits after it change only documents). `make test` took 81.3 minutes of wall
+time and printed 607.9 CPU-min, children included; the 131 unit tests passed, `signoff run` ended
+`SIGNOFF OPEN` for the whole circuit, with only rows of `signoff/pending` open, and `SIGNOFF PASS`
+for the drawn core. In `signoff/ermot.toml` every block of the whole circuit is a schematic
+(`core_in_whole_circuit` in `signoff/pending`); the drawn core's own gain rows run on the core
+extracted by signoff (capacitance only). Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C;
+fast is ff, 1.32 V, 85 C. CPU time is that of each record's ngspice process (`cpu_s`), with up to
+eleven records sharing the 8 cores. No record stopped with "timestep too small" or ran out of time.
 
-| figure | limit | result (extracted core) | records and CPU time |
+| figure | limit | result | netlist | records, CPU-s each |
+|---|---|---|---|---|
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0078 to -0.0008 dB at -40, 27 and 85 C at each corner; -0.0041 to +0.0026 dB over seeds 1 to 5 | schematic | 15, 679 to 751 |
+| output offset (`gain.offset_mv`) | none | -0.003 to +0.001 mV at the corners; -1.85 to +1.83 mV over seeds 1 to 5 | schematic | the same |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9926 to -2.9871 dB at the corners and temperatures; -2.9942 to -2.9810 dB over seeds 1 to 5 | schematic | the same |
+| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | schematic | 13, 1362 to 1491 |
+| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | schematic | 3, 906 to 923 |
+| supply current while filtering | at most 200 uA | 82.5 uA at typical (126.2 uA at fast, no row) | schematic | 2, 349 to 350 |
+| supply current in power-down | at most 1 uA | 0.446 uA at fast | schematic | the same |
+| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | schematic | 3, 89 to 92 |
+| phase margins of OTA1, OTA2 and the common-mode loop | 60, 60 and 50 deg | 75.9, 83.6 and 76.0 deg at the worst corner | schematic | block benches |
+| output noise (estimate) | at most 300 uVrms | 144.5 to 158.0 uVrms | schematic | block bench |
+| bias start-up | at most 20 us | 0.85 to 1.04 us | schematic | block bench |
+| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9897 to -2.9793 dB; DC -0.0183 to -0.0086 dB | extracted core | 3, 1018 to 1053 |
+
+The planted faults of both configurations were caught (`faults` passed). Over the five mismatch
+seeds the output offset reaches 1.85 mV while the offset-cancelled DC gain stays within 0.005 dB
+of unity. In the sign-off of the earlier gain bench, on the schematic core with one DC level and
+no offset fit, the same five seeds read -0.112 to +0.107 dB, most of it offset.
+
+### Extracted core in the whole circuit
+
+An earlier clean-clone `.ci/run`, started on 2026-12-24 at aa1bcaa on the same kind of machine, ran
+every whole-circuit record on the drawn core extracted by signoff (capacitance only), with the bias,
+clock generator and comparator as schematics. It did not reach its end: the machine it ran on was
+restarted about two hours after the start, with the wake-up, power, loop-sign and block benches,
+the planted faults and self-test seeds 6 to 10 not yet finished, so those have no extracted-core
+figure. Nine to twelve records shared the 8 cores. With the extracted core `make test` needs well
+over two hours, so `signoff/ermot.toml` runs the core's schematic until a record costs less.
+
+| figure | limit | result (extracted core) | records, CPU-s each |
 |---|---|---|---|
-| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0183 to -0.0068 dB at -40, 27 and 85 C at each corner; -0.0120 to -0.0001 dB over seeds 1 to 5 | 15 records, 1073 to 1282 CPU-s each |
-| output offset (`gain.offset_mv`) | none | 0.10 to 0.14 mV at the corners; -1.89 to 2.80 mV over seeds 1 to 5 | the same records |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.991 to -2.979 dB at the corners and temperatures; -2.994 to -2.981 dB over seeds 1 to 5 | the same records |
-| self-test at the corners (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks), DONE at 309.5 us at typical, slow and fast | 3 records, 2377 to 2451 CPU-s each |
-| self-test under mismatch | pass 1, -3 to 3% | pass 1, -1.84% at seeds 1 to 5; seeds 6 to 10 not finished | 5 records, 2514 to 2554 CPU-s each |
-| drawn core's gain (`coregain`, core's own configuration at bf541ac) | as `gain` | -2.990 to -2.979 dB at 20 kHz, DC -0.0183 to -0.0086 dB | 3 records, 1052 to 1069 CPU-s each; that run ended SIGNOFF PASS in 1564 s |
-| wake-up, power, loop sign, block benches, planted faults | see `signoff/ermot.limits.toml` | not finished in that run | |
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0183 to -0.0068 dB at -40, 27 and 85 C at each corner; -0.0120 to -0.0001 dB over seeds 1 to 5 | 15, 1073 to 1282 |
+| output offset (`gain.offset_mv`) | none | 0.10 to 0.14 mV at the corners; -1.89 to 2.80 mV over seeds 1 to 5 | the same |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.991 to -2.979 dB at the corners and temperatures; -2.994 to -2.981 dB over seeds 1 to 5 | the same |
+| self-test at the corners | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks), DONE at 309.5 us at typical, slow and fast | 3, 2377 to 2451 |
+| self-test under mismatch | pass 1, -3 to 3% | pass 1, -1.84% at seeds 1 to 5; seeds 6 to 10 not finished | 5, 2514 to 2554 |
 
-Over the five mismatch seeds the output offset reaches 2.8 mV while the offset-cancelled DC gain
-stays within 0.013 dB of unity. Before the fit cancelled the offset, the same seeds read -0.112 to
-+0.107 dB.
+The ranges of the two runs differ by about 0.01 dB in DC gain and by less than 0.01 dB at 20 kHz,
+and the extracted core's output offset at the corners is about 0.1 mV where the schematic's is a
+few microvolts.
 
 ### Simulation cost
 
-Records of the typical gain bench at 27 C on the machine above. The first three ran beside each
+`make test` took 81.3 minutes on 8 cores in the run above, against a target of 40, and its
+whole-circuit records on the extracted core cost 1.4 to 1.6 times those on the schematic, against
+a target of a third; `simulation_cost` stays in `signoff/pending`. The table compares decks on
+records of the typical gain bench at 27 C, run on 2026-12-24. The first three ran beside each
 other; the last two ran while the clean-clone run filled the cores, the extracted one inside it. The earlier
 deck is the released one before these changes (start from the supply ramp, step limiter and
 breakpoints on the clock's corners, schematic core), and its stimulus holds one DC level, so its
