@@ -426,3 +426,53 @@ Extracted core
    The self-test records of that run cost about 2400 CPU-s each, and the whole run was still
    going after two hours, past CI's wall, so the core's layout key was taken out of
    `signoff/ermot.toml` again and the extracted core's figures stand in the README.
+
+Trapezoidal rule defeats the step limiter
+   With `method=trap` a 20 us copy of the typical gain record took half the timepoints of the
+   gear deck (6372 against 12690 at trtol 100, 2026-12-25 copies run side by side), but the
+   cheaper copies stopped with "timestep too small": a 5 us wake-up copy at 295.16 ns, a gain
+   copy with `xmu=0.4` at 354.06 ns, and a gain copy with KLU at 355 ns, all on the supply
+   ramp. The raw data of the wake-up copy shows why. Through the power-up window, where the
+   step limiter is meant to hold the step near 1 ns, trapezoidal steps of 20 ns (the maximum
+   step) were accepted from 174.7 ns to the stop, with the limiter's sine nodes alternating in
+   sign from one point to the next: at 20 ns a 175 MHz sine turns 3.5 periods a step, and the
+   trapezoidal rule's truncation estimate does not see the aliased wave. Gear kept steps of
+   0.9 ns there. Part of the trapezoidal rule's saving therefore came from switching the
+   limiter off, and delaying the clock's start by 1 us did not remove the stops. The decks keep
+   `method=gear`.
+
+Truncation tolerance of 100 on the whole circuit
+   A trial deck set `xtrtol=100` in the whole-circuit decks (the truncation tolerance that
+   ngspice keeps when XSPICE devices are present) where they have 30, with the step limiter's
+   amplitude scaled by the same factor (1 mV to 3.333 mV) so that its absolute check kept its
+   steps; with the limiter left at 1 mV the power-up window held steps of 1.43 ns against
+   0.9 ns. Two batches of 20 us gain copies, each beside a copy of today's deck, took 0.81 and
+   0.89 times its CPU time. Whole records, run on 2026-12-25 on one 8-core machine with six to eight
+   records at a time, each in a clean clone of today's main or of the trial deck (schematic
+   core, `signoff sim ... --samples 0`):
+
+   ============================  ============  ============  ===================================
+   record                        today, CPU-s  trial, CPU-s  figures, today / trial
+   ============================  ============  ============  ===================================
+   gain, typical, 27 C           794.2         633.5         `dc_db` -0.00225 / -0.00266,
+                                                             `rel_20k_db` -2.9885 / -2.9881
+   gain, slow, -40 C             798.2         665.8         -0.00471 / -0.00481, -2.9871 / -2.9871
+   gain, fast, 85 C              740.9         669.3         -0.00776 / -0.00838, -2.9926 / -2.9924
+   wake-up, typical              1083.1        909.1         57.0 us / 57.0 us
+   self-test, typical            1815.3        1539.9        pass 1, 54 clocks / the same
+   self-test, slow               1612.2        1450.9        pass 1, 54 clocks / the same
+   self-test, fast               1656.2        945.0         pass 1, 54 clocks / stopped at 199.004 us
+   ============================  ============  ============  ===================================
+
+   The gain and wake-up figures held (within 0.0007 dB and 0.01 us) at 0.80 to 0.90 times
+   the CPU time, but the fast self-test record stopped with "timestep too small" at
+   199.004 us, 4 ns after a clock edge, after 7.6 Newton iterations a timepoint against 3.5 in
+   the records that ran through (today's deck ran it through with 3.5). `make selftest-seeds` on the trial deck (`--seed 2`, four
+   records at a time) was stopped once four of its eleven records had ended: the record without
+   mismatch and sample 20003 counted 54 clocks with DONE at 309.5 us, and samples 20002 and
+   20004 stopped, at 255.514 us and at 18.005 us. Today's deck ran all ten samples of that draw
+   through (Self-test on further mismatch samples). The trial deck was dropped, and the decks
+   keep trtol 30. Where the Newton solves of these three records began to diverge was not
+   traced; at a stop the kit's OSDI devices are retried from the diverged iterate (above, "Why a
+   stop never recovers"), which would explain why a looser step control stops more often, but
+   that was not shown.
