@@ -299,6 +299,16 @@ solver cost a tenth less CPU time with the same outputs, and `reltol=1e-3` cost 
 for a whole typical gain record (schematic core) but moved `rel_20k_db` to -2.9801 dB, 0.008 dB
 from the 1e-4 reading (Design failures, "Simulation cost and stops").
 
+Two more decks were run as whole records on 2026-12-25, each beside today's deck in a clean clone
+on one machine, and dropped. The trapezoidal rule took half the timepoints of a 20 us copy, but
+its 20 ns steps aliased the step limiter's sines, so the limiter no longer held the supply ramp,
+and copies stopped there. A truncation tolerance of 100 in place of 30 (with the limiter scaled to
+keep its steps) held the gain within 0.0007 dB and the wake-up and self-test figures exactly, at
+0.80 to 0.90 times the CPU time of today's records (gain 633.5 against 794.2 CPU-s at typical),
+but the fast self-test record stopped at 199.004 us, and so did two of the four records of `make
+selftest-seeds` that had ended when that run was stopped (Design failures, "Truncation tolerance of 100 on the whole
+circuit").
+
 ### Runs outside sign-off
 
 The self-test controller and the calculator's sequence sweep were run on their own. The sweep
