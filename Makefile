@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT ?= klayout
 
-.PHONY: all ratios rtl sweep layout snapshot unit test signoff crossings selftest-cases selftest-seeds clean
+.PHONY: all ratios rtl sweep layout snapshot unit test signoff crossings selftest-cases selftest-seeds model model-corners clean
 
 # Whole circuit at typical: the gain and self-test records side by side, with the CPU time of each
 # printed every minute while they run
@@ -90,6 +90,22 @@ crossings: ratios rtl layout
 	done; wait
 	@for bench in $(CROSSING_BENCHES); do echo "== $$bench"; cat build/crossings/$$bench/spec/table.md; done \
 	  | tee build/crossings/summary.md
+
+# Real-number model alone at typical, no ngspice
+model:
+	$(PYTHON) model/bench.py --model-only model/corners/typical.svh
+
+# The model's OTA parameters at each corner, from the block benches on signoff's header and netlist
+MODEL_CORNERS := typical slow fast
+
+model-corners:
+	@for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/ermot.toml stability --corner $$corner --out build/corners/$$corner/signoff \
+	    > build/corners.$$corner.log 2>&1 && \
+	  $(PYTHON) model/corner_params.py --from-run build/corners/$$corner/signoff/spec/stability/$$corner \
+	    --work build/corners/$$corner --out model/corners/$$corner.svh \
+	    --command "make model-corners (model/corner_params.py at $$corner)" || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -5,14 +5,14 @@ module ermot_model #(
     // capacitor counts in 100 fF units (benches/ratios.inc)
     parameter int  UNITS_A = 4, UNITS_B = 32, UNITS_C = 4, UNITS_D = 30, UNITS_F = 6, UNITS_G = 4,
     // OTA figures from the block benches (model/corners/typical.svh)
-    parameter real OTA_GAIN = 7980.0,          // DC gain at the balanced output, V/V
+    parameter real OTA_GAIN = 7982.0,          // DC gain at the balanced output, V/V
     parameter real OTA_GBW_HZ = 7.98e6,        // loop unity-gain frequency in the integrating phase
-    parameter real OTA_SLEW_V_PER_S = 10.0e6,  // a side
-    parameter real OTA_SWING_V = 0.3,          // a side, where the DC gain has fallen by 6 dB
+    parameter real OTA_SLEW_V_PER_S = 1.25e6,  // a side
+    parameter real OTA_SWING_V = 0.26,         // a side, where the DC gain has fallen by 6 dB
     parameter real OTA1_OFFSET_V = 0.0, OTA2_OFFSET_V = 0.0,
     parameter real VREF_V = 0.55,              // relay amplitude, differential
-    parameter real OTA_SWING_EXPONENT = 2.0,   // sharpness of the gain's fall with output
-    parameter real OTA_LIMIT_V = 0.45,         // hard output limit a side
+    parameter real OTA_SWING_EXPONENT = 9.2,   // sharpness of the gain's fall with output
+    parameter real OTA_LIMIT_V = 0.57,         // hard output limit a side
     // comparator and relay (benches/ratios.inc, spice/comparator.sp)
     parameter real SENSE_WEIGHT = 1.0 / 7.0,   // Cs2 / Cs1
     parameter real TRIM_LSB_V = 0.5e-3,        // referred to V1
