@@ -6,7 +6,7 @@ module ermot_model #(
     parameter int  UNITS_A = 4, UNITS_B = 32, UNITS_C = 4, UNITS_D = 30, UNITS_F = 6, UNITS_G = 4,
     // OTA figures from the block benches (model/corners/typical.svh)
     parameter real OTA_GAIN = 7982.0,          // DC gain at the balanced output, V/V
-    parameter real OTA_GBW_HZ = 7.98e6,        // loop unity-gain frequency in the integrating phase
+    parameter real OTA_GBW_HZ = 7.98e6,        // the slower OTA's loop unity-gain frequency, integrating
     parameter real OTA_SLEW_V_PER_S = 1.25e6,  // a side
     parameter real OTA_SWING_V = 0.26,         // a side, where the DC gain has fallen by 6 dB
     parameter real OTA1_OFFSET_V = 0.0, OTA2_OFFSET_V = 0.0,
@@ -40,17 +40,10 @@ module ermot_model #(
     localparam real LIMIT = 2.0 * OTA_LIMIT_V;
 
     // BIAS
+    // biasok rises a start-up time after PD falls. A shorter release never reaches it.
     logic bias_good;
 
-    initial bias_good = 1'b0;
-
-    always @(pd) begin
-        if (pd) bias_good = 1'b0;
-        else begin
-            #(BIAS_START_NS);
-            if (!pd) bias_good = 1'b1;
-        end
-    end
+    assign #(BIAS_START_NS, 0) bias_good = !pd;
 
     // PHASES
     // Each phase rises a non-overlap gap after its CLK edge and falls on the edge itself.
@@ -117,6 +110,7 @@ module ermot_model #(
         end
     end
 
+    // The controller takes the decision itself. The OSC pin, held low until the kick, is not modelled.
     assign osc = decision;
 
     // OTA
@@ -182,7 +176,7 @@ module ermot_model #(
     end
 
     // RESET OF THE INTEGRATORS
-    // Virtual grounds to VSS and both output pairs shorted; G, held in test, keeps the relay's level.
+    // Virtual grounds to VSS and both output pairs shorted. G, held in test, keeps the relay's level.
     always @(posedge reset) begin
         v1 = 0.0;
         v2 = 0.0;
@@ -192,19 +186,13 @@ module ermot_model #(
     // P1: OTA1 INTEGRATES ON D
     // C delivers V2 from p2 and G the inverted input. In test G stays on the virtual ground.
     always @(negedge p1) begin
-        real charge, shunt, target;
+        real charge;
         if (reset) v1 = 0.0;
-        else if (test_second) begin
-            charge = D * (v1 + ground_error(v1)) + G * ground_error(v1) + C * (v2 + OTA1_OFFSET_V);
-            shunt = G + C;
-            target = balanced(D, shunt, charge);
-            v1 = settled(v1, target);
-        end else begin
-            charge = D * (v1 + ground_error(v1)) + C * (v2 + OTA1_OFFSET_V)
-                     + G * (OTA1_OFFSET_V - input_held);
-            shunt = G + C;
-            target = balanced(D, shunt, charge);
-            v1 = settled(v1, target);
+        else begin
+            charge = D * (v1 + ground_error(v1)) + C * (v2 + OTA1_OFFSET_V);
+            if (test_second) charge = charge + G * ground_error(v1);
+            else charge = charge + G * (OTA1_OFFSET_V - input_held);
+            v1 = settled(v1, balanced(D, G + C, charge));
         end
     end
 
@@ -212,7 +200,7 @@ module ermot_model #(
     // The relay moves G's bottom plate as p2 rises, and with G held on OTA1's virtual ground
     // the step lands on D. A then delivers V1 and F damps B.
     always @(negedge p2) begin
-        real charge, target;
+        real charge;
         if (reset) begin
             v1 = 0.0;
             v2 = 0.0;
@@ -223,8 +211,7 @@ module ermot_model #(
                 v1 = settled(v1, balanced(D, G, charge));
             end
             charge = B * (v2 + ground_error(v2)) - A * (v1 - OTA2_OFFSET_V) + F * OTA2_OFFSET_V;
-            target = balanced(B + F, A, charge);
-            v2 = settled(v2, target);
+            v2 = settled(v2, balanced(B + F, A, charge));
         end
         relay_applied = relay_level;
         input_held = in_diff;
@@ -234,12 +221,12 @@ module ermot_model #(
     end
 
     // COMPARATOR
-    // Trim code {sign, magnitude}: the sign bit subtracts the magnitude.
+    // Trim code {sign, magnitude}, where the sign bit subtracts the magnitude
     function automatic real trim_offset(logic [5:0] code);
         return (code[5] ? -1.0 : 1.0) * code[4:0] * TRIM_LSB_V;
     endfunction
 
-    // Decides as p2 falls; low while disabled.
+    // Decides as p2 falls, and stays low while disabled.
     always @(core_settled or negedge en) begin
         decision <= en && sense > 0.0;
     end

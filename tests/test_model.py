@@ -144,3 +144,33 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("v-sweep v(o5p)\n0 0.55\n0.005 nan?\n0.01 0.56\n")
     with pytest.raises(corner_params.BlockError):
         corner_params.read_table(str(path))
+
+
+# AGAINST THE CALCULATOR'S SEQUENCE
+
+IDEAL_OTA = ".OTA_GAIN(1e15), .OTA_GBW_HZ(1e15), .OTA_SLEW_V_PER_S(1e15), .OTA_SWING_V(1e6), .OTA_LIMIT_V(1e6)"
+
+
+@pytest.mark.parametrize("vos1, vos2", [(-2e-3, -2e-3), (2e-3, -1e-3), (-2e-3, 2e-3)])
+def test_sequence_follows_the_calculator(tmp_path, vos1, vos2):
+    # The settled sense stays at least 0.2 mV from a trim threshold, where the two transients
+    # from reset could otherwise end the search on neighbouring codes.
+    sense = ratios.sense_dc(ratios.DRAWN, 1 / 7, 0.0, vos1, vos2) / ratios.TRIM_LSB_V
+    assert abs(sense - round(sense)) * ratios.TRIM_LSB_V >= 0.2e-3
+
+    parameters = tmp_path / "offsets.svh"
+    parameters.write_text("`define ERMOT_CORNER_PARAMS %s, .OTA1_OFFSET_V(%g), .OTA2_OFFSET_V(%g)\n"
+                          % (IDEAL_OTA, vos1, vos2))
+    vvp = bench.compile_model(str(tmp_path), str(parameters))
+    path = bench.run_record(vvp, str(tmp_path / "selftest.txt"), mode="selftest", settle=0, clocks=330)
+    time, enable, run, trim, osc, done = np.loadtxt(path, skiprows=1)[:, :6].T
+    expected = ratios.sequence(ratios.DRAWN, 1 / 7, 0.0, vos1 / ratios.RELAY_V, vos2 / ratios.RELAY_V)
+
+    # The model's clock k after en holds the calculator's decision k - 1. Before the reversal the
+    # two start one p2 apart from reset, so only the trim is compared there.
+    start = int(np.argmax(enable > 0))
+    assert trim[-1] == expected["trim"]
+    assert time[np.argmax(done > 0)] - time[start] == expected["clock"]
+    reversal = ratios.HOLD_CLOCKS + ratios.TRIM_BITS * ratios.BIT_CLOCKS
+    model = osc[start + 1 + reversal:start + 1 + expected["clock"]]
+    assert np.array_equal(model, expected["decisions"][reversal:expected["clock"]] > 0)
