@@ -122,7 +122,7 @@ def transistor_figures(process, folder, timeout=TRANSISTOR_TIMEOUT_S):
         process.wait()
         raise BenchError(f"the transistor record ran past {timeout} s")
     log = open(os.path.join(folder, "gain.log")).read()
-    if status != 0 or "timestep too small" in log:
+    if status != 0 or "timestep too small" in log.lower():
         raise BenchError(f"the transistor record ended with {status}, see {folder}/gain.log")
     environment = dict(os.environ, SIGNOFF_DIR=folder)
     result = subprocess.run([sys.executable, MEASURE, "gain"], cwd=ROOT, env=environment,

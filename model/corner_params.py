@@ -86,7 +86,7 @@ def run_ngspice(folder, deck, timeout=BLOCK_TIMEOUT_S):
     if status != 0:
         raise BlockError(f"ngspice ended with {status} on {deck}, see {log_path}")
     for line in text.splitlines():
-        if re.match(r"\s*(Error|ERROR)\b", line) or "timestep too small" in line:
+        if re.match(r"\s*(Error|ERROR)\b", line) or "timestep too small" in line.lower():
             raise BlockError(f"{deck}: {line.strip()}")
     return text
 

@@ -174,3 +174,33 @@ def test_sequence_follows_the_calculator(tmp_path, vos1, vos2):
     reversal = ratios.HOLD_CLOCKS + ratios.TRIM_BITS * ratios.BIT_CLOCKS
     model = osc[start + 1 + reversal:start + 1 + expected["clock"]]
     assert np.array_equal(model, expected["decisions"][reversal:expected["clock"]] > 0)
+
+
+# FAILURES
+
+def test_bench_without_signoff_fails_with_no_figure(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_failed_transistor_record_fails(tmp_path):
+    (tmp_path / "gain.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 1e-21\n")
+    for status in (0, 1):
+        process = bench.subprocess.Popen([sys.executable, "-c", "raise SystemExit(%d)" % status])
+        with pytest.raises(bench.BenchError):
+            bench.transistor_figures(process, str(tmp_path))
+
+
+def test_deck_error_fails(tmp_path):
+    corner_params.write_spiceinit(str(tmp_path))
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nr1 a 0 1k\nx1 a b missing_cell\n.end\n")
+    with pytest.raises(corner_params.BlockError):
+        corner_params.run_ngspice(str(tmp_path), str(deck))
+
+
+def test_missing_corner_file_fails(tmp_path, capsys):
+    assert bench.main(["--model-only", str(tmp_path / "none.svh"), "--work", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
