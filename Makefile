@@ -99,6 +99,7 @@ model:
 MODEL_CORNERS := typical slow fast
 
 model-corners:
+	@mkdir -p build
 	@for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim signoff/ermot.toml stability --corner $$corner --out build/corners/$$corner/signoff \
 	    > build/corners.$$corner.log 2>&1 && \
