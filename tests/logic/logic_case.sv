@@ -10,6 +10,7 @@ module logic_case #(
     parameter real OTA1_OFFSET_V = 0.0,
     parameter real OTA2_OFFSET_V = 0.0,
     parameter int DIRECTED_COUNT = 212,   // clocks across the four periods of the directed loop
+    parameter bit DIRECTED_EARLY = 1'b0,  // directed osc toggling every clock before the reversal
     parameter real END_US = 480.0
 ) (
     input  logic clk,
@@ -59,7 +60,9 @@ module logic_case #(
 
         always @(posedge clk) begin
             #20;
-            if (run !== 1'b1) begin
+            if (run !== 1'b1 && DIRECTED_EARLY) begin
+                directed_osc <= ~directed_osc;
+            end else if (run !== 1'b1) begin
                 directed_osc <= (trim[5] ? -real'(trim[4:0]) : real'(trim[4:0])) + 3.2 > 0.0;
             end else begin
                 directed_osc <= loop_decision(decisions);

@@ -3,7 +3,7 @@
 
 module logic_tb;
 
-    localparam int CASES = 24;
+    localparam int CASES = 25;
 
     logic clk;
     logic [CASES-1:0] finished;
@@ -56,6 +56,10 @@ module logic_tb;
     logic_case #(.NAME("count_206"), .SCENARIO("directed"), .EXPECT("pass"), .DIRECTED_COUNT(206)) count_206 (clk, finished[21], missed[21]);
     logic_case #(.NAME("count_218"), .SCENARIO("directed"), .EXPECT("pass"), .DIRECTED_COUNT(218)) count_218 (clk, finished[22], missed[22]);
     logic_case #(.NAME("count_219"), .SCENARIO("directed"), .EXPECT("fail"), .DIRECTED_COUNT(219)) count_219 (clk, finished[23], missed[23]);
+
+    // Edges before the reversal must not start the count, so 206 still passes at its own clock.
+    logic_case #(.NAME("early_toggling"), .SCENARIO("directed"), .EXPECT("pass"), .DIRECTED_COUNT(206),
+                 .DIRECTED_EARLY(1'b1)) early_toggling (clk, finished[24], missed[24]);
 
     initial begin
         integer failures;
