@@ -39,7 +39,7 @@ module logic_case #(
 
     controller control (.clk(clk), .en(en), .osc(osc), .run(run), .trim(trim), .done(done), .pass(pass));
 
-    // MODEL AT ITS CORNER
+    // DIRECTED LOOP OR MODEL
     // Each corner file defines the same macro, so it is included where it is used and dropped after.
     if (SCENARIO == "directed") begin : stimulus
         logic directed_en = 1'b0;
@@ -105,7 +105,7 @@ module logic_case #(
     end
 
     // INPUT TONE
-    // 10 kHz at 0.3 V peak differential, the filter's load in the transistor self-test record
+    // 10 kHz at 0.3 V peak differential, as in the transistor self-test record
     always #50 in_diff = 0.3 * $sin(2.0 * 3.14159265358979 * 10.0e3 * $realtime * 1.0e-9);
 
     // FORCED OSC
