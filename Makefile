@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT ?= klayout
 
-.PHONY: all ratios rtl sweep layout snapshot unit test signoff crossings selftest-cases selftest-seeds clean
+.PHONY: all ratios rtl sweep layout snapshot flow unit test signoff crossings selftest-cases selftest-seeds clean
 
 # Whole circuit at typical: the gain and self-test records side by side, with the CPU time of each
 # printed every minute while they run
@@ -46,6 +46,10 @@ build/layout/core.gds: layout/core.py
 
 snapshot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/snapshot.py
+
+# Self-test controller through the kit's stock OpenROAD flow on two cores, timed at slow and fast
+flow:
+	sh flow/run.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests
