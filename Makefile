@@ -99,6 +99,12 @@ crossings: ratios rtl layout
 model:
 	$(PYTHON) model/bench.py --model-only model/corners/typical.svh
 
+# Datasheet plots from three transistor records at typical and the model, outside CI, about
+# 30 minutes on three cores
+plots: ratios rtl layout
+	$(SIGNOFF) sim design/plots.toml selftest_waves wakeup gain --corner typical --out build/plots
+	$(PYTHON) design/plots.py --run build/plots
+
 # The model's OTA parameters at each corner, from the block benches on signoff's header and netlist
 MODEL_CORNERS := typical slow fast
 
