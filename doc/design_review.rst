@@ -22,7 +22,8 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
        `selftest` bench at every corner and on 10 seeds; comparator block bench (flip point within
        0.12 mV); `selftest_dc` bench at typical with 1.65 mV at V1 (0.3% of Vr) added at the
        sense point once the trim is held (`make selftest-cases`: pass 1, -1.84%);
-       the counter cases are pending.
+       `logic` bench around the model with OTA2 offsets that take the trim to either end of
+       its range, OSC stuck high and low, and OSC toggling every clock (`logic.failures`).
    * - The +-3% window holds only one even period when the formula period is 52.2 clocks.
      - blocks corners
      - Counts A = C = G = 4, B = 32, D = 30, F = 6 give a formula period of 53.0 clocks, so both
@@ -60,9 +61,10 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
        sigma with the present OTA (0.93 mV sigma), above the 0.55 mV sigma budget. Auto-zeroing
        the comparator removes none of it.
      - blocks self-test under mismatch
-     - Still open. A signed digital trim at the comparator input, set by successive approximation
-       in the self-test controller while the relay is held after the reset.
-     - `selftest` bench on 10 seeds (row `selftest_freq_mismatch`, pending).
+     - A signed digital trim at the comparator input, set by successive approximation in the
+       self-test controller while the relay is held after the reset.
+     - `selftest` bench on 10 seeds (row `selftest_freq_mismatch`); `logic` bench cases at the
+       trim range's ends.
    * - TEST set during power-down: the loop wakes at rest, and a DC error of the decision's sign
        holds it there.
      - blocks self-test pass
@@ -75,7 +77,8 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
      - blocks self-test pass
      - The counter must be held clear until the forced reversal, which comes after TEST = 1,
        PD = 0, the reset release and the trim.
-     - The controller and its bench are not built yet (pending).
+     - `logic` bench: TEST set while PD is held high for 60 us, with no `en`, `run` or DONE
+       before the wake and a pass after it; TEST dropped in mid-count clears every output.
 
 Review of the first whole circuit
 ---------------------------------
@@ -117,7 +120,7 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
        rppd string from VREF, 0.5 mV a step at V1 and about +-15.4 mV in all, set by the
        controller's successive-approximation search during the hold.
      - `comparator` bench at every corner (LSB, trip points of both signs, disabled current);
-       `selftest` bench on 10 seeds (`selftest_freq_mismatch`, pending).
+       `selftest` bench on 10 seeds (`selftest_freq_mismatch`).
    * - TEST entry is asynchronous and overdrives OTA1; the relay clock can get a runt pulse.
      - blocks self-test rows
      - TEST is sampled at CLK rising and again a clock later; while the samples differ the reset is

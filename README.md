@@ -132,6 +132,59 @@ the reset is released. It runs in every transient through `d_cosim` and Icarus
   calculator chose the hold as the longest whose time-out still ends by clock 300, and checked
   that it settles the held sense to a quarter LSB by the last trim decision.
 
+### Controller views
+
+- The `logic` bench (`benches/logic.py`) builds two Icarus benches. The reset test
+  (`tests/logic/reset_tb.sv`) starts the controller with every input unknown, clears it with `en`
+  low, then runs 330 clocks with a random `osc` and two drops of `en`, and counts the outputs that
+  are X or Z at each check (`logic.reset_unknowns`). The self-checking bench
+  (`tests/logic/logic_tb.sv`) runs the controller around the real-number model in 25 cases and
+  counts those that miss their expected verdict (`logic.failures`): the loop at each corner's model
+  parameters, A, C and F one unit up and down (caught), B and D one unit up and down (printed, not
+  judged), OTA2 offsets that take the trim to either end of its range, OSC stuck high, stuck low
+  and toggling every clock, TEST set during power-down, TEST dropped in mid-count, and directed
+  counts of 205, 206, 218 and 219 clocks at the band's edges.
+- The `flow` bench (`flow/run.sh`) takes the controller through the kit's stock OpenROAD flow
+  (`flow/config.mk`, `flow/controller.sdc`, two cores), then times the routed block at the kit's
+  slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one loaded at a time, with a 5%
+  derate, and reads the detailed router's violations. The outputs must settle within 5 ns after
+  CLK falls, so that nothing changes inside p2. The library has no falling-edge flip-flop, so the
+  flow places a clock inverter beside each of the 38 registers.
+- The planted logic fault `band_one_clock_off` compares the band with the count before its last
+  increment; the directed band-edge cases of the `logic` bench fail on it.
+
+## Real-number model
+
+`model/ermot_model.sv` models the analog circuit around the controller in SystemVerilog with
+`real` state, in Icarus: the TEST samplers and the reset release of the clock generator, the
+FLB's charge equations in each phase, the comparator's trimmed sense V1 + V2/7, and the relay on
+L = G in test. Each OTA leaves its output over its gain as charge on the virtual ground, settles
+with one time constant after slewing, and loses gain with output swing as
+A0 / (1 + (v / swing)^n), up to a hard limit. The OTA figures come from block benches at each
+corner on signoff's netlist (`model/corner_params.py`): gain and bandwidth from the `stability`
+deck, the gain against output and OTA2's slew in p2 from `benches/otalarge.sp`. The model takes
+the decision itself as OSC and does not model the pin's gating before the kick.
+
+The `model` bench (`model/bench.py`) runs those block benches at its corner, writes the
+parameters, runs the model for THD at 5 kHz and 0.4 Vpp differential (20 coherent cycles, 500
+clocks after the wake) and for the gain at 20 kHz relative to DC, and runs the gain bench's whole
+circuit on transistors beside them. `model.gain_err_db` is the model's gain at 20 kHz relative
+to DC less the transistors'. With ideal OTAs the model's gain at 20 kHz matches the calculator's
+z-domain transfer within 1e-12 dB, and its self-test sequence (trim, decisions and DONE clock)
+equals the calculator's (`tests/test_model.py`). `model/corners/*.svh` keep each corner's
+parameters for the `logic` bench, made by `make model-corners`.
+
+| corner | OTA gain | loop bandwidth | slew, a side | swing, a side (gain down 6 dB) |
+|---|---|---|---|---|
+| typical | 7982 | 7.98 MHz | 1.25 V/us | 0.260 V |
+| slow | 11335 | 6.86 MHz | 0.84 V/us | 0.212 V |
+| fast | 5627 | 9.48 MHz | 1.84 V/us | 0.215 V |
+
+The planted circuit fault `ota_fold_reference_long` makes the OTA's fold reference resistor three
+times too long, so the NMOS cascodes leave the outputs less room. In a copy run at typical on
+2026-12-25 the OTA's gain fell to 2329 and its swing to 0.072 V a side, and the model's THD rose
+from -120.8 to -39.5 dB, past the specification's -60 dB.
+
 ## Layout
 
 The core is drawn by `layout/core.py`, a klayout.db script that places the kit's PCells one at a
@@ -195,6 +248,11 @@ D and B meet at 32 unit edges a side, and their top plates couple 16 fF.
 - `make selftest-seeds` runs the self-test at typical on ten mismatch samples drawn apart from the
   sign-off's (`--seed 2`), outside CI; its last run is written up in `doc/` under "Self-test on
   further mismatch samples": all ten ran to their end and passed with 54 clocks.
+- `make model` runs the model alone at typical on the committed corner file (about 2 s);
+  `make model-corners` remakes `model/corners/*.svh` from the block benches (about 2 minutes).
+- `make flow` takes the controller through the stock OpenROAD flow and times it (about 100 s).
+- `make plots` runs three transistor records at typical (`design/plots.toml`) and the model,
+  and draws the datasheet's plots into `doc/` (`design/plots.py`, which needs matplotlib).
 - `make layout` draws the core (`build/layout/core.gds`); `make snapshot` redraws its picture.
 - `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`).
 - `make selftest-cases` runs the four self-test cases of the design review outside CI (entry at
