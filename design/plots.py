@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots: the model's magnitude response with the transistor point at 20 kHz, the
-self-test and the wake-up from transistor records. Run by `make plots`, which makes the records."""
 import argparse
 import os
 import re
@@ -44,7 +42,7 @@ def model_response(corner_file, work):
                                               clocks=bench.DC_CLOCKS))
     gains = []
     for frequency in FREQUENCIES_HZ:
-        cycles = max(4, round(frequency / 2e3))
+        cycles = max(8, round(frequency / 2e3))
         tone = {"frequency": frequency, "amplitude": TONE_AMPLITUDE, "cycles": cycles}
         record = bench.tone_record(vvp, work, f"tone_{frequency:.0f}.txt", tone)
         gains.append(figures.relative_gain_db(dc, record, cycles))
@@ -97,8 +95,13 @@ def wakeup_plot(run, output, command):
     waves = measure.read_waves(os.path.join(run, "waves"))
     time_us = waves["time"] * 1e6
     v2 = waves["v(outp)"] - waves["v(outn)"]
+    # The output moves within each clock, so the curve is read 10 ns before each CLK rising edge.
+    clocks_us = np.arange(1, int(time_us[-1]) + 1) - 0.01
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(time_us, v2, linewidth=0.7)
+    axes.plot(time_us, v2, linewidth=0.4, color="0.6", label="output")
+    axes.plot(clocks_us, np.interp(clocks_us, time_us, v2), linewidth=1.2, color="C0",
+              label="output at the end of each clock")
+    axes.legend(loc="lower right", fontsize=8)
     for start, end in ((0, 2), (80, 86)):
         axes.axvspan(start, end, color="0.85", zorder=0)
     axes.text(1, 0.02, "PD", ha="center", fontsize=8)
@@ -112,7 +115,7 @@ def wakeup_plot(run, output, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="ERMOT datasheet plots from design/plots.toml records")
     parser.add_argument("--run", required=True, help="signoff run folder of design/plots.toml")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     parser.add_argument("--command", default="make plots")
