@@ -180,10 +180,10 @@ parameters for the `logic` bench, made by `make model-corners`.
 | slow | 11335 | 6.86 MHz | 0.84 V/us | 0.212 V |
 | fast | 5627 | 9.48 MHz | 1.84 V/us | 0.215 V |
 
-The planted circuit fault `ota_fold_reference_long` makes the OTA's fold reference resistor three
-times too long, so the NMOS cascodes leave the outputs less room. In a copy run at typical on
-2026-12-25 the OTA's gain fell to 2329 and its swing to 0.072 V a side, and the model's THD rose
-from -120.8 to -39.5 dB, past the specification's -60 dB.
+A planted circuit fault aimed at the model's THD row is not in place yet (`fault_circuit_model`
+in `signoff/pending`). The one tried, a fold reference resistor three times too long, failed the
+row at typical but left the fast corner without a value (Design failures, "Planted fault for the
+model").
 
 ## Layout
 
