@@ -298,10 +298,10 @@ Fold reference resistor three times too long
    -120.8 to -39.5 dB. At slow the OTA was hardly touched (-116.8 dB), and at fast it failed so
    far that the stability bench's unity-gain measure found no crossing. In the clean-clone run at
    ac0a528 the fault's rerun of the `thd_model` row therefore gave no value at fast, and signoff
-   counts a row with a missing value as no catch (`faults` failed). Lengths of 420, 500 and
-   560 um were run at typical, slow and fast in copies: 420 and 500 um stayed below -60 dB at
-   typical (-93.8 and -72.1 dB), 560 um reached -56.4 dB at typical, and at fast every one of
-   them took the OTA's gain below 40 or its block bench's measure out of range. The same rerun
+   counts a row with a missing value as no catch (`faults` failed). Other lengths were run in
+   copies: 420 um at typical only (-93.8 dB), 500 and 560 um at every corner. 500 um stayed at
+   -72.1 dB at typical and 560 um reached -56.4 dB, and at fast both took the OTA's gain below
+   40 or its block bench's measure out of range. The same rerun
    repeats the model bench with its three whole-circuit records after the rest of the sign-off,
    about half an hour on two cores, which CI's wall does not allow today. The fault was taken
    out, and the row stands in `signoff/pending` until a fault is found that leaves every corner
