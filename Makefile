@@ -72,7 +72,8 @@ test: ratios rtl layout
 	@mkdir -p build
 	@/usr/bin/time -f "%U %S" -o build/test.cpu $(MAKE) --no-print-directory unit signoff; \
 	status=$$?; echo "== pending"; cat signoff/pending; \
-	awk '{printf "CPU time of make test: %.1f CPU-min\n", ($$1 + $$2) / 60}' build/test.cpu; exit $$status
+	awk '/^[0-9.]+ [0-9.]+$$/ {printf "CPU time of make test: %.1f CPU-min\n", ($$1 + $$2) / 60; read = 1} \
+	  END {if (!read) print "CPU time of make test: not read from build/test.cpu"}' build/test.cpu; exit $$status
 
 # Self-test cases of the design review, outside CI: TEST entry at three more clock phases and a DC
 # error at the sense point, four whole self-test records at typical, about 25 CPU-min each
