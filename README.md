@@ -266,7 +266,8 @@ row or part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 The project also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog
 (`iverilog`, `vvp` and the `ivlng` library that ngspice loads), KLayout with the kit's PCells,
-Python 3 with numpy, and pytest, which `.ci/run` installs.
+Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` with the kit's platform, Python 3
+with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplotlib.
 
 ## Results
 
