@@ -263,7 +263,8 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        the kit's PSP model, evaluated for all 532 transistors at each Newton iteration; the KLU
        solver saved a tenth and `reltol=1e-3` moved the gain at 20 kHz by 0.008 dB, so neither
        was taken (Design failures, "Simulation cost and stops"). A clean-clone `make test` at
-       424b845, schematic core, took 81.3 minutes on 8 cores against a target of 40.
+       424b845, schematic core, took 81.3 minutes on 8 cores against a target of 40, and
+       109.2 minutes at ac0a528 with the model's, the controller's and the flow's benches.
      - CPU time of every record in its log (`cpu_s`) and in the README; `make test` prints its
        total. Open (`simulation_cost`).
    * - The simulator stop moves with every change, so no record is safe.

@@ -271,35 +271,48 @@ with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplo
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of 424b845 on 2026-12-25, run alone on an
-8-core machine (the commits after it change only documents). `make test` took 81.3 minutes of wall
-time and printed 607.9 CPU-min, children included; the 131 unit tests passed, `signoff run` ended
-`SIGNOFF OPEN` for the whole circuit, with only rows of `signoff/pending` open, and `SIGNOFF PASS`
-for the drawn core. In `signoff/ermot.toml` every block of the whole circuit is a schematic
-(`core_in_whole_circuit` in `signoff/pending`); the drawn core's own gain rows run on the core
-extracted by signoff (capacitance only). Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C;
-fast is ff, 1.32 V, 85 C. CPU time is that of each record's ngspice process (`cpu_s`), with up to
-eleven records sharing the 8 cores. No record stopped with "timestep too small" or ran out of time.
+The figures below come from one clean-clone `.ci/run` of ac0a528 on 2026-12-25 on an 8-core
+machine, which shared the cores with three records of `make plots` for its first half hour.
+`make test` took 109.2 minutes of wall time and printed 739.0 CPU-min, children included. The
+208 unit tests passed. `signoff run` ended `SIGNOFF PASS` for the drawn core. For the whole
+circuit every row passed (`spec` ended at 95 minutes), but `faults` failed on one of its four
+planted faults, `ota_fold_reference_long`, whose rerun of the model's THD row gave no value at
+fast and cost half an hour more (Design failures, "Planted fault for the model"). That fault was
+taken out after the run, and `fault_circuit_model` stands in `signoff/pending`; the other commits
+after it change only documents, the plot script (outside CI) and the `make test` line that
+prints its CPU time on a failure. A
+second clean-clone run of 1cb4b80, with that fault run only under `--release`, was still in its
+self-test records when this was written, so no run of the present commit has ended.
+In `signoff/ermot.toml` every block of the whole circuit is a schematic (`core_in_whole_circuit`
+in `signoff/pending`); the drawn core's own gain rows run on the core extracted by signoff
+(capacitance only). Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V,
+85 C. CPU time is that of each record's ngspice process (`cpu_s`), with up to eleven records
+sharing the 8 cores. No record stopped with "timestep too small" or ran out of time. The
+datasheet (`doc/datasheet.md`) gives the same figures by corner.
 
-| figure | limit | result | netlist | records, CPU-s each |
+| figure | limit | result | source | records, CPU-s each |
 |---|---|---|---|---|
-| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0078 to -0.0008 dB at -40, 27 and 85 C at each corner; -0.0041 to +0.0026 dB over seeds 1 to 5 | schematic | 15, 679 to 751 |
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0078 to -0.0008 dB at -40, 27 and 85 C at each corner; -0.0041 to +0.0026 dB over seeds 1 to 5 | schematic | 15, 751 to 853 |
 | output offset (`gain.offset_mv`) | none | -0.003 to +0.001 mV at the corners; -1.85 to +1.83 mV over seeds 1 to 5 | schematic | the same |
 | gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9926 to -2.9871 dB at the corners and temperatures; -2.9942 to -2.9810 dB over seeds 1 to 5 | schematic | the same |
-| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | schematic | 13, 1362 to 1491 |
-| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | schematic | 3, 906 to 923 |
-| supply current while filtering | at most 200 uA | 82.5 uA at typical (126.2 uA at fast, no row) | schematic | 2, 349 to 350 |
+| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | schematic | 13, 1471 to 1719 |
+| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | schematic | 3, 929 to 947 |
+| supply current while filtering | at most 200 uA | 82.5 uA at typical | schematic | 2, 336 to 347 |
 | supply current in power-down | at most 1 uA | 0.446 uA at fast | schematic | the same |
-| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | schematic | 3, 89 to 92 |
+| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | schematic | 3, 87 to 98 |
+| THD at 5 kHz, 0.4 Vpp differential (`model.thd_db`) | at most -60 dB | -120.8, -107.6 and -101.7 dB at typical, slow and fast | model | block benches |
+| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | +0.00003, -0.0009 and +0.0035 dB at typical, slow and fast | model and schematic | 3, 643 to 680 (transistor record) |
 | phase margins of OTA1, OTA2 and the common-mode loop | 60, 60 and 50 deg | 75.9, 83.6 and 76.0 deg at the worst corner | schematic | block benches |
 | output noise (estimate) | at most 300 uVrms | 144.5 to 158.0 uVrms | schematic | block bench |
 | bias start-up | at most 20 us | 0.85 to 1.04 us | schematic | block bench |
-| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9897 to -2.9793 dB; DC -0.0183 to -0.0086 dB | extracted core | 3, 1018 to 1053 |
+| controller bench (`logic.failures`, `logic.reset_unknowns`) | 0 and 0 | 0 and 0 (25 cases) | model and RTL | Icarus, seconds |
+| routed controller: setup, hold slack, route violations (`flow`) | at least 0, 0, at most 0 | 4.087 ns, 0.180 ns, 0 | routed layout | about 100 s on two cores |
+| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9897 to -2.9793 dB; DC -0.0183 to -0.0086 dB | extracted core | 3, 1162 to 1196 |
 
-The planted faults of both configurations were caught (`faults` passed). Over the five mismatch
-seeds the output offset reaches 1.85 mV while the offset-cancelled DC gain stays within 0.005 dB
-of unity. In the sign-off of the earlier gain bench, on the schematic core with one DC level and
-no offset fit, the same five seeds read -0.112 to +0.107 dB, most of it offset.
+Three planted faults of the whole circuit were caught (the bias start-up kick, the uncrossed relay
+drive and the count band one clock off in the controller), and the drawn core's layout fault in
+its own configuration. Over the five mismatch seeds the output offset reaches 1.85 mV while the offset-cancelled
+DC gain stays within 0.005 dB of unity.
 
 ### Extracted core in the whole circuit
 
@@ -325,7 +338,8 @@ few microvolts.
 
 ### Simulation cost
 
-`make test` took 81.3 minutes on 8 cores in the run above, against a target of 40, and its
+`make test` took 109.2 minutes on 8 cores in the run above (81.3 minutes at 424b845, before the
+model's, the controller's and the flow's benches), against a target of 40, and its
 whole-circuit records on the extracted core cost 1.4 to 1.6 times those on the schematic, against
 a target of a third; `simulation_cost` stays in `signoff/pending`. The table compares decks on
 records of the typical gain bench at 27 C, run on 2026-12-24. The first three ran beside each

@@ -78,9 +78,17 @@ real-number model with each corner's OTA figures from block benches at that corn
 
 ## Self-test coverage
 
-The band catches every one-unit error of the capacitors A, C and F in both directions. One unit
-of B or D moves the period by less than a clock and is not caught, except D one unit up in the
-model (219 clocks). OSC stuck at either level or toggling every clock ends with PASS = 0.
+The band catches a one-unit error of the capacitors A, C or F in either direction. One unit of
+B or D is not claimed as caught, because in the calculator's table it can land inside the band.
+In the model with the controller (the `logic` bench), B one unit either way and D one unit down
+still pass (216, 216 and 208 clocks), and D one unit up reads 219 clocks and fails. OSC stuck at
+either level or toggling every clock ends with PASS = 0.
+
+| one unit of | A | C | F | B | D |
+|---|---|---|---|---|---|
+| down: count in the model, or time-out | time-out | time-out | 184 | 216 | 208 |
+| up: count in the model, or time-out | 176 | 176 | time-out | 216 | 219 |
+| caught | yes | yes | yes | not claimed | not claimed |
 
 ## Using the model
 
