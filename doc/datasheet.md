@@ -113,6 +113,10 @@ model keeps the filter's charge equations in each phase, the OTA's finite gain, 
 and slewing in a phase and its gain loss with output swing. It does not model noise, clock
 feed-through, switch resistance or the OSC pin's gating before the forced reversal.
 
+The plots below were drawn by `make plots` on 2026-12-25 from transistor records at typical on
+the schematic core (`design/plots.toml`) and from the model with the typical corner file. The
+gain plot's line is the model and its square the transistors at 20 kHz (-2.9885 dB both).
+
 ![Gain relative to DC, model and transistors at typical](magnitude.png)
 
 ![Self-test on transistors at typical](selftest.png)
