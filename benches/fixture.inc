@@ -18,4 +18,4 @@ closc osc 0 20f
 cldone done 0 20f
 clpass pass 0 20f
 
-xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
+* Each deck names its device under test after this file, with these nets.

@@ -383,14 +383,15 @@ def comparator_figures(waves, timing):
     figures["undecided_mv"] = undecided
     return figures
 
-# The deck wakes the filter at 2 us and steps the DC level from +0.15 to -0.15 V at 89.75 us,
-# between two samples, under a 20 kHz tone.
+# The deck wakes the filter at 2 us and steps the DC level from +0.15 to -0.15 V at 46.75 us,
+# between two samples, under a 20 kHz tone. The fit models the natural response from the wake,
+# so its window opens at 15 us, once the bias and the common-mode loops have started.
 GAIN_TIMING = {
-    "window": (40e-6, 140e-6),
+    "window": (15e-6, 80e-6),
     "wake": 2e-6,
-    "step": 89.75e-6,
+    "step": 46.75e-6,
     "frequency": 20e3,
-    "residue_window": (90e-6, 140e-6),
+    "residue_window": (50e-6, 80e-6),
 }
 # A misfit of 0.2 % of the signal, 0.017 dB, is a sixth of the DC gain limit. A record that
 # leaves more holds something the model lacks, so its figures are not trusted.
@@ -408,7 +409,7 @@ COMPARATOR_DECISION_DELAY = 300e-9
 COMPARATOR_UNDECIDED_CLOCKS = 3
 WAKEUP_CASES = {
     "powerup": (2e-6, 70e-6, 80e-6),
-    "duty": (86e-6, 180e-6, 200e-6),
+    "duty": (86e-6, 160e-6, 170e-6),
 }
 
 

@@ -2,6 +2,7 @@ ERMOT supply current: filtering a 5 kHz tone, then power-down
 .include spice/ermot.sp
 .include benches/powerup.inc
 .include benches/fixture.inc
+xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
 
 * STIMULUS
 vpdsrc pds 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0 60u 0 60.001u {vdd})

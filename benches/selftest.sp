@@ -2,6 +2,7 @@ ERMOT self-test: entered from a running filter, trimmed, counted by the controll
 .include spice/ermot.sp
 .include benches/powerup.inc
 .include benches/fixture.inc
+xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
 
 * STIMULUS
 * The filter wakes at 2 us. TEST rises in a p2 at 14.73 us, so the self-test starts from

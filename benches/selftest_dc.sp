@@ -2,6 +2,7 @@ ERMOT self-test with a DC error at the sense point once the trim is held
 .include spice/ermot.sp
 .include benches/powerup.inc
 .include benches/fixture.inc
+xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
 
 * DC ERROR AT THE SENSE POINT
 * From the controller's run signal on, that is from the forced reversal after the trim search,

@@ -2,6 +2,7 @@ ERMOT self-test entered at a chosen phase of the clock
 .include spice/ermot.sp
 .include benches/powerup.inc
 .include benches/fixture.inc
+xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
 
 * STIMULUS
 * The filter wakes at 2 us. TEST rises at test_us; the self-test bench enters in a p2 at 14.73 us.

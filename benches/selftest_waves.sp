@@ -2,6 +2,7 @@ ERMOT self-test waveforms for the datasheet: the sign-off self-test record with 
 .include spice/ermot.sp
 .include benches/powerup.inc
 .include benches/fixture.inc
+xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
 
 * STIMULUS
 * As the self-test bench: the filter wakes at 2 us, TEST rises in a p2 at 14.73 us.

@@ -2,6 +2,7 @@ ERMOT wake-up: from power-up with -0.4 V applied, then a duty cycle to +0.04 V
 .include spice/ermot.sp
 .include benches/powerup.inc
 .include benches/fixture.inc
+xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
 
 * STIMULUS
 * PD falls at 2 us; PD again from 80 to 86 us while the input moves to +0.04 V
@@ -17,7 +18,7 @@ set xtrtol=30
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 10n 200u 0 20n uic
+tran 10n 170u 0 20n uic
 wrdata waves v(outp) v(outn)
 rusage tranTime tranpoints traniter
 shell sh $ROOT/benches/cputime.sh

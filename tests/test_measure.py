@@ -134,12 +134,15 @@ def biquad_db(coefficients, frequency):
     return 20 * math.log10(abs((1 - first + second) * z / (1 - first * z + second * z * z)))
 
 
-def gain_waves(dc_gain, offset, coefficients=None, levels=(0.15, -0.15), stop=140e-6):
+GAIN_STOP = measure.GAIN_TIMING["window"][1]
+
+
+def gain_waves(dc_gain, offset, coefficients=None, levels=(0.15, -0.15), stop=GAIN_STOP):
     """The biquad scaled to dc_gain, woken at 2 us with an output offset, on the deck's stimulus."""
     first, second = coefficients or biquad()
     clocks = np.arange(0, round(stop * 1e6) + 1)
     instants = clocks * 1e-6 - 10e-9
-    level = np.where(instants < 89.75e-6, levels[0], levels[1])
+    level = np.where(instants < measure.GAIN_TIMING["step"], levels[0], levels[1])
     source = level + 0.05 * np.sin(2 * math.pi * 20e3 * instants)
     drive = np.where(instants > 2e-6, dc_gain * source + offset, 0.0)
     output = np.zeros(len(clocks))
@@ -215,7 +218,7 @@ def test_gain_needs_every_column():
 
 def test_gain_window_outside_run_fails():
     with pytest.raises(measure.MeasureError, match="not inside the run"):
-        gain_of(gain_waves(0.98, 1.9e-3, stop=120e-6))
+        gain_of(gain_waves(0.98, 1.9e-3, stop=GAIN_STOP - 20e-6))
 
 
 def test_output_the_model_cannot_hold_fails():
@@ -307,7 +310,7 @@ def test_selftest_needs_osc(tmp_path, monkeypatch, capsys):
 
 
 def wake_waves(first_tau, second_tau):
-    time = np.arange(0, 201e-6, 10e-9)
+    time = np.arange(0, measure.WAKEUP_CASES["duty"][2] + 1e-6, 10e-9)
     output = np.where(time < 80e-6, -0.4 * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / first_tau)),
                       0.04 * (1 - np.exp(-np.clip(time - 86e-6, 0, None) / second_tau)))
     return {"time": time, "v(outp)": 0.55 + output / 2, "v(outn)": 0.55 - output / 2}
@@ -338,7 +341,7 @@ def test_main_without_waves_fails(tmp_path, monkeypatch):
 
 # SETTLING RESIDUE
 
-def settling_waves(tau, stop=140e-6):
+def settling_waves(tau, stop=GAIN_STOP):
     """V1 stepping each clock by a value that alternates in size, settling exponentially."""
     time = np.arange(0, stop + 1e-9, 1e-9)
     clock = np.floor(time / 1e-6 + 1e-9)
@@ -373,7 +376,8 @@ def test_residue_needs_v1():
 
 def test_residue_window_outside_run_fails():
     with pytest.raises(measure.MeasureError):
-        measure.settling_residue(settling_waves(100e-9, stop=120e-6), measure.GAIN_TIMING["residue_window"])
+        measure.settling_residue(settling_waves(100e-9, stop=GAIN_STOP - 20e-6),
+                                 measure.GAIN_TIMING["residue_window"])
 
 
 # SELF-TEST VERDICT
