@@ -11,6 +11,7 @@ RESET_SOURCES = ["tests/logic/reset_tb.sv", CONTROLLER]
 CASE_SOURCES = ["tests/logic/logic_tb.sv", "tests/logic/logic_case.sv", CONTROLLER,
                 "model/ermot_model.sv"]
 CORNERS = "model/corners"
+SHARED = "tests"            # loop_decision.svh, shared with the directed controller test
 OUTPUT_PINS = 9           # run, trim5 to trim0, done, pass
 SECONDS = 300             # for each build or run
 
@@ -142,7 +143,7 @@ def main():
     os.makedirs(folder, exist_ok=True)
     try:
         unknowns = parse_reset(simulate("reset", RESET_SOURCES, folder))
-        cases, failures = parse_cases(simulate("cases", CASE_SOURCES, folder, includes=[CORNERS]))
+        cases, failures = parse_cases(simulate("cases", CASE_SOURCES, folder, includes=[CORNERS, SHARED]))
     except LogicError as error:
         print("logic bench: %s" % error, file=sys.stderr)
         return 1

@@ -23,10 +23,13 @@ class MeasureError(Exception):
 
 # WAVEFORMS
 
-def read_waves(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, error=MeasureError, least_rows=2):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    A missing file, a short or garbled row, or fewer than least_rows rows raises `error`.
+    """
     if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
+        raise error(f"no file {path}")
     with open(path) as handle:
         header = handle.readline().split()
         rows = []
@@ -35,17 +38,25 @@ def read_waves(path):
             if not fields:
                 continue
             if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+                raise error(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number")
-    if len(header) < 2 or header[0] != "time" or len(rows) < 2:
-        raise MeasureError(f"{path}: no time column or no data")
+                raise error(f"{path}:{number}: not a number")
+    if len(header) < 2 or len(rows) < least_rows:
+        raise error(f"{path}: no data")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
     return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def read_waves(path):
+    """Columns of a transient's wrdata file, whose first column is a time that never runs back."""
+    waves = read_columns(path)
+    if next(iter(waves)) != "time":
+        raise MeasureError(f"{path}: no time column")
+    if np.any(np.diff(waves["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return waves
 
 
 def column(waves, name):

@@ -280,9 +280,9 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        once at 62125a1: all ten and the nominal record ran to their end and passed.
    * - The gain bench mixes the output offset into the DC gain.
      - blocks the gain rows under mismatch
-     - The input holds +0.15 V differential and steps to -0.15 V at 89.75 us, so one fit of the
-       filter's natural modes gives the DC gain with the offset cancelled (`gain.dc_db`) and the
-       output offset on its own (`gain.offset_mv`).
+     - The input holds +0.15 V differential and steps to -0.15 V at 46.75 us, so one fit of the
+       filter's natural modes from 15 to 80 us gives the DC gain with the offset cancelled
+       (`gain.dc_db`) and the output offset on its own (`gain.offset_mv`).
      - `tests/test_measure.py` (a known biquad with and without offset, a factor of two, an
        inverted filter, one DC level only); `gain` bench at every corner and seed.
    * - The README's results disagreed with each other.

@@ -496,3 +496,68 @@ Truncation tolerance of 100 on the whole circuit
    traced; at a stop the kit's OSDI devices are retried from the diverged iterate (above, "Why a
    stop never recovers"), which would explain why a looser step control stops more often, but
    that was not shown.
+
+What the forcing and the idle comparator cost
+   Four 12 us copies of the typical gain record (schematic core, `uic` start) were started
+   together on 2026-12-25: today's deck, the same without the step limiter's sources and the
+   breakpoint grid, and each of those without the comparator (its decision tied low, which
+   filtering holds anyway). Points per us from 6 us on, by time after the last clock edge, and
+   Newton iterations over the 12 us:
+
+   ==========================  ========  =======  ========  ========  =========  ==========
+   copy                        0-2 ns    2-5 ns   5-12 ns   12-31 ns  after 31   iterations
+   ==========================  ========  =======  ========  ========  =========  ==========
+   today's deck                105       56       71        115       66         26417
+   without the forcing         42        33       25        89        53         16951
+   without the comparator      104       56       72        115       66         26321
+   without either              42        32       26        92        52         16337
+   ==========================  ========  =======  ========  ========  =========  ==========
+
+   The forcing costs 1.56 times the iterations of ngspice's own step control, most of it the
+   breakpoint grid over the first 12 ns of each edge. The comparator changes the iterations by
+   under 4%, but its 167 transistors are a third of the circuit's, and each iteration evaluates
+   them. CPU times are not compared here: between these copies and a repeat of today's deck
+   run with fewer other simulations on the machine, the same copy took 110.2 and 74.4 CPU-s,
+   so the CPU time of an iteration moved by half with the load. Saved at every point of one
+   clock edge without the forcing, the steps are set by the phase edges one after another, not
+   by the OTAs: `gse` and `p2e` at the edge, `gs` and `gsb` at 3.2 to 4.6 ns (steps of 0.05 to
+   0.09 ns), `p2b` at 5 ns, the gap ramp with steps growing to 2 ns until the stack of the next
+   phase's NAND gate conducts at 11 ns (a rejected step), then `gxe`, `p1e`, `gx`, `gxb` (steps
+   of 0.03 to 0.06 ns) and `p1b` from 12.5 to 14.5 ns. After 17 ns the OTAs' settling takes
+   steps of 0.7 to 3.4 ns.
+
+Without the forcing, records stop
+   Whole records without the step limiter's sources and the breakpoint grid (the supply-ramp
+   limiter left out too) were started through `signoff sim` on 2026-12-25. The gain record at
+   slow and 27 C stopped with "timestep too small" at 9.019 us, 19 ns after a rising clock edge,
+   where at slow the phase edges of p1 follow the gap ramp's long steps ("trouble with node
+   vref"), and the self-test record at fast stopped at 0.362 us, in the supply ramp. The others
+   (the self-test at typical, slow and two seeds, the gain at fast) were ended unfinished once
+   the outcome was clear. The forcing therefore stays as it is.
+
+KLU, measured again
+   On 12 us copies of the typical gain record started together, `.option klu` cost 67.2 CPU-s
+   against 74.4 for today's deck, with 8844 timepoints against 8850, 26263 iterations against
+   26417, and the outputs within 42 uV. Taking the
+   limiter's 0.25 ns window over the clock's ramp out, where breakpoints already hold the step,
+   saved nothing (76.8 CPU-s). KLU would change the numerics of every record, the self-test
+   records among them, so the stops would have to be shown absent again on every record; the
+   decks keep SPARSE 1.3 until a whole clean-clone run has been made with it.
+
+Records longer than their measurement
+   The gain fit models the filter's natural response from the wake and from the DC step, so it
+   does not need the wake to have died away. Refitted over windows of 65 to 100 samples that
+   open from 15 us on, the fifteen gain records of the clean-clone run at ac0a528 moved by at most
+   0.002 dB in either figure. The gain record now steps its DC level at 46.75 us and ends at
+   80 us in place of 140 us, and its fit runs from 15 to 80 us. Run on 2026-12-25 with seven
+   simulations on the machine it read, at typical, slow and fast (27 C), `dc_db` -0.00243,
+   -0.00454 and -0.00224 dB and `rel_20k_db` -2.9872, -2.9884 and -2.9907 dB, against
+   -0.00225, -0.0053 and -0.0024 dB and -2.9885, -2.9887 and -2.9904 dB in the run at ac0a528,
+   at 481 to 493 CPU-s against 757 to 814. The duty-cycled wake-up case takes its final value 74
+   to 84 us after its release, as the power-up case does 68 to 78 us after its own, so the
+   wake-up record ends at 170 us in place of 200 us; at typical `t_us` stayed 56.99 us and the
+   duty case read 56.99 us against 55.99 us. The drawn core's gain bench keeps the bias block
+   and the clock generator as schematics and leaves out the comparator and the controller,
+   which filtering holds disabled: at typical (85 us record) it read `dc_db` -0.00865 and
+   `rel_20k_db` -2.98661 dB against -0.00863 and -2.98682 dB with them, at 459 CPU-s. The
+   self-test records stay at 320 us, because a faulty circuit's time-out falls at 317 us.

@@ -9,6 +9,8 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402  the wrdata reader of the whole-circuit benches
 STABILITY_DECK = os.path.join(ROOT, "benches", "stability.sp")
 LARGE_SIGNAL_DECK = os.path.join(ROOT, "benches", "otalarge.sp")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -92,26 +94,8 @@ def run_ngspice(folder, deck, timeout=BLOCK_TIMEOUT_S):
 
 
 def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise BlockError(f"no table {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(names):
-                raise BlockError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise BlockError(f"{path}:{number}: not a number")
-    if len(names) < 2 or len(rows) < 3:
-        raise BlockError(f"{path}: no data")
-    data = np.array(rows)
-    return {name: data[:, index] for index, name in enumerate(names)}
+    """Columns of a DC sweep's wrdata file, by name, read as the whole-circuit benches read theirs."""
+    return measure.read_columns(path, error=BlockError, least_rows=3)
 
 
 def printed(log_text, name):

@@ -30,17 +30,7 @@ module controller_tb;
         return code[5] ? -real'(code[4:0]) : real'(code[4:0]);
     endfunction
 
-    // Low from the reversal, then high at the first crossing. The last half-period takes the
-    // remainder, so any count is reachable.
-    function automatic logic loop_decision(integer index, integer total, integer first);
-        integer half, edge_number;
-        if (index < first) return 1'b0;
-        index = index - first;
-        half = total / 8;
-        if (index >= total) edge_number = 8 + (index - total) / half;
-        else edge_number = index / half > 7 ? 7 : index / half;
-        return edge_number % 2 == 0;
-    endfunction
+`include "loop_decision.svh"
 
     always #500 clk = ~clk;
 

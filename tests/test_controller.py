@@ -27,7 +27,8 @@ def include(name):
 def bench(tmp_path_factory):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog (iverilog, vvp) is required"
     path = str(tmp_path_factory.mktemp("controller") / "controller_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", path] + SOURCES, check=True)
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I" + os.path.join(ROOT, "tests"), "-o", path] + SOURCES,
+                   check=True)
     return path
 
 

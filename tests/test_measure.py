@@ -44,6 +44,24 @@ def test_short_row_fails(tmp_path):
         measure.read_waves(str(path))
 
 
+def test_table_without_time_is_read_but_is_no_record(tmp_path):
+    path = tmp_path / "sweep"
+    path.write_text("v-sweep v(o5p)\n0 0.55\n0.005 0.56\n0.01 0.58\n")
+    table = measure.read_columns(str(path), least_rows=3)
+    assert table["v(o5p)"][2] == pytest.approx(0.58)
+    with pytest.raises(measure.MeasureError, match="no time column"):
+        measure.read_waves(str(path))
+    with pytest.raises(ValueError, match="no data"):
+        measure.read_columns(str(path), error=ValueError, least_rows=4)
+
+
+def test_time_running_back_fails(tmp_path):
+    path = tmp_path / "waves"
+    path.write_text("time v(outp)\n0 1\n2e-9 1\n1e-9 1\n")
+    with pytest.raises(measure.MeasureError, match="backwards"):
+        measure.read_waves(str(path))
+
+
 def test_columns_are_read(tmp_path):
     path = tmp_path / "waves"
     write_waves(path, {"time": [0, 1e-6, 2e-6], "v(outp)": [0.5, 0.6, 0.7]})

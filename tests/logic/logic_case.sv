@@ -40,23 +40,20 @@ module logic_case #(
     controller control (.clk(clk), .en(en), .osc(osc), .run(run), .trim(trim), .done(done), .pass(pass));
 
     // DIRECTED LOOP OR MODEL
-    // Each corner file defines the same macro, so it is included where it is used and dropped after.
+    // Each corner file defines the same macro, so it is included where it is used and dropped
+    // after; CASE_MODEL is the one model instance that every corner's branch takes.
+`define CASE_MODEL \
+        ermot_model #(`ERMOT_CORNER_PARAMS, .UNITS_A(UNITS_A), .UNITS_B(UNITS_B), .UNITS_C(UNITS_C), \
+                      .UNITS_D(UNITS_D), .UNITS_F(UNITS_F), .UNITS_G(UNITS_G), \
+                      .OTA1_OFFSET_V(OTA1_OFFSET_V), .OTA2_OFFSET_V(OTA2_OFFSET_V)) model ( \
+            .clk(clk), .pd(pd), .test(test), .in_diff(in_diff), .run(run), .trim(trim), \
+            .out_diff(out_diff), .en(en), .osc(osc));
     if (SCENARIO == "directed") begin : stimulus
         logic directed_en = 1'b0;
         logic directed_osc = 1'b0;
         integer decisions = 0;
 
-        // Low from the reversal, then high at the first crossing, the last half-period taking the
-        // remainder, as the directed controller bench makes it
-        function automatic logic loop_decision(integer index);
-            integer half, edge_number;
-            if (index < LEAD) return 1'b0;
-            index = index - LEAD;
-            half = DIRECTED_COUNT / 8;
-            if (index >= DIRECTED_COUNT) edge_number = 8 + (index - DIRECTED_COUNT) / half;
-            else edge_number = index / half > 7 ? 7 : index / half;
-            return edge_number % 2 == 0;
-        endfunction
+`include "loop_decision.svh"
 
         always @(posedge clk) begin
             #20;
@@ -65,7 +62,7 @@ module logic_case #(
             end else if (run !== 1'b1) begin
                 directed_osc <= (trim[5] ? -real'(trim[4:0]) : real'(trim[4:0])) + 3.2 > 0.0;
             end else begin
-                directed_osc <= loop_decision(decisions);
+                directed_osc <= loop_decision(decisions, DIRECTED_COUNT, LEAD);
                 decisions = decisions + 1;
             end
         end
@@ -80,29 +77,18 @@ module logic_case #(
         assign osc = directed_osc;
     end else if (CORNER == "slow") begin : slow
 `include "slow.svh"
-        ermot_model #(`ERMOT_CORNER_PARAMS, .UNITS_A(UNITS_A), .UNITS_B(UNITS_B), .UNITS_C(UNITS_C),
-                      .UNITS_D(UNITS_D), .UNITS_F(UNITS_F), .UNITS_G(UNITS_G),
-                      .OTA1_OFFSET_V(OTA1_OFFSET_V), .OTA2_OFFSET_V(OTA2_OFFSET_V)) model (
-            .clk(clk), .pd(pd), .test(test), .in_diff(in_diff), .run(run), .trim(trim),
-            .out_diff(out_diff), .en(en), .osc(osc));
+        `CASE_MODEL
 `undef ERMOT_CORNER_PARAMS
     end else if (CORNER == "fast") begin : fast
 `include "fast.svh"
-        ermot_model #(`ERMOT_CORNER_PARAMS, .UNITS_A(UNITS_A), .UNITS_B(UNITS_B), .UNITS_C(UNITS_C),
-                      .UNITS_D(UNITS_D), .UNITS_F(UNITS_F), .UNITS_G(UNITS_G),
-                      .OTA1_OFFSET_V(OTA1_OFFSET_V), .OTA2_OFFSET_V(OTA2_OFFSET_V)) model (
-            .clk(clk), .pd(pd), .test(test), .in_diff(in_diff), .run(run), .trim(trim),
-            .out_diff(out_diff), .en(en), .osc(osc));
+        `CASE_MODEL
 `undef ERMOT_CORNER_PARAMS
     end else begin : typical
 `include "typical.svh"
-        ermot_model #(`ERMOT_CORNER_PARAMS, .UNITS_A(UNITS_A), .UNITS_B(UNITS_B), .UNITS_C(UNITS_C),
-                      .UNITS_D(UNITS_D), .UNITS_F(UNITS_F), .UNITS_G(UNITS_G),
-                      .OTA1_OFFSET_V(OTA1_OFFSET_V), .OTA2_OFFSET_V(OTA2_OFFSET_V)) model (
-            .clk(clk), .pd(pd), .test(test), .in_diff(in_diff), .run(run), .trim(trim),
-            .out_diff(out_diff), .en(en), .osc(osc));
+        `CASE_MODEL
 `undef ERMOT_CORNER_PARAMS
     end
+`undef CASE_MODEL
 
     // INPUT TONE
     // 10 kHz at 0.3 V peak differential, as in the transistor self-test record
