@@ -303,9 +303,21 @@ Fold reference resistor three times too long
    -72.1 dB at typical and 560 um reached -56.4 dB, and at fast both took the OTA's gain below
    40 or its block bench's measure out of range. The same rerun
    repeats the model bench with its three whole-circuit records after the rest of the sign-off,
-   about half an hour on two cores, which CI's wall does not allow today. The fault was taken
-   out, and the row stands in `signoff/pending` until a fault is found that leaves every corner
-   measurable.
+   about half an hour on two cores, which CI's wall did not allow then. The fault was taken
+   out until a length was found that leaves every corner measurable (below).
+
+Fold reference resistor twice too long
+   On 2026-12-25 the 420 um length was run at every corner: the block benches and the model at
+   each corner, and the whole model bench, with its whole-circuit record, at each corner too
+   (`signoff sim ... model` in a copy with the fault). The OTA's swing fell to 0.187, 0.217
+   and 0.062 V a side and its gain to 7122, 11113 and 537 at typical, slow and fast, and the
+   model's THD read -93.8, -109.9 and -30.6 dB. Every corner gave a value, and the transistor
+   record measured at fast too (`rel_20k_db` -3.66 dB, so `model.gain_err_db` 1.0 dB). The
+   THD row fails at fast alone, which is a catch. This length is the planted fault
+   `ota_fold_reference_double`. The THD measurement now leaves harmonics above the tenth out
+   of the record's floor as well as out of the THD, so that a clipped tone gives a figure
+   rather than a floor error (`tests/test_model_figures.py`); the 420 um runs above read their
+   THD with the earlier measurement.
 
 Simulation cost and stops
 -------------------------

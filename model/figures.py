@@ -70,8 +70,10 @@ def tone_amplitude(samples, cycles):
 def thd_db(samples, cycles, harmonics=HARMONICS, resolution_db=RESOLUTION_DB):
     """Total harmonic distortion of a coherent record, in dB of the fundamental.
 
-    Everything outside DC, the fundamental and the harmonics is the record's floor; a floor
-    above the resolution means the record is not coherent or not settled, and fails.
+    The distortion counts the harmonics given (the 2nd to the 10th). Everything outside DC, the
+    fundamental and every harmonic up to the record's Nyquist bin is its floor; a floor above the
+    resolution means the record is not coherent or not settled, and fails. Harmonics above the
+    tenth, which a clipped tone has, are left out of both.
     """
     amplitudes = spectrum(samples, cycles)
     length = len(samples)
@@ -80,7 +82,8 @@ def thd_db(samples, cycles, harmonics=HARMONICS, resolution_db=RESOLUTION_DB):
     if not fundamental > 0:
         raise FigureError("no fundamental in the record")
     bins = {harmonic_bin(order, cycles, length) for order in harmonics} - {0, cycles}
-    floor = np.delete(amplitudes, sorted(bins | {0, cycles}))
+    every = {harmonic_bin(order, cycles, length) for order in range(2, length // (2 * cycles) + 1)}
+    floor = np.delete(amplitudes, sorted(bins | every | {0, cycles}))
     floor_db = 20 * math.log10(max(math.sqrt(np.sum(floor ** 2)), 1e-300) / fundamental)
     if floor_db > resolution_db:
         raise FigureError(f"the record's floor is {floor_db:.1f} dB, above {resolution_db:.0f} dB")

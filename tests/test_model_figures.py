@@ -39,6 +39,24 @@ def test_harmonic_above_the_tenth_is_not_counted():
         == pytest.approx(-60.0, abs=0.01)
 
 
+def test_clipped_tone_is_distortion_not_floor():
+    # A tone clipped at 60% of its peak has harmonics far above the tenth: they are left out of
+    # the THD and out of the floor, so the record still gives a figure at the default resolution.
+    samples = np.clip(tone(), -0.12, 0.12)
+    spectrum = figures.spectrum(samples, CYCLES)
+    expected = 20 * math.log10(math.sqrt(sum(spectrum[order * CYCLES] ** 2 for order in range(2, 11)))
+                               / spectrum[CYCLES])
+    measured = figures.thd_db(samples, CYCLES)
+    assert measured == pytest.approx(expected, abs=0.01)
+    assert -30 < measured < -10
+
+
+def test_floor_beside_a_clipped_tone_fails():
+    samples = np.clip(tone(), -0.12, 0.12) + 1e-3 * np.sin(2 * math.pi * 33.5 * np.arange(LENGTH) / LENGTH)
+    with pytest.raises(figures.FigureError, match="floor"):
+        figures.thd_db(samples, CYCLES)
+
+
 def test_aliased_harmonic_is_folded():
     # 400 cycles in 2000 samples: the third harmonic lands at 1200, folded to 800
     samples = tone(cycles=400, length=2000, harmonics=((3, 1e-3),))
