@@ -112,8 +112,8 @@ missed its DC gain at one crossing, below, and met it once the core was re-route
 Gain of the drawn core
 ----------------------
 
-The whole-circuit gain record (140 us) was run at the five crossings with the first drawn core
-extracted (capacitance only) and the other blocks as schematics (`signoff sim
+The whole-circuit gain record of that time (140 us) was run at the five crossings with the
+first drawn core extracted (capacitance only) and the other blocks as schematics (`signoff sim
 design/crossings.toml gain`, 890 to 980 CPU-s a crossing with eight runs sharing the cores).
 
 .. list-table::

@@ -265,6 +265,12 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        was taken (Design failures, "Simulation cost and stops"). A clean-clone `make test` at
        424b845, schematic core, took 81.3 minutes on 8 cores against a target of 40, and
        109.2 minutes at ac0a528 with the model's, the controller's and the flow's benches.
+       The records were then cut to what their measurements need: the gain record to 80 us,
+       its fit opening at 15 us on the filter's natural response, the wake-up record to
+       170 us, and the drawn core's gain bench to the filter path without the comparator; a
+       clean-clone `make test` at e5cc7f2 took 81.9 minutes and 588 CPU-min with other
+       simulations beside it part of the time. The step forcing costs 1.56 times the
+       iterations, but records without it stopped within 10 us.
      - CPU time of every record in its log (`cpu_s`) and in the README; `make test` prints its
        total. Open (`simulation_cost`).
    * - The simulator stop moves with every change, so no record is safe.

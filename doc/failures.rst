@@ -314,7 +314,11 @@ Fold reference resistor twice too long
    model's THD read -93.8, -109.9 and -30.6 dB. Every corner gave a value, and the transistor
    record measured at fast too (`rel_20k_db` -3.66 dB, so `model.gain_err_db` 1.0 dB). The
    THD row fails at fast alone, which is a catch. This length is the planted fault
-   `ota_fold_reference_double`. The THD measurement now leaves harmonics above the tenth out
+   `ota_fold_reference_double`, and the clean-clone run at 0a999bc caught it so (-30.6 dB at
+   fast). Its rerun of the model bench at three corners on two cores kept `faults` going for
+   13.5 of that run's 89.3 minutes, against 2.8 minutes without it, which leaves too little of
+   CI's wall on a slower machine; the fault runs with `--release` only until the whole-circuit
+   records cost less. The THD measurement now leaves harmonics above the tenth out
    of the record's floor as well as out of the THD, so that a clipped tone gives a figure
    rather than a floor error (`tests/test_model_figures.py`); the 420 um runs above read their
    THD with the earlier measurement.
@@ -572,4 +576,8 @@ Records longer than their measurement
    and the clock generator as schematics and leaves out the comparator and the controller,
    which filtering holds disabled: at typical (85 us record) it read `dc_db` -0.00865 and
    `rel_20k_db` -2.98661 dB against -0.00863 and -2.98682 dB with them, at 459 CPU-s. The
-   self-test records stay at 320 us, because a faulty circuit's time-out falls at 317 us.
+   self-test records stay at 320 us, because a faulty circuit's time-out falls at 317 us. In
+   the clean-clone run at e5cc7f2 (other simulations beside it part of the time) the fifteen
+   gain records read within 0.0015 dB of the run at ac0a528 in both figures and cost 443 to
+   498 CPU-s each against 751 to 853, the wake-up records 834 to 912 CPU-s against 929 to 947,
+   and `make test` took 81.9 minutes and 588 CPU-min against 109.2 minutes and 739 CPU-min.

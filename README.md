@@ -180,10 +180,18 @@ parameters for the `logic` bench, made by `make model-corners`.
 | slow | 11335 | 6.86 MHz | 0.84 V/us | 0.212 V |
 | fast | 5627 | 9.48 MHz | 1.84 V/us | 0.215 V |
 
-A planted circuit fault aimed at the model's THD row is not in place yet (`fault_circuit_model`
-in `signoff/pending`). The one tried, a fold reference resistor three times too long, failed the
-row at typical but left the fast corner without a value (Design failures, "Planted fault for the
-model").
+The planted circuit fault `ota_fold_reference_double` draws the OTA's fold reference resistor
+twice its length (`tests/faults/ota_fold_reference_double.patch`). The boosters then hold the fold
+nodes twice as far above the sink replica, and the swing shrinks most at fast. In runs of the
+whole model bench on a copy with the fault (2026-12-25, schematic), the OTA read a swing of 0.187,
+0.217 and 0.062 V a side and a gain of 7122, 11113 and 537 at typical, slow and fast. The model's
+THD read -93.8, -109.9 and -30.6 dB, so the THD row fails at fast, and the clean-clone run at
+0a999bc caught it so. Its rerun of the model bench kept `faults` going for 13.5 minutes, so it
+runs with `--release` only until the records cost less (`fault_circuit_model` in
+`signoff/pending`). Three times the length had
+left the fast corner without a value (Design failures, "Planted fault for the model"). The THD
+measurement counts the 2nd to the 10th harmonic. It leaves every higher harmonic out of the
+record's floor as well, so a clipped tone still gives a figure.
 
 ## Layout
 
@@ -271,18 +279,15 @@ with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplo
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of ac0a528 on 2026-12-25 on an 8-core
-machine, which shared the cores with three records of `make plots` for its first half hour.
-`make test` took 109.2 minutes of wall time and printed 739.0 CPU-min, children included. The
-208 unit tests passed. `signoff run` ended `SIGNOFF PASS` for the drawn core. For the whole
-circuit every row passed (`spec` ended at 95 minutes), but `faults` failed on one of its four
-planted faults, `ota_fold_reference_long`, whose rerun of the model's THD row gave no value at
-fast and cost half an hour more (Design failures, "Planted fault for the model"). That fault was
-taken out after the run, and `fault_circuit_model` stands in `signoff/pending`; the other commits
-after it change only documents, the plot script (outside CI) and the `make test` line that
-prints its CPU time on a failure. A
-second clean-clone run of 1cb4b80, with that fault run only under `--release`, was still in its
-self-test records when this was written, so no run of the present commit has ended.
+The figures below come from one clean-clone `.ci/run` of 0a999bc on 2026-12-25 on an 8-core
+machine, with no other simulation running on it. `make test` took 89.3 minutes of wall time and printed
+614.9 CPU-min, children included. The 212 unit tests passed. `signoff run` ended `SIGNOFF PASS` for
+the drawn core and `SIGNOFF PASS` for the whole circuit: every row passed (`spec` ended at 75.2
+minutes), and all four planted faults of the whole circuit were caught (`faults`, 13.5 minutes).
+After it, the model's planted fault was set to run with `--release` only: its rerun of the model
+bench at three corners kept `faults` going for 13.5 minutes, against 2.8 minutes without it in
+the run at e5cc7f2 (`fault_circuit_model` in `signoff/pending`). The other commits after it
+change only documents.
 In `signoff/ermot.toml` every block of the whole circuit is a schematic (`core_in_whole_circuit`
 in `signoff/pending`); the drawn core's own gain rows run on the core extracted by signoff
 (capacitance only). Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V,
@@ -292,32 +297,34 @@ datasheet (`doc/datasheet.md`) gives the same figures by corner.
 
 | figure | limit | result | source | records, CPU-s each |
 |---|---|---|---|---|
-| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0078 to -0.0008 dB at -40, 27 and 85 C at each corner; -0.0041 to +0.0026 dB over seeds 1 to 5 | schematic | 15, 751 to 853 |
-| output offset (`gain.offset_mv`) | none | -0.003 to +0.001 mV at the corners; -1.85 to +1.83 mV over seeds 1 to 5 | schematic | the same |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9926 to -2.9871 dB at the corners and temperatures; -2.9942 to -2.9810 dB over seeds 1 to 5 | schematic | the same |
-| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | schematic | 13, 1471 to 1719 |
-| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | schematic | 3, 929 to 947 |
-| supply current while filtering | at most 200 uA | 82.5 uA at typical | schematic | 2, 336 to 347 |
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0077 to -0.0006 dB at -40, 27 and 85 C at each corner; -0.0042 to +0.0025 dB over seeds 1 to 5 | schematic | 15 of 80 us, 410 to 476 |
+| output offset (`gain.offset_mv`) | none | -0.021 to +0.010 mV at the corners; -1.85 to +1.83 mV over seeds 1 to 5 | schematic | the same |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9928 to -2.9872 dB at the corners and temperatures; -2.9945 to -2.9808 dB over seeds 1 to 5 | schematic | the same |
+| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | schematic | 13 of 320 us, 1509 to 1854 |
+| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | schematic | 3 of 170 us, 923 to 981 |
+| supply current while filtering | at most 200 uA | 82.5 uA at typical | schematic | 2 of 80 us, 390 to 412 |
 | supply current in power-down | at most 1 uA | 0.446 uA at fast | schematic | the same |
-| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | schematic | 3, 87 to 98 |
+| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | schematic | 3 of 14.5 us, 107 to 114 |
 | THD at 5 kHz, 0.4 Vpp differential (`model.thd_db`) | at most -60 dB | -120.8, -107.6 and -101.7 dB at typical, slow and fast | model | block benches |
-| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | +0.00003, -0.0009 and +0.0035 dB at typical, slow and fast | model and schematic | 3, 643 to 680 (transistor record) |
+| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0013, +0.0005 and +0.0037 dB at typical, slow and fast | model and schematic | 3 of 80 us, 463 to 471 (transistor record) |
 | phase margins of OTA1, OTA2 and the common-mode loop | 60, 60 and 50 deg | 75.9, 83.6 and 76.0 deg at the worst corner | schematic | block benches |
 | output noise (estimate) | at most 300 uVrms | 144.5 to 158.0 uVrms | schematic | block bench |
 | bias start-up | at most 20 us | 0.85 to 1.04 us | schematic | block bench |
 | controller bench (`logic.failures`, `logic.reset_unknowns`) | 0 and 0 | 0 and 0 (25 cases) | model and RTL | Icarus, seconds |
 | routed controller: setup, hold slack, route violations (`flow`) | at least 0, 0, at most 0 | 4.087 ns, 0.180 ns, 0 | routed layout | about 100 s on two cores |
-| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9897 to -2.9793 dB; DC -0.0183 to -0.0086 dB | extracted core | 3, 1162 to 1196 |
+| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9899 to -2.9822 dB; DC -0.0184 to -0.0021 dB | extracted core, filter path without the comparator | 3 of 80 us, 437 to 471 |
 
-Three planted faults of the whole circuit were caught (the bias start-up kick, the uncrossed relay
-drive and the count band one clock off in the controller), and the drawn core's layout fault in
-its own configuration. Over the five mismatch seeds the output offset reaches 1.85 mV while the offset-cancelled
-DC gain stays within 0.005 dB of unity.
+Four planted faults of the whole circuit were caught (the bias start-up kick, the uncrossed relay
+drive, the count band one clock off in the controller, and the OTA's fold reference resistor
+twice its length, which failed the model's THD row at fast with -30.6 dB, the other corners
+reading -93.8 and -109.9 dB), and the drawn core's layout fault in its own configuration. Over the five mismatch seeds the output offset reaches 1.85 mV while the
+offset-cancelled DC gain stays within 0.005 dB of unity.
 
 ### Extracted core in the whole circuit
 
 An earlier clean-clone `.ci/run`, started on 2026-12-24 at aa1bcaa on the same kind of machine, ran
-every whole-circuit record on the drawn core extracted by signoff (capacitance only), with the bias,
+every whole-circuit record of that time (gain records of 140 us) on the drawn core extracted by
+signoff (capacitance only), with the bias,
 clock generator and comparator as schematics. It did not reach its end: the machine it ran on was
 restarted about two hours after the start, with the wake-up, power, loop-sign and block benches,
 the planted faults and self-test seeds 6 to 10 not yet finished, so those have no extracted-core
@@ -338,11 +345,25 @@ few microvolts.
 
 ### Simulation cost
 
-`make test` took 109.2 minutes on 8 cores in the run above (81.3 minutes at 424b845, before the
-model's, the controller's and the flow's benches), against a target of 40, and its
-whole-circuit records on the extracted core cost 1.4 to 1.6 times those on the schematic, against
-a target of a third; `simulation_cost` stays in `signoff/pending`. The table compares decks on
-records of the typical gain bench at 27 C, run on 2026-12-24. The first three ran beside each
+`make test` took 89.3 minutes and 614.9 CPU-min on 8 cores in the run above, about 11 minutes
+of it the model's planted fault, against a target of 40 minutes (109.2 minutes and 739.0 CPU-min at
+ac0a528, before the records were shortened).
+Its whole-circuit records on the extracted core cost 1.4 to 1.6 times those on the schematic,
+against a target of a third, so `simulation_cost` stays in `signoff/pending`. The records now
+last as long as their measurements need: the gain fit models the filter's natural response from
+the wake and from the DC step, so the gain record steps its DC level at 46.75 us and ends at
+80 us (140 us before), and the duty-cycled wake-up takes its final value 74 to 84 us after its
+release, as the power-up case does, so that record ends at 170 us (200 us before). The drawn
+core's gain bench runs the filter path, bias block, clock generator and core, without the
+comparator and controller that filtering holds disabled. The self-test records keep their
+320 us, because a faulty circuit's time-out falls at 317 us. Refitting the fifteen gain records
+of the run at ac0a528 over the shorter windows moved no figure by more than 0.002 dB, and the
+shorter records in the run above read within 0.0015 dB of that run at every corner, temperature
+and seed; the wake-up figure is unchanged, and the self-test records, whose deck did not change,
+read the same figures.
+
+The per-microsecond cost is unchanged. The table compares decks on records of the typical gain
+bench at 27 C, run on 2026-12-24 (140 us records). The first three ran beside each
 other; the last two ran while the clean-clone run filled the cores, the extracted one inside it. The earlier
 deck is the released one before these changes (start from the supply ramp, step limiter and
 breakpoints on the clock's corners, schematic core), and its stimulus holds one DC level, so its
@@ -357,20 +378,19 @@ same stimulus for the comparison.
 | present deck, two DC levels, offset cancelled | schematic | 855 | 69795 | -0.0022 | -2.9885 |
 | present deck, two DC levels, offset cancelled | extracted | 1237 | 75485 | -0.0086 | -2.9868 |
 
-The present deck keeps the figures of the schematic core within 0.0002 dB and costs about the
-same. With two DC levels the schematic core reads -2.9885 dB at 20 kHz, 0.004 dB from the one-level
-reading; stimulus and fit differ, so the decks are compared on the one-level stimulus. The extracted core costs 1.4 to 1.6 times the schematic record, so a whole-circuit record
-costs about as much as before, not a third, and `simulation_cost` stays in `signoff/pending`.
-Records that took a charge tolerance of 1e-12 C ran 2.35 times faster but flipped latches
-(Design failures, "Simulation cost and stops").
-
 Most of the cost is the kit's PSP model: about three quarters of a record's CPU time is spent
-evaluating its 532 transistors (schematic core) at every Newton iteration, and ngspice's step
-control itself, without the breakpoint grid and the step limiter, still sets three quarters of
-the iterations of a 20 us copy. Two more options were run on 2026-12-25 and left out: the KLU
-solver cost a tenth less CPU time with the same outputs, and `reltol=1e-3` cost 383.8 CPU-s
-for a whole typical gain record (schematic core) but moved `rel_20k_db` to -2.9801 dB, 0.008 dB
-from the 1e-4 reading (Design failures, "Simulation cost and stops").
+evaluating its 532 transistors (schematic core) at every Newton iteration, a third of them in the
+comparator, which idles in every record but the self-test's. On 12 us copies of the typical gain
+record (2026-12-25), the step limiter and the breakpoint grid cost 1.56 times the Newton
+iterations of ngspice's own step control (26417 against 16951), most of it the grid over the
+first 12 ns of each clock edge; without them the steps follow the phase edges one after another,
+not the OTAs' settling. But whole records without them stopped with "timestep too small": the
+gain record at slow at 9.019 us, on the phase edges of p1 after the gap ramp, and the self-test
+at fast at 0.362 us, in the supply ramp. The KLU solver cost a tenth less CPU time with the same
+outputs; it would change the numerics of every record, so it waits for a whole run of its own.
+`reltol=1e-3` cost 383.8 CPU-s for a whole typical gain record (schematic core) but moved
+`rel_20k_db` to -2.9801 dB, 0.008 dB from the 1e-4 reading (Design failures, "Simulation cost
+and stops").
 
 Two more decks were run as whole records on 2026-12-25, each beside today's deck in a clean clone
 on one machine, and dropped. The trapezoidal rule took half the timepoints of a 20 us copy, but

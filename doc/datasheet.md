@@ -57,9 +57,9 @@ real-number model with each corner's OTA figures from block benches at that corn
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| DC gain (offset cancelled), at -40, 27 and 85 C | -0.1 to 0.1 dB | -0.0045 to -0.0012 dB | -0.0071 to -0.0047 dB | -0.0078 to -0.0008 dB | schematic |
-| gain at 20 kHz relative to DC, at -40, 27 and 85 C | -3.35 to -2.65 dB | -2.9904 to -2.9876 dB | -2.9917 to -2.9871 dB | -2.9926 to -2.9897 dB | schematic |
-| gain at 20 kHz relative to DC, five mismatch samples | -3.35 to -2.65 dB | -2.9942 to -2.9810 dB | | | schematic |
+| DC gain (offset cancelled), at -40, 27 and 85 C | -0.1 to 0.1 dB | -0.0047 to -0.0012 dB | -0.0065 to -0.0041 dB | -0.0077 to -0.0006 dB | schematic |
+| gain at 20 kHz relative to DC, at -40, 27 and 85 C | -3.35 to -2.65 dB | -2.9903 to -2.9872 dB | -2.9924 to -2.9884 dB | -2.9928 to -2.9901 dB | schematic |
+| gain at 20 kHz relative to DC, five mismatch samples | -3.35 to -2.65 dB | -2.9945 to -2.9808 dB | | | schematic |
 | self-test frequency error (54 clocks a period) | -3 to 3% | -1.84% | -1.84% | -1.84% | schematic |
 | self-test frequency error, ten mismatch samples | -3 to 3% | -1.84% in each | | | schematic |
 | self-test verdict | PASS 1 | 1 | 1 | 1 | schematic |
@@ -67,12 +67,12 @@ real-number model with each corner's OTA figures from block benches at that corn
 | supply current while filtering | at most 200 uA | 82.5 uA | | | schematic |
 | supply current in power-down | at most 1 uA | | | 0.446 uA | schematic |
 | THD at 5 kHz, 0.4 Vpp differential | at most -60 dB | -120.8 dB | -107.6 dB | -101.7 dB | model |
-| model minus transistors, gain at 20 kHz | -0.2 to 0.2 dB | +0.00003 dB | -0.0009 dB | +0.0035 dB | model and schematic |
+| model minus transistors, gain at 20 kHz | -0.2 to 0.2 dB | -0.0013 dB | +0.0005 dB | +0.0037 dB | model and schematic |
 | output noise (estimate from kT/C and OTA .noise) | at most 300 uVrms (stretch) | 144.5 to 158.0 uVrms over the corners | | | schematic |
 | phase margin, OTA1 / OTA2 / common-mode loop | 60 / 60 / 50 deg | worst 75.9 / 83.6 / 76.0 deg over the corners | | | schematic |
 | bias start-up | at most 20 us | 0.85 to 1.04 us over the corners | | | schematic |
 | loop sign of the self-test relay | 1 | 1 | 1 | 1 | schematic |
-| drawn core's gain at 20 kHz relative to DC | -3.35 to -2.65 dB | -2.9897 to -2.9793 dB over the corners | | | extracted core |
+| drawn core's gain at 20 kHz relative to DC | -3.35 to -2.65 dB | -2.9866 dB | -2.9822 dB | -2.9899 dB | extracted core |
 | controller: failed cases of its bench, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | controller routed: setup and hold slack (kit's slow and fast, 5% derate), route violations | at least 0, at least 0, 0 | 4.087 ns, 0.180 ns, 0 | | | layout of the controller |
 
@@ -113,9 +113,11 @@ model keeps the filter's charge equations in each phase, the OTA's finite gain, 
 and slewing in a phase and its gain loss with output swing. It does not model noise, clock
 feed-through, switch resistance or the OSC pin's gating before the forced reversal.
 
-The plots below were drawn by `make plots` on 2026-12-25 from transistor records at typical on
-the schematic core (`design/plots.toml`) and from the model with the typical corner file. The
-gain plot's line is the model and its square the transistors at 20 kHz (-2.9885 dB both).
+The plots below were drawn by `make plots` on 2026-12-25 at 4d5d255 from transistor records at
+typical on the schematic core (`design/plots.toml`) and from the model with the typical corner
+file. The gain plot's line is the model and its square the transistors at 20 kHz (-2.9885 dB
+both), from the gain record of that commit (140 us); the present 80 us record reads -2.9872 dB
+at typical.
 
 ![Gain relative to DC, model and transistors at typical](magnitude.png)
 
