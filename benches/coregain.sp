@@ -10,8 +10,8 @@ ERMOT coregain: the gain bench around the drawn core, with its phases and bias f
 * controller are left out, because in filtering (TEST low) both are held disabled: the
 * comparator's decision and the controller's run stay low, so they are tied low here. The
 * comparator's only load on the filter is the junctions of its open sense switches, a few fF
-* beside the 2 pF output loads; leaving out its 167 transistors takes about a third off the
-* CPU time of each record.
+* beside the 2 pF output loads. Its 167 transistors would be about a quarter of those that
+* ngspice evaluates at every iteration with the extracted core.
 .subckt ermot_filter vdd vss inp inn outp outn vref clk pd test osc done pass
 xbias vdd vss pd ib1 ib2 ib3 biasok bias
 xclock clk pd test biasok vss vss p1 p1b p1e p2 p2b p2e gs gsb gse gx gxb gxe
