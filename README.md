@@ -287,7 +287,7 @@ minutes), and all four planted faults of the whole circuit were caught (`faults`
 After it, the model's planted fault was set to run with `--release` only: its rerun of the model
 bench at three corners kept `faults` going for 13.5 minutes, against 2.8 minutes without it in
 the run at e5cc7f2 (`fault_circuit_model` in `signoff/pending`). The other commits after it
-change only documents.
+change only documents and comments.
 In `signoff/ermot.toml` every block of the whole circuit is a schematic (`core_in_whole_circuit`
 in `signoff/pending`); the drawn core's own gain rows run on the core extracted by signoff
 (capacitance only). Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V,
