@@ -286,8 +286,12 @@ the drawn core and `SIGNOFF PASS` for the whole circuit: every row passed (`spec
 minutes), and all four planted faults of the whole circuit were caught (`faults`, 13.5 minutes).
 After it, the model's planted fault was set to run with `--release` only: its rerun of the model
 bench at three corners kept `faults` going for 13.5 minutes, against 2.8 minutes without it in
-the run at e5cc7f2 (`fault_circuit_model` in `signoff/pending`). The other commits after it
-change only documents and comments.
+the run at e5cc7f2 (`fault_circuit_model` in `signoff/pending`). A second clean-clone `.ci/run`,
+of 0c7b528 with that change, took 69.3 minutes and printed 524.0 CPU-min (`spec` 66.2 minutes,
+`faults` 2.6 minutes), ended `SIGNOFF PASS` for both configurations and gave every figure below
+unchanged; its records cost 354 to 404 CPU-s (gain), 1437 to 1556 (self-test), 838 to 873
+(wake-up), 312 to 337 (power), 366 to 374 (the model's transistor record) and 371 to 393
+(coregain). The commits after it change only documents and comments.
 In `signoff/ermot.toml` every block of the whole circuit is a schematic (`core_in_whole_circuit`
 in `signoff/pending`); the drawn core's own gain rows run on the core extracted by signoff
 (capacitance only). Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V,
@@ -346,7 +350,8 @@ few microvolts.
 ### Simulation cost
 
 `make test` took 89.3 minutes and 614.9 CPU-min on 8 cores in the run above, about 11 minutes
-of it the model's planted fault, against a target of 40 minutes (109.2 minutes and 739.0 CPU-min at
+of it the model's planted fault, and 69.3 minutes and 524.0 CPU-min with that fault left to a
+release, against a target of 40 minutes (109.2 minutes and 739.0 CPU-min at
 ac0a528, before the records were shortened).
 Its whole-circuit records on the extracted core cost 1.4 to 1.6 times those on the schematic,
 against a target of a third, so `simulation_cost` stays in `signoff/pending`. The records now
