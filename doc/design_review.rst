@@ -260,9 +260,9 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        costs 1104 CPU-s, 1.38 times the schematic record of the earlier deck (799 CPU-s side by
        side), against a target of a third; its cost is per iteration, from one device a finger,
        the dummy MIM units and the wiring capacitors. About three quarters of the CPU time is
-       the kit's PSP model, evaluated for all 532 transistors at each Newton iteration; the KLU
-       solver saved a tenth and `reltol=1e-3` moved the gain at 20 kHz by 0.008 dB, so neither
-       was taken (Design failures, "Simulation cost and stops"). A clean-clone `make test` at
+       the kit's PSP model, evaluated for all 532 transistors at each Newton iteration;
+       `reltol=1e-3` moved the gain at 20 kHz by 0.008 dB and was not taken (Design failures,
+       "Simulation cost and stops"). A clean-clone `make test` at
        424b845, schematic core, took 81.3 minutes on 8 cores against a target of 40, and
        109.2 minutes at ac0a528 with the model's, the controller's and the flow's benches.
        The records were then cut to what their measurements need: the gain record to 80 us,
@@ -270,7 +270,10 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        170 us, and the drawn core's gain bench to the filter path without the comparator; a
        clean-clone `make test` at e5cc7f2 took 81.9 minutes and 588 CPU-min with other
        simulations beside it part of the time. The step forcing costs 1.56 times the
-       iterations, but records without it stopped within 10 us.
+       iterations, but records without it stopped within 10 us. The whole-circuit decks then
+       took KLU in place of SPARSE 1.3, with the same timepoints and the gain within 0.0002 dB: a clean-clone
+       `make test` at 6f7e97f, alone on the machine, took 57.5 minutes and 435.2 CPU-min
+       against 69.3 and 524.0 at 0c7b528.
      - CPU time of every record in its log (`cpu_s`) and in the README; `make test` prints its
        total. Open (`simulation_cost`).
    * - The simulator stop moves with every change, so no record is safe.

@@ -560,6 +560,18 @@ KLU, measured again
    records among them, so the stops would have to be shown absent again on every record; the
    decks keep SPARSE 1.3 until a whole clean-clone run has been made with it.
 
+KLU in every whole-circuit record
+   The whole-circuit decks now set `.option klu` (6f7e97f). A clean-clone `.ci/run` of that
+   commit on 2026-12-25, alone on the 8-core machine that ran 0c7b528 with SPARSE 1.3, ended
+   `SIGNOFF PASS` for both configurations with no record stopped. Its records took the same
+   timepoints and Newton iterations within 0.1% (the self-test at typical 154855 timepoints
+   against 154861), and every figure agreed with the run of 0c7b528 within 0.0002 dB in gain and
+   0.001 mV in output offset; the self-test, wake-up, current, loop-sign, model and drawn-core
+   figures were identical as printed. Each record cost 14 to 24% less CPU time (the self-test
+   1211 to 1273 CPU-s against 1437 to 1556, the wake-up 634 to 655 against 838 to 873), and
+   `make test` took 57.5 minutes and 435.2 CPU-min against 69.3 and 524.0. The cost per
+   timepoint is still mostly the PSP evaluation, so this does not reach the 40 minutes.
+
 Records longer than their measurement
    The gain fit models the filter's natural response from the wake and from the DC step, so it
    does not need the wake to have died away. Refitted over windows of 65 to 100 samples that

@@ -279,49 +279,49 @@ with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplo
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of 0a999bc on 2026-12-25 on an 8-core
-machine, with no other simulation running on it. `make test` took 89.3 minutes of wall time and printed
-614.9 CPU-min, children included. The 212 unit tests passed. `signoff run` ended `SIGNOFF PASS` for
-the drawn core and `SIGNOFF PASS` for the whole circuit: every row passed (`spec` ended at 75.2
-minutes), and all four planted faults of the whole circuit were caught (`faults`, 13.5 minutes).
-After it, the model's planted fault was set to run with `--release` only: its rerun of the model
-bench at three corners kept `faults` going for 13.5 minutes, against 2.8 minutes without it in
-the run at e5cc7f2 (`fault_circuit_model` in `signoff/pending`). A second clean-clone `.ci/run`,
-of 0c7b528 with that change, took 69.3 minutes and printed 524.0 CPU-min (`spec` 66.2 minutes,
-`faults` 2.6 minutes), ended `SIGNOFF PASS` for both configurations and gave every figure below
-unchanged; its records cost 354 to 404 CPU-s (gain), 1437 to 1556 (self-test), 838 to 873
-(wake-up), 312 to 337 (power), 366 to 374 (the model's transistor record) and 371 to 393
-(coregain). The commits after it change only documents and comments.
+The figures below come from one clean-clone `.ci/run` of 6f7e97f on 2026-12-25 on an 8-core
+machine, with no other simulation running on it. `make test` took 57.5 minutes of wall time and
+printed 435.2 CPU-min, children included. The 212 unit tests passed. `signoff run` ended `SIGNOFF
+PASS` for the drawn core and `SIGNOFF PASS` for the whole circuit: every row passed (`spec` took
+54.7 minutes), and the three planted faults of the whole circuit that CI runs were caught
+(`faults`, 2.3 minutes). The model's planted fault runs with `--release` only: in the clean-clone
+run of 0a999bc it was caught, and its rerun of the model bench at three corners kept `faults`
+going for 13.5 of that run's 89.3 minutes (`fault_circuit_model` in `signoff/pending`). The
+commit 6f7e97f factors the whole-circuit decks with KLU in place of SPARSE 1.3; every figure below
+is the same as in the clean-clone run of 0c7b528 (SPARSE 1.3, 69.3 minutes, 524.0 CPU-min) to
+within 0.0002 dB in gain and 0.001 mV in output offset, and the self-test, wake-up, current,
+loop-sign, model and drawn-core figures are identical as printed.
 In `signoff/ermot.toml` every block of the whole circuit is a schematic (`core_in_whole_circuit`
 in `signoff/pending`); the drawn core's own gain rows run on the core extracted by signoff
 (capacitance only). Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V,
-85 C. CPU time is that of each record's ngspice process (`cpu_s`), with up to eleven records
-sharing the 8 cores. No record stopped with "timestep too small" or ran out of time. The
+85 C. CPU time is that of each record's ngspice process (`cpu_s`), with the records sharing the
+8 cores. No record stopped with "timestep too small" or ran out of time. The
 datasheet (`doc/datasheet.md`) gives the same figures by corner.
 
 | figure | limit | result | source | records, CPU-s each |
 |---|---|---|---|---|
-| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0077 to -0.0006 dB at -40, 27 and 85 C at each corner; -0.0042 to +0.0025 dB over seeds 1 to 5 | schematic | 15 of 80 us, 410 to 476 |
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0077 to -0.0006 dB at -40, 27 and 85 C at each corner; -0.0042 to +0.0026 dB over seeds 1 to 5 | schematic | 15 of 80 us, 306 to 342 |
 | output offset (`gain.offset_mv`) | none | -0.021 to +0.010 mV at the corners; -1.85 to +1.83 mV over seeds 1 to 5 | schematic | the same |
 | gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9928 to -2.9872 dB at the corners and temperatures; -2.9945 to -2.9808 dB over seeds 1 to 5 | schematic | the same |
-| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | schematic | 13 of 320 us, 1509 to 1854 |
-| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | schematic | 3 of 170 us, 923 to 981 |
-| supply current while filtering | at most 200 uA | 82.5 uA at typical | schematic | 2 of 80 us, 390 to 412 |
+| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | schematic | 13 of 320 us, 1211 to 1273 |
+| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | schematic | 3 of 170 us, 634 to 655 |
+| supply current while filtering | at most 200 uA | 82.5 uA at typical | schematic | 2 of 80 us, 280 to 285 |
 | supply current in power-down | at most 1 uA | 0.446 uA at fast | schematic | the same |
-| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | schematic | 3 of 14.5 us, 107 to 114 |
+| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | schematic | 3 of 14.5 us, 69 to 73 |
 | THD at 5 kHz, 0.4 Vpp differential (`model.thd_db`) | at most -60 dB | -120.8, -107.6 and -101.7 dB at typical, slow and fast | model | block benches |
-| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0013, +0.0005 and +0.0037 dB at typical, slow and fast | model and schematic | 3 of 80 us, 463 to 471 (transistor record) |
+| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0013, +0.0005 and +0.0037 dB at typical, slow and fast | model and schematic | 3 of 80 us, 320 to 326 (transistor record) |
 | phase margins of OTA1, OTA2 and the common-mode loop | 60, 60 and 50 deg | 75.9, 83.6 and 76.0 deg at the worst corner | schematic | block benches |
 | output noise (estimate) | at most 300 uVrms | 144.5 to 158.0 uVrms | schematic | block bench |
 | bias start-up | at most 20 us | 0.85 to 1.04 us | schematic | block bench |
 | controller bench (`logic.failures`, `logic.reset_unknowns`) | 0 and 0 | 0 and 0 (25 cases) | model and RTL | Icarus, seconds |
 | routed controller: setup, hold slack, route violations (`flow`) | at least 0, 0, at most 0 | 4.087 ns, 0.180 ns, 0 | routed layout | about 100 s on two cores |
-| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9899 to -2.9822 dB; DC -0.0184 to -0.0021 dB | extracted core, filter path without the comparator | 3 of 80 us, 437 to 471 |
+| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9899 to -2.9822 dB; DC -0.0184 to -0.0021 dB | extracted core, filter path without the comparator | 3 of 80 us, 307 to 327 |
 
-Four planted faults of the whole circuit were caught (the bias start-up kick, the uncrossed relay
-drive, the count band one clock off in the controller, and the OTA's fold reference resistor
-twice its length, which failed the model's THD row at fast with -30.6 dB, the other corners
-reading -93.8 and -109.9 dB), and the drawn core's layout fault in its own configuration. Over the five mismatch seeds the output offset reaches 1.85 mV while the
+Three planted faults of the whole circuit were caught in this run (the bias start-up kick, the
+uncrossed relay drive and the count band one clock off in the controller), and the drawn core's
+layout fault in its own configuration. The fourth, the OTA's fold reference resistor twice its
+length, runs with `--release` only; in the clean-clone run of 0a999bc it failed the model's THD
+row at fast with -30.6 dB, the other corners reading -93.8 and -109.9 dB. Over the five mismatch seeds the output offset reaches 1.85 mV while the
 offset-cancelled DC gain stays within 0.005 dB of unity.
 
 ### Extracted core in the whole circuit
@@ -349,12 +349,30 @@ few microvolts.
 
 ### Simulation cost
 
-`make test` took 89.3 minutes and 614.9 CPU-min on 8 cores in the run above, about 11 minutes
-of it the model's planted fault, and 69.3 minutes and 524.0 CPU-min with that fault left to a
-release, against a target of 40 minutes (109.2 minutes and 739.0 CPU-min at
-ac0a528, before the records were shortened).
-Its whole-circuit records on the extracted core cost 1.4 to 1.6 times those on the schematic,
-against a target of a third, so `simulation_cost` stays in `signoff/pending`. The records now
+`make test` took 57.5 minutes and 435.2 CPU-min on 8 cores in the run above, against a target of
+40 minutes (69.3 minutes and 524.0 CPU-min at 0c7b528 with SPARSE 1.3, 89.3 minutes and 614.9
+CPU-min at 0a999bc with the model's planted fault in CI as well, and 109.2 minutes and 739.0
+CPU-min at ac0a528, before the records were shortened). Its whole-circuit records on the
+extracted core cost 1.4 to 1.6 times those on the schematic (SPARSE 1.3, aa1bcaa), against a
+target of a third, so `simulation_cost` stays in `signoff/pending`.
+
+The two clean-clone runs of 0c7b528 and 6f7e97f ran alone on the same machine and differ only in
+the solver of the whole-circuit decks. With KLU the records took the same timepoints and Newton iterations within 0.1% (the
+self-test at typical 154855 timepoints and 539890 iterations against 154861 and 540040), so the
+saving lies in factoring and solving alone, and the figures agree as said under "Results".
+
+| records (CPU-s each) | SPARSE 1.3, 0c7b528 | KLU, 6f7e97f |
+|---|---|---|
+| gain, 15 of 80 us | 354 to 404 | 306 to 342 |
+| self-test, 13 of 320 us | 1437 to 1556 | 1211 to 1273 |
+| wake-up, 3 of 170 us | 838 to 873 | 634 to 655 |
+| power, 2 of 80 us | 312 to 337 | 280 to 285 |
+| loop sign, 3 of 14.5 us | 82 to 87 | 69 to 73 |
+| model's transistor record, 3 of 80 us | 366 to 374 | 320 to 326 |
+| drawn core's gain (`coregain`), 3 of 80 us | 371 to 393 | 307 to 327 |
+| `make test`, CPU-min and wall minutes | 524.0, 69.3 | 435.2, 57.5 |
+
+The records now
 last as long as their measurements need: the gain fit models the filter's natural response from
 the wake and from the DC step, so the gain record steps its DC level at 46.75 us and ends at
 80 us (140 us before), and the duty-cycled wake-up takes its final value 74 to 84 us after its
@@ -391,8 +409,8 @@ iterations of ngspice's own step control (26417 against 16951), most of it the g
 first 12 ns of each clock edge; without them the steps follow the phase edges one after another,
 not the OTAs' settling. But whole records without them stopped with "timestep too small": the
 gain record at slow at 9.019 us, on the phase edges of p1 after the gap ramp, and the self-test
-at fast at 0.362 us, in the supply ramp. The KLU solver cost a tenth less CPU time with the same
-outputs; it would change the numerics of every record, so it waits for a whole run of its own.
+at fast at 0.362 us, in the supply ramp. The KLU solver, which the decks now use, saves 14 to 24% of
+each record's CPU time (table above).
 `reltol=1e-3` cost 383.8 CPU-s for a whole typical gain record (schematic core) but moved
 `rel_20k_db` to -2.9801 dB, 0.008 dB from the 1e-4 reading (Design failures, "Simulation cost
 and stops").

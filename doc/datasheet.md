@@ -58,7 +58,7 @@ real-number model with each corner's OTA figures from block benches at that corn
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | DC gain (offset cancelled), at -40, 27 and 85 C | -0.1 to 0.1 dB | -0.0047 to -0.0012 dB | -0.0065 to -0.0041 dB | -0.0077 to -0.0006 dB | schematic |
-| gain at 20 kHz relative to DC, at -40, 27 and 85 C | -3.35 to -2.65 dB | -2.9903 to -2.9872 dB | -2.9924 to -2.9884 dB | -2.9928 to -2.9901 dB | schematic |
+| gain at 20 kHz relative to DC, at -40, 27 and 85 C | -3.35 to -2.65 dB | -2.9903 to -2.9872 dB | -2.9924 to -2.9886 dB | -2.9928 to -2.9901 dB | schematic |
 | gain at 20 kHz relative to DC, five mismatch samples | -3.35 to -2.65 dB | -2.9945 to -2.9808 dB | | | schematic |
 | self-test frequency error (54 clocks a period) | -3 to 3% | -1.84% | -1.84% | -1.84% | schematic |
 | self-test frequency error, ten mismatch samples | -3 to 3% | -1.84% in each | | | schematic |
