@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT ?= klayout
 
-.PHONY: all ratios rtl sweep layout snapshot flow unit test signoff crossings selftest-cases selftest-seeds model model-corners plots clean
+.PHONY: all ratios rtl sweep layout snapshot flow unit test signoff crossings selftest-cases selftest-seeds extracted model model-corners plots clean
 
 # Whole circuit at typical: the gain and self-test records side by side, with the CPU time of each
 # printed every minute while they run
@@ -83,6 +83,11 @@ selftest-cases: ratios rtl layout
 # Self-test at typical for ten mismatch samples drawn apart from the sign-off's, outside CI
 selftest-seeds: ratios rtl layout
 	$(SIGNOFF) sim signoff/ermot.toml selftest --corner typical --samples 10 --seed 2 --out build/selftest_seeds
+
+# The whole circuit's sign-off with the drawn core extracted, outside CI, about 75 minutes on 8 cores
+extracted: ratios rtl layout
+	@mkdir -p build
+	$(SIGNOFF) run design/extracted.toml
 
 # Block benches at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := startup stability clkgen comparator gain
