@@ -571,6 +571,10 @@ KLU in every whole-circuit record
    1211 to 1273 CPU-s against 1437 to 1556, the wake-up 634 to 655 against 838 to 873), and
    `make test` took 57.5 minutes and 435.2 CPU-min against 69.3 and 524.0. The cost per
    timepoint is still mostly the PSP evaluation, so this does not reach the 40 minutes.
+   On 12 us copies of the typical gain record at 27 C, both with KLU and run side by side on
+   2026-12-25 while other simulations filled the machine, the extracted core cost 83.2 CPU-s
+   against 63.7 for the schematic (1.31 times), with 9165 timepoints against 8844 and 26907
+   Newton iterations against 26263.
 
 Records longer than their measurement
    The gain fit models the filter's natural response from the wake and from the DC step, so it
