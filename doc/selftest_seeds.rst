@@ -35,3 +35,33 @@ The timepoints differ from sample to sample, so each record did simulate another
 bench does not print the trim code, and this run does not show how far each sample's offsets
 moved the trim. The last three records ran with the machine otherwise idle, which is why they
 cost less CPU time.
+
+Run again with KLU
+------------------
+
+The whole-circuit decks then took KLU in place of SPARSE 1.3 (6f7e97f), which changes the numerics
+of every record, so the same ten samples were run again. Run: a clean clone of 6f7e97f on
+2026-12-25, 8-core machine, schematic core, tt, 1.20 V, 27 C. `make selftest-seeds` took 5232 s
+of wall time and 15258 CPU-s, children included. Other simulations shared the machine all along
+(`make plots`, a sign-off with the extracted core and, from 20:07, a clean-clone `.ci/run`), so
+the CPU times below are not comparable with those above.
+
+========================  ======  ========  ==============  ===============  ==========  ======
+record                    `pass`  DONE, us  period, clocks  frequency error  timepoints  CPU-s
+========================  ======  ========  ==============  ===============  ==========  ======
+typical, no mismatch      1       309.503   54              -1.8423%         154855      1379.8
+sample 20001              1       309.503   54              -1.8423%         154843      1390.2
+sample 20002              1       309.503   54              -1.8423%         156064      1378.6
+sample 20003              1       309.503   54              -1.8423%         156733      1394.3
+sample 20004              1       309.503   54              -1.8423%         155200      1372.9
+sample 20005              1       309.503   54              -1.8423%         155923      1404.4
+sample 20006              1       309.503   54              -1.8423%         160025      1425.5
+sample 20007              1       309.503   54              -1.8423%         156371      1403.8
+sample 20008              1       309.503   54              -1.8423%         154729      1350.5
+sample 20009              1       309.503   54              -1.8423%         154446      1347.5
+sample 20010              1       309.503   54              -1.8423%         156009      1380.7
+========================  ======  ========  ==============  ===============  ==========  ======
+
+Again every record ran to its end at 320 us, none stopped, and each passed with four periods of
+54 clocks and DONE at 309.5 us; there is no listed miss. Each record took nearly the same
+timepoints it took with SPARSE 1.3 (at most 0.03% apart).

@@ -255,7 +255,11 @@ D and B meet at 32 unit edges a side, and their top plates couple 16 fF.
   CPU time, children included.
 - `make selftest-seeds` runs the self-test at typical on ten mismatch samples drawn apart from the
   sign-off's (`--seed 2`), outside CI; its last run is written up in `doc/` under "Self-test on
-  further mismatch samples": all ten ran to their end and passed with 54 clocks.
+  further mismatch samples": all ten ran to their end and passed with 54 clocks, with SPARSE 1.3
+  at 62125a1 and with KLU at 6f7e97f.
+- `make extracted` runs the whole circuit's sign-off with the drawn core extracted by signoff in
+  every bench (`design/extracted.toml`), outside CI; its last run is under "Extracted core in the
+  whole circuit" below.
 - `make model` runs the model alone at typical on the committed corner file (about 2 s);
   `make model-corners` remakes `model/corners/*.svh` from the block benches (about 2 minutes).
 - `make flow` takes the controller through the stock OpenROAD flow and times it (about 100 s).
