@@ -84,7 +84,8 @@ selftest-cases: ratios rtl layout
 selftest-seeds: ratios rtl layout
 	$(SIGNOFF) sim signoff/ermot.toml selftest --corner typical --samples 10 --seed 2 --out build/selftest_seeds
 
-# The whole circuit's sign-off with the drawn core extracted, outside CI, about 75 minutes on 8 cores
+# The whole circuit's sign-off with the drawn core extracted, outside CI; an estimated 75 minutes
+# on 8 cores with nothing else running (not yet run alone)
 extracted: ratios rtl layout
 	@mkdir -p build
 	$(SIGNOFF) run design/extracted.toml

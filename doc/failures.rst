@@ -576,6 +576,14 @@ KLU in every whole-circuit record
    against 63.7 for the schematic (1.31 times), with 9165 timepoints against 8844 and 26907
    Newton iterations against 26263.
 
+Planted relay fault under the extracted core
+   `make extracted` (c3caebf, 2026-12-25) met all 23 rows with the drawn core extracted, but
+   signoff ended `SIGNOFF FAIL` on the faults: `relay_drive_uncrossed` patches `spice/core.sp`,
+   and with the core's layout key the whole circuit takes the core from its layout, which the
+   patch does not touch, so the loop-sign row stayed met. The fault is caught on the schematic
+   core in CI. To hold under the extracted core as well, the same slip must be drawn in
+   `layout/core.py`; that is not built yet.
+
 Records longer than their measurement
    The gain fit models the filter's natural response from the wake and from the DC step, so it
    does not need the wake to have died away. Refitted over windows of 65 to 100 samples that

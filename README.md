@@ -330,26 +330,41 @@ offset-cancelled DC gain stays within 0.005 dB of unity.
 
 ### Extracted core in the whole circuit
 
-An earlier clean-clone `.ci/run`, started on 2026-12-24 at aa1bcaa on the same kind of machine, ran
-every whole-circuit record of that time (gain records of 140 us) on the drawn core extracted by
-signoff (capacitance only), with the bias,
-clock generator and comparator as schematics. It did not reach its end: the machine it ran on was
-restarted about two hours after the start, with the wake-up, power, loop-sign and block benches,
-the planted faults and self-test seeds 6 to 10 not yet finished, so those have no extracted-core
-figure. Nine to twelve records shared the 8 cores. With the extracted core `make test` needs well
-over two hours, so `signoff/ermot.toml` runs the core's schematic until a record costs less.
+`make extracted` runs the whole circuit's sign-off (`design/extracted.toml`, which includes
+`signoff/ermot.toml` and adds the core's layout key) with the drawn core extracted by signoff
+(capacitance only) in every bench; the bias block, clock generator and comparator stay
+schematics. It was run in a clean clone of c3caebf (the KLU decks of 6f7e97f) on 2026-12-25
+on the 8-core machine, started at 19:10 while `make selftest-seeds`, `make plots` and later a
+clean-clone `.ci/run` shared the machine, so its CPU times are those of
+a loaded machine and its wall time (`spec` 10305 s) says nothing of its cost alone. Every one of
+the 23 rows passed on the extracted core, and no record stopped or ran out of time. The run still
+ended `SIGNOFF FAIL`, on its faults: the planted relay-drive fault patches the core's schematic
+(`spice/core.sp`) alone, so with the core taken from its layout the simulated circuit carried no
+fault and the loop-sign row stayed met. The fault is caught on the schematic core in CI; a copy
+of it in the layout script is not built yet. The start-up and band faults were caught, and the
+model's fault runs at a release only.
 
-| figure | limit | result (extracted core) | records, CPU-s each |
+| figure | limit | result (extracted core) | records, CPU-s each (loaded machine) |
 |---|---|---|---|
-| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0183 to -0.0068 dB at -40, 27 and 85 C at each corner; -0.0120 to -0.0001 dB over seeds 1 to 5 | 15, 1073 to 1282 |
-| output offset (`gain.offset_mv`) | none | 0.10 to 0.14 mV at the corners; -1.89 to 2.80 mV over seeds 1 to 5 | the same |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.991 to -2.979 dB at the corners and temperatures; -2.994 to -2.981 dB over seeds 1 to 5 | the same |
-| self-test at the corners | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks), DONE at 309.5 us at typical, slow and fast | 3, 2377 to 2451 |
-| self-test under mismatch | pass 1, -3 to 3% | pass 1, -1.84% at seeds 1 to 5; seeds 6 to 10 not finished | 5, 2514 to 2554 |
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0184 to -0.0022 dB at -40, 27 and 85 C at each corner; -0.0120 to -0.0001 dB over seeds 1 to 5 | 15 of 80 us, 476 to 513 |
+| output offset (`gain.offset_mv`) | none | +0.041 to +0.143 mV at the corners; -1.89 to +2.80 mV over seeds 1 to 5 | the same |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9917 to -2.9821 dB at the corners and temperatures; -2.9934 to -2.9804 dB over seeds 1 to 5 | the same |
+| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | 13 of 320 us, 1868 to 2037 |
+| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | 3 of 170 us, 1013 to 1048 |
+| supply current while filtering | at most 200 uA | 84.0 uA at typical | 2 of 80 us, 405 to 407 |
+| supply current in power-down | at most 1 uA | 0.454 uA at fast | the same |
+| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | 3 of 14.5 us, 97 to 103 |
+| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0019, -0.0059 and +0.0006 dB at typical, slow and fast | 3 of 80 us, 440 to 464 (transistor record) |
 
-The ranges of the two runs differ by about 0.01 dB in DC gain and by less than 0.01 dB at 20 kHz,
-and the extracted core's output offset at the corners is about 0.1 mV where the schematic's is a
-few microvolts.
+The block benches (stability, noise, start-up), the model's THD and the controller's views do not
+use the core and read as in the results above. Against the schematic core (run of 6f7e97f) the DC gain moves by
+-0.011 to +0.002 dB, the gain at 20 kHz by +0.001 to +0.006 dB at the corners and by -0.012 to
++0.011 dB over the seeds, the output offset at the corners is about 0.1 mV where the
+schematic's is a few microvolts, and the supply current while filtering is 1.5 uA higher. An earlier run at aa1bcaa (SPARSE 1.3, 140 us gain records) did not
+reach its end. With the extracted core in CI, `make test` would cost about 1.3 times as much per
+record (12 us copies side by side, Design failures, "KLU in every whole-circuit record"), about
+75 minutes on 8 cores, so `signoff/ermot.toml` runs the core's schematic
+(`core_in_whole_circuit` in `signoff/pending`).
 
 ### Simulation cost
 
@@ -357,8 +372,8 @@ few microvolts.
 40 minutes (69.3 minutes and 524.0 CPU-min at 0c7b528 with SPARSE 1.3, 89.3 minutes and 614.9
 CPU-min at 0a999bc with the model's planted fault in CI as well, and 109.2 minutes and 739.0
 CPU-min at ac0a528, before the records were shortened). Its whole-circuit records on the
-extracted core cost 1.4 to 1.6 times those on the schematic (SPARSE 1.3, aa1bcaa), against a
-target of a third, so `simulation_cost` stays in `signoff/pending`.
+extracted core cost 1.4 to 1.6 times those on the schematic (SPARSE 1.3, aa1bcaa), and 1.31
+times on 12 us copies with KLU, against a target of a third, so `simulation_cost` stays in `signoff/pending`.
 
 The two clean-clone runs of 0c7b528 and 6f7e97f ran alone on the same machine and differ only in
 the solver of the whole-circuit decks. With KLU the records took the same timepoints and Newton iterations within 0.1% (the
