@@ -284,8 +284,8 @@ with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplo
 ## Results
 
 The figures below come from one clean-clone `.ci/run` of 6f7e97f on 2026-12-25 on an 8-core
-machine, with no other simulation running on it. `make test` took 57.5 minutes of wall time and
-printed 435.2 CPU-min, children included. The 212 unit tests passed. `signoff run` ended `SIGNOFF
+machine, with no other simulation running on it. It took 57.5 minutes of wall time, nearly all
+of it `make test`, which printed 435.2 CPU-min, children included. The 212 unit tests passed. `signoff run` ended `SIGNOFF
 PASS` for the drawn core and `SIGNOFF PASS` for the whole circuit: every row passed (`spec` took
 54.7 minutes), and the three planted faults of the whole circuit that CI runs were caught
 (`faults`, 2.3 minutes). The model's planted fault runs with `--release` only: in the clean-clone
