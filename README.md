@@ -368,8 +368,8 @@ record (12 us copies side by side, Design failures, "KLU in every whole-circuit 
 
 ### Simulation cost
 
-`make test` took 57.5 minutes and 435.2 CPU-min on 8 cores in the run above, against a target of
-40 minutes (69.3 minutes and 524.0 CPU-min at 0c7b528 with SPARSE 1.3, 89.3 minutes and 614.9
+The clean-clone `.ci/run` above took 57.5 minutes on 8 cores, nearly all of it `make test`, which
+printed 435.2 CPU-min, against a target of 40 minutes (69.3 minutes and 524.0 CPU-min at 0c7b528 with SPARSE 1.3, 89.3 minutes and 614.9
 CPU-min at 0a999bc with the model's planted fault in CI as well, and 109.2 minutes and 739.0
 CPU-min at ac0a528, before the records were shortened). Its whole-circuit records on the
 extracted core cost 1.4 to 1.6 times those on the schematic (SPARSE 1.3, aa1bcaa), and 1.31
