@@ -5,11 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT ?= klayout
 
-.PHONY: all ratios rtl sweep layout snapshot flow unit test signoff crossings selftest-cases selftest-seeds extracted model model-corners plots clean
+.PHONY: all ratios rtl sweep layout core-netlist snapshot flow unit test signoff crossings selftest-cases selftest-seeds model model-corners plots clean
 
 # Whole circuit at typical: the gain and self-test records side by side, with the CPU time of each
 # printed every minute while they run
-all: ratios rtl layout
+all: ratios rtl core-netlist
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/ermot.toml gain --corner typical --samples 0 --at temp=27 --out build/main/gain \
 	  > build/main.gain.log 2>&1 & gain=$$!; \
@@ -44,6 +44,14 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
 
+# The drawn core as the whole circuit simulates it: extracted by signoff (Magic, capacitance
+# only), then its parallel fingers merged and its shorted dummy units dropped (layout/reduce.py)
+core-netlist: build/extracted/core_reduced.spice
+
+build/extracted/core_reduced.spice: build/layout/core.gds layout/reduce.py design/extract.toml
+	$(SIGNOFF) extract design/extract.toml core
+	$(PYTHON) layout/reduce.py build/extracted/core.spice $@
+
 snapshot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/snapshot.py
 
@@ -56,7 +64,7 @@ unit:
 
 # The configurations run side by side, so the core's short list fills the cores the whole
 # circuit leaves idle; each log is printed once both have ended.
-signoff: ratios rtl layout
+signoff: ratios rtl core-netlist
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
@@ -68,7 +76,7 @@ signoff: ratios rtl layout
 	done; exit $$status
 
 # Total CPU time of the unit tests and both sign-off runs, children included
-test: ratios rtl layout
+test: ratios rtl core-netlist
 	@mkdir -p build
 	@/usr/bin/time -f "%U %S" -o build/test.cpu $(MAKE) --no-print-directory unit signoff; \
 	status=$$?; echo "== pending"; cat signoff/pending; \
@@ -77,23 +85,17 @@ test: ratios rtl layout
 
 # Self-test cases of the design review, outside CI: TEST entry at three more clock phases and a DC
 # error at the sense point, four whole self-test records at typical, about 25 CPU-min each
-selftest-cases: ratios rtl layout
+selftest-cases: ratios rtl core-netlist
 	$(SIGNOFF) sim design/selftest_cases.toml selftest_entry selftest_dc --out build/selftest_cases
 
 # Self-test at typical for ten mismatch samples drawn apart from the sign-off's, outside CI
-selftest-seeds: ratios rtl layout
+selftest-seeds: ratios rtl core-netlist
 	$(SIGNOFF) sim signoff/ermot.toml selftest --corner typical --samples 10 --seed 2 --out build/selftest_seeds
-
-# The whole circuit's sign-off with the drawn core extracted, outside CI; an estimated 75 minutes
-# on 8 cores with nothing else running (not yet run alone)
-extracted: ratios rtl layout
-	@mkdir -p build
-	$(SIGNOFF) run design/extracted.toml
 
 # Block benches at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := startup stability clkgen comparator gain
 
-crossings: ratios rtl layout
+crossings: ratios rtl core-netlist
 	mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim design/crossings.toml $$bench --out build/crossings/$$bench \
@@ -108,7 +110,7 @@ model:
 
 # Datasheet plots from three transistor records at typical and the model, outside CI, about
 # 30 minutes on three cores
-plots: ratios rtl layout
+plots: ratios rtl core-netlist
 	$(SIGNOFF) sim design/plots.toml selftest_waves wakeup gain --corner typical --out build/plots
 	$(PYTHON) design/plots.py --run build/plots
 

@@ -1,0 +1,5 @@
+* an inductor, which an extraction of this core never gives
+.subckt blk d s g vss
+X0 d g s vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=0.5u pre_layout=0
+L1 d s 1n
+.ends blk

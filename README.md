@@ -257,15 +257,16 @@ D and B meet at 32 unit edges a side, and their top plates couple 16 fF.
   sign-off's (`--seed 2`), outside CI; its last run is written up in `doc/` under "Self-test on
   further mismatch samples": all ten ran to their end and passed with 54 clocks, with SPARSE 1.3
   at 62125a1 and with KLU at 6f7e97f.
-- `make extracted` runs the whole circuit's sign-off with the drawn core extracted by signoff in
-  every bench (`design/extracted.toml`), outside CI; its last run is under "Extracted core in the
-  whole circuit" below.
 - `make model` runs the model alone at typical on the committed corner file (about 2 s);
   `make model-corners` remakes `model/corners/*.svh` from the block benches (about 2 minutes).
 - `make flow` takes the controller through the stock OpenROAD flow and times it (about 100 s).
 - `make plots` runs three transistor records at typical (`design/plots.toml`) and the model,
   and draws the datasheet's plots into `doc/` (`design/plots.py`, which needs matplotlib).
 - `make layout` draws the core (`build/layout/core.gds`); `make snapshot` redraws its picture.
+- `make core-netlist` extracts the drawn core with `signoff extract` (Magic, capacitance only,
+  through `design/extract.toml`) and reduces it with `layout/reduce.py` into
+  `build/extracted/core_reduced.spice`, the core that every whole-circuit bench and the core's own
+  gain bench simulate. `make`, `make test` and the other simulation targets run it first.
 - `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`).
 - `make selftest-cases` runs the four self-test cases of the design review outside CI (entry at
   three more clock phases, and a DC error at the sense point), about 25 CPU-min each.
@@ -278,6 +279,7 @@ row or part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 The project also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog
 (`iverilog`, `vvp` and the `ivlng` library that ngspice loads), KLayout with the kit's PCells,
+Magic and Netgen (for `signoff extract`),
 Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` with the kit's platform, Python 3
 with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplotlib.
 
