@@ -245,11 +245,13 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
    * - The drawn core was not put back into the whole circuit, so no whole-circuit row saw the
        0.7 pF of wiring on each virtual ground and the 1 pF on each output.
      - blocks every whole-circuit row
-     - Open. With the core's layout key in `signoff/ermot.toml` every gain record met its rows on
-       the extracted core and the self-test counted 54 clocks, but a clean-clone `make test` then
-       needed well over two hours on 8 cores, past CI's wall, so the key stays out of CI until a
-       record costs less (`core_in_whole_circuit` in `signoff/pending`).
-     - The clean-clone run with the key, in the README; `make test` runs the schematic core.
+     - Fixed. `signoff/ermot.toml` gives the core its layout key and the netlist that
+       `layout/reduce.py` makes from signoff's extraction, with each transistor's fingers merged
+       and the shorted dummy units dropped (1.12 times the schematic's CPU time on a gain record
+       side by side, against 1.35 for signoff's own extraction). Every whole-circuit row was met
+       on it in the clean-clone run of aecd870 (73.3 minutes on 8 cores).
+     - `make test`: every whole-circuit row of `signoff/ermot.toml`; `tests/test_reduce.py` for
+       the reduction.
    * - A whole-circuit record costs several CPU-s per simulated us, and CI sits at the edge of
        its walls.
      - blocks CI time
@@ -273,7 +275,9 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        iterations, but records without it stopped within 10 us. The whole-circuit decks then
        took KLU in place of SPARSE 1.3, with the same timepoints and the gain within 0.0002 dB: a clean-clone
        `make test` at 6f7e97f, alone on the machine, took 57.5 minutes and 435.2 CPU-min
-       against 69.3 and 524.0 at 0c7b528.
+       against 69.3 and 524.0 at 0c7b528. With the extracted core in every whole-circuit record
+       (aecd870) it took 73.3 minutes and 550.7 CPU-min, on a machine that ran 14% slower an
+       iteration that evening.
      - CPU time of every record in its log (`cpu_s`) and in the README; `make test` prints its
        total. Open (`simulation_cost`).
    * - The simulator stop moves with every change, so no record is safe.

@@ -581,8 +581,27 @@ Planted relay fault under the extracted core
    signoff ended `SIGNOFF FAIL` on the faults: `relay_drive_uncrossed` patches `spice/core.sp`,
    and with the core's layout key the whole circuit takes the core from its layout, which the
    patch does not touch, so the loop-sign row stayed met. The fault is caught on the schematic
-   core in CI. To hold under the extracted core as well, the same slip must be drawn in
-   `layout/core.py`; that is not built yet.
+   core in CI. Fixed: the patch now makes the same slip in `layout/core.py`, and the fault's
+   rerun draws the core again and remakes its netlist (`make core-netlist`), so the loop-sign
+   benches simulate the faulted layout. Run through `signoff run --only faults` on the tree of
+   aecd870 before it was committed (2026-12-25), Magic's extraction of the rebuilt core drove
+   the switches of each side's bottom plate from the other side's relay lines, as the faulted
+   schematic does, and the loop-sign row read -1 at all three corners. The clean-clone run of
+   aecd870 caught it again.
+
+The extracted core in every record
+   Magic's extraction gives one MOS device a finger (256 where the schematic has 146) and keeps
+   the 80 dummy units of the array's ring, both plates on VSS. `layout/reduce.py` now merges the
+   fingers of each transistor into one device with the summed width, junction areas and
+   perimeters and `ng` fingers, drops the shorted dummies and keeps every wiring capacitor, and
+   both configurations sign off on that netlist (the `extracted` key, which signoff checks
+   against the schematic and Magic's capacitance). Three 80 us gain records at typical, started
+   together on 2026-12-25 on an otherwise idle machine, cost 370.5 CPU-s on the schematic,
+   500.5 on signoff's extraction and 415.4 on the reduced one, whose gain agreed with signoff's
+   extraction within 0.0001 dB. The extracted core is therefore in every whole-circuit bench of
+   CI. The clean-clone run of aecd870 met every row on it in 73.3 minutes (550.7 CPU-min)
+   against 57.5 (435.2) for the schematic core at 6f7e97f, partly from the core and partly from
+   a machine that ran 14% slower an iteration that evening (README, "Simulation cost").
 
 Records longer than their measurement
    The gain fit models the filter's natural response from the wake and from the DC step, so it

@@ -102,6 +102,8 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   (54 clocks), DONE at 309.5 and 310.5 us for the entries and 308.5 us with the DC error.
 - The planted circuit fault `relay_drive_uncrossed` wires the relay switches of G's bottom plates
   uncrossed, so a relay step moves V1 against the decision; the loop-sign row must fail on it.
+  It makes the same slip in the core's schematic and in its layout script, and its rerun draws
+  and extracts the core again, so the loop-sign benches simulate the faulted layout.
 
 ## Self-test controller
 
@@ -224,6 +226,17 @@ redraws `doc/core_layout.png`). Device sizes sit in tables at the top of the scr
   n-well tie sits mid-row, because its buried layer must lie inside the one the DRC deck derives
   from the well.
 
+The whole circuit simulates the core as signoff extracts it from this layout (Magic,
+capacitance only), reduced by `layout/reduce.py` (`make core-netlist`). Magic gives one device a
+finger and keeps the dummy units of the ring. The reduction merges the fingers of each transistor
+(same model, gate, bulk and length, and the same two nets at drain and source, in either order)
+into one device whose w and junction areas and perimeters are the sums, with each finger's drain
+and source taken to the net it sits on, and whose `ng` counts the fingers, so the kit's PSP model
+sees the drawn finger width. It drops the 80 dummy units whose plates both sit on VSS and keeps
+every wiring capacitor. The 256 fingers become 146 devices, as many as in the schematic. signoff
+checks the reduced netlist against the schematic and Magic's capacitance (`pex`, 16548 fF of
+wiring). A merged device draws its mismatch once, for its whole area, as the schematic's does.
+
 We compare the halves on the extracted core by summing the coupling capacitors of each net pair
 against the pair with p and n swapped. Before the halves were routed alike the worst pairs
 differed by 100 fF on the outputs to VSS and by 35 to 50 fF on couplings that one half had and
@@ -285,113 +298,115 @@ with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplo
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of 6f7e97f on 2026-12-25 on an 8-core
-machine, with no other simulation running on it. It took 57.5 minutes of wall time, nearly all
-of it `make test`, which printed 435.2 CPU-min, children included. The 212 unit tests passed. `signoff run` ended `SIGNOFF
-PASS` for the drawn core and `SIGNOFF PASS` for the whole circuit: every row passed (`spec` took
-54.7 minutes), and the three planted faults of the whole circuit that CI runs were caught
-(`faults`, 2.3 minutes). The model's planted fault runs with `--release` only: in the clean-clone
-run of 0a999bc it was caught, and its rerun of the model bench at three corners kept `faults`
-going for 13.5 of that run's 89.3 minutes (`fault_circuit_model` in `signoff/pending`). The
-commit 6f7e97f factors the whole-circuit decks with KLU in place of SPARSE 1.3; every figure below
-is the same as in the clean-clone run of 0c7b528 (SPARSE 1.3, 69.3 minutes, 524.0 CPU-min) to
-within 0.0002 dB in gain and 0.001 mV in output offset, and the self-test, wake-up, current,
-loop-sign, model and drawn-core figures are identical as printed.
-In `signoff/ermot.toml` every block of the whole circuit is a schematic (`core_in_whole_circuit`
-in `signoff/pending`); the drawn core's own gain rows run on the core extracted by signoff
-(capacitance only). Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V,
-85 C. CPU time is that of each record's ngspice process (`cpu_s`), with the records sharing the
-8 cores. No record stopped with "timestep too small" or ran out of time. The
-datasheet (`doc/datasheet.md`) gives the same figures by corner.
+The figures below come from one clean-clone `.ci/run` of aecd870, started on 2026-12-25 at 23:40
+on an 8-core machine with no other simulation running on it. It took 73.3 minutes of wall time,
+nearly all of it `make test`, which printed 550.7 CPU-min, children included. The 223 unit tests
+passed. `signoff run` ended `SIGNOFF PASS` for the drawn core and `SIGNOFF PASS` for the whole
+circuit: every row passed (`spec` took 69.8 minutes), and the three planted faults of the whole
+circuit that CI runs were caught (`faults`, 3.0 minutes). The model's planted fault runs with
+`--release` only: in the clean-clone run of 0a999bc it was caught, and its rerun of the model
+bench at three corners kept `faults` going for 13.5 of that run's 89.3 minutes
+(`fault_circuit_model` in `signoff/pending`).
+In `signoff/ermot.toml` every whole-circuit bench simulates the drawn core, extracted by signoff
+(capacitance only) and reduced by `layout/reduce.py` (below, "The drawn core in the whole
+circuit"); the bias block, clock generator and comparator are schematics, and so are the OTA and
+bias in their block benches. The drawn core's own gain rows run on the same reduced netlist.
+Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C. CPU time is
+that of each record's ngspice process (`cpu_s`), with the records sharing the 8 cores. No record
+stopped with "timestep too small" or ran out of time. The datasheet (`doc/datasheet.md`) gives
+the same figures by corner.
 
 | figure | limit | result | source | records, CPU-s each |
 |---|---|---|---|---|
-| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0077 to -0.0006 dB at -40, 27 and 85 C at each corner; -0.0042 to +0.0026 dB over seeds 1 to 5 | schematic | 15 of 80 us, 306 to 342 |
-| output offset (`gain.offset_mv`) | none | -0.021 to +0.010 mV at the corners; -1.85 to +1.83 mV over seeds 1 to 5 | schematic | the same |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9928 to -2.9872 dB at the corners and temperatures; -2.9945 to -2.9808 dB over seeds 1 to 5 | schematic | the same |
-| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | schematic | 13 of 320 us, 1211 to 1273 |
-| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | schematic | 3 of 170 us, 634 to 655 |
-| supply current while filtering | at most 200 uA | 82.5 uA at typical | schematic | 2 of 80 us, 280 to 285 |
-| supply current in power-down | at most 1 uA | 0.446 uA at fast | schematic | the same |
-| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | schematic | 3 of 14.5 us, 69 to 73 |
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0184 to -0.0023 dB at -40, 27 and 85 C at each corner; -0.0198 to -0.0042 dB over seeds 1 to 5 | extracted core | 15 of 80 us, 368 to 400 |
+| output offset (`gain.offset_mv`) | none | +0.040 to +0.146 mV at the corners; -1.56 to +4.98 mV over seeds 1 to 5 | extracted core | the same |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9917 to -2.9819 dB at the corners and temperatures; -2.9969 to -2.9720 dB over seeds 1 to 5 | extracted core | the same |
+| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | extracted core | 13 of 320 us, 1528 to 1700 |
+| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | extracted core | 3 of 170 us, 838 to 855 |
+| supply current while filtering | at most 200 uA | 84.0 uA at typical | extracted core | 2 of 80 us, 372 to 379 |
+| supply current in power-down | at most 1 uA | 0.453 uA at fast | extracted core | the same |
+| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | extracted core | 3 of 14.5 us, 91 to 95 |
 | THD at 5 kHz, 0.4 Vpp differential (`model.thd_db`) | at most -60 dB | -120.8, -107.6 and -101.7 dB at typical, slow and fast | model | block benches |
-| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0013, +0.0005 and +0.0037 dB at typical, slow and fast | model and schematic | 3 of 80 us, 320 to 326 (transistor record) |
+| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0020, -0.0062 and +0.0006 dB at typical, slow and fast | model and extracted core | 3 of 80 us, 412 to 432 (transistor record) |
 | phase margins of OTA1, OTA2 and the common-mode loop | 60, 60 and 50 deg | 75.9, 83.6 and 76.0 deg at the worst corner | schematic | block benches |
 | output noise (estimate) | at most 300 uVrms | 144.5 to 158.0 uVrms | schematic | block bench |
 | bias start-up | at most 20 us | 0.85 to 1.04 us | schematic | block bench |
 | controller bench (`logic.failures`, `logic.reset_unknowns`) | 0 and 0 | 0 and 0 (25 cases) | model and RTL | Icarus, seconds |
 | routed controller: setup, hold slack, route violations (`flow`) | at least 0, 0, at most 0 | 4.087 ns, 0.180 ns, 0 | routed layout | about 100 s on two cores |
-| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9899 to -2.9822 dB; DC -0.0184 to -0.0021 dB | extracted core, filter path without the comparator | 3 of 80 us, 307 to 327 |
+| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9900 to -2.9819 dB; DC -0.0184 to -0.0023 dB | extracted core, filter path without the comparator | 3 of 80 us, 245 to 267 |
 
 Three planted faults of the whole circuit were caught in this run (the bias start-up kick, the
-uncrossed relay drive and the count band one clock off in the controller), and the drawn core's
-layout fault in its own configuration. The fourth, the OTA's fold reference resistor twice its
-length, runs with `--release` only; in the clean-clone run of 0a999bc it failed the model's THD
-row at fast with -30.6 dB, the other corners reading -93.8 and -109.9 dB. Over the five mismatch seeds the output offset reaches 1.85 mV while the
-offset-cancelled DC gain stays within 0.005 dB of unity.
+uncrossed relay drive, drawn in the core's layout as in its schematic, and the count band one
+clock off in the controller), and the drawn core's layout fault in its own configuration. The
+fourth, the OTA's fold reference resistor twice its length, runs with `--release` only; in the
+clean-clone run of 0a999bc it failed the model's THD row at fast with -30.6 dB, the other corners
+reading -93.8 and -109.9 dB. Over the five mismatch seeds the output offset reaches 4.98 mV while
+the offset-cancelled DC gain stays within 0.02 dB of unity.
 
-### Extracted core in the whole circuit
+### The drawn core in the whole circuit
 
-`make extracted` runs the whole circuit's sign-off (`design/extracted.toml`, which includes
-`signoff/ermot.toml` and adds the core's layout key) with the drawn core extracted by signoff
-(capacitance only) in every bench; the bias block, clock generator and comparator stay
-schematics. It was run in a clean clone of c3caebf (the KLU decks of 6f7e97f) on 2026-12-25
-on the 8-core machine, started at 19:10 while `make selftest-seeds`, `make plots` and later a
-clean-clone `.ci/run` shared the machine, so its CPU times are those of
-a loaded machine and its wall time (`spec` 10305 s) says nothing of its cost alone. Every one of
-the 23 rows passed on the extracted core, and no record stopped or ran out of time. The run still
-ended `SIGNOFF FAIL`, on its faults: the planted relay-drive fault patches the core's schematic
-(`spice/core.sp`) alone, so with the core taken from its layout the simulated circuit carried no
-fault and the loop-sign row stayed met. The fault is caught on the schematic core in CI; a copy
-of it in the layout script is not built yet. The start-up and band faults were caught, and the
-model's fault runs at a release only.
+Magic's extraction gives the core 256 MOS fingers and 257 MIM units; `layout/reduce.py` merges
+the fingers into 146 devices and drops the 80 dummy units with both plates on VSS (section
+"Layout"). Three 80 us gain records at typical and 27 C, started together on 2026-12-25 at 23:17
+with nothing else on the machine, compare the cores (schematic run with `signoff/ermot.toml` of
+44e3c0e, the extracted ones with its copies given the core's layout key, and for the reduced
+one the `extracted` key as well):
 
-| figure | limit | result (extracted core) | records, CPU-s each (loaded machine) |
-|---|---|---|---|
-| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0184 to -0.0022 dB at -40, 27 and 85 C at each corner; -0.0120 to -0.0001 dB over seeds 1 to 5 | 15 of 80 us, 476 to 513 |
-| output offset (`gain.offset_mv`) | none | +0.041 to +0.143 mV at the corners; -1.89 to +2.80 mV over seeds 1 to 5 | the same |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9917 to -2.9821 dB at the corners and temperatures; -2.9934 to -2.9804 dB over seeds 1 to 5 | the same |
-| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | 13 of 320 us, 1868 to 2037 |
-| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | 3 of 170 us, 1013 to 1048 |
-| supply current while filtering | at most 200 uA | 84.0 uA at typical | 2 of 80 us, 405 to 407 |
-| supply current in power-down | at most 1 uA | 0.454 uA at fast | the same |
-| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | 3 of 14.5 us, 97 to 103 |
-| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0019, -0.0059 and +0.0006 dB at typical, slow and fast | 3 of 80 us, 440 to 464 (transistor record) |
+| core | CPU-s | timepoints | Newton iterations | `dc_db` | `rel_20k_db` | `offset_mv` |
+|---|---|---|---|---|---|---|
+| schematic | 370.5 | 41225 | 136802 | -0.00243 | -2.98722 | 0.010 |
+| extracted by signoff | 500.5 | 44279 | 144606 | -0.00864 | -2.98657 | 0.132 |
+| extracted and reduced | 415.4 | 44425 | 145240 | -0.00863 | -2.98647 | 0.133 |
 
-The block benches (stability, noise, start-up), the model's THD and the controller's views do not
-use the core and read as in the results above. Against the schematic core (run of 6f7e97f) the DC gain moves by
--0.011 to +0.002 dB, the gain at 20 kHz by +0.001 to +0.006 dB at the corners and by -0.012 to
-+0.011 dB over the seeds, the output offset at the corners is about 0.1 mV where the
-schematic's is a few microvolts, and the supply current while filtering is 1.5 uA higher. An earlier run at aa1bcaa (SPARSE 1.3, 140 us gain records) did not
-reach its end. With the extracted core in CI, `make test` would cost about 1.3 times as much per
-record (12 us copies side by side, Design failures, "KLU in every whole-circuit record"), about
-75 minutes on 8 cores, so `signoff/ermot.toml` runs the core's schematic
-(`core_in_whole_circuit` in `signoff/pending`).
+The reduction moved the gain by 0.0001 dB and saved 17% of the record. The extracted core costs
+1.12 times the schematic: 8% more timepoints and 6% more Newton iterations from its wiring, and
+about 5% more CPU time an iteration. Against the schematic core (clean-clone run of 6f7e97f) the
+sign-off figures move by -0.011 to +0.002 dB in DC gain and by +0.001 to +0.007 dB at 20 kHz at
+the corners and temperatures; the output offset at the corners is about 0.1 mV where the
+schematic's is a few microvolts, and the supply current while filtering is 1.5 uA higher. Over
+the seeds the gain at 20 kHz moved by -0.009 to +0.016 dB and the offset reached 4.98 mV against
+1.85 mV. The extracted netlist lists its devices under other names and in another order than the
+schematic, so a seed need not draw the same mismatch for a device in both; these are other
+samples more than a shift. The self-test, wake-up and loop-sign figures read the same as on the
+schematic. Earlier runs with
+signoff's own extraction (`make extracted` at c3caebf, whose last whole run met all 23 rows) are
+under "Design failures".
 
 ### Simulation cost
 
-The clean-clone `.ci/run` above took 57.5 minutes on 8 cores, nearly all of it `make test`, which
-printed 435.2 CPU-min, against a target of 40 minutes (69.3 minutes and 524.0 CPU-min at 0c7b528 with SPARSE 1.3, 89.3 minutes and 614.9
-CPU-min at 0a999bc with the model's planted fault in CI as well, and 109.2 minutes and 739.0
-CPU-min at ac0a528, before the records were shortened). Its whole-circuit records on the
-extracted core cost 1.4 to 1.6 times those on the schematic (SPARSE 1.3, aa1bcaa), and 1.31
-times on 12 us copies with KLU, against a target of a third, so `simulation_cost` stays in `signoff/pending`.
+The clean-clone `.ci/run` above, the first with the extracted core in every whole-circuit
+record, took 73.3 minutes on 8 cores and `make test` printed 550.7 CPU-min, against a target of
+40 minutes. On the same machine `.ci/run` took 57.5 minutes and 435.2 CPU-min at 6f7e97f on the
+schematic core, 69.3 and 524.0 at 0c7b528 with SPARSE 1.3, 89.3 and 614.9 at 0a999bc with the
+model's planted fault in CI as well, and 109.2 and 739.0 at ac0a528, before the records were
+shortened. The extracted core costs 1.12 times the schematic on the gain record side by side
+(above, "The drawn core in the whole circuit"), and in the clean-clone run its records took 4
+to 8% more timepoints and Newton iterations than in the run of 6f7e97f (the self-test at typical
+161057 timepoints and 570766 iterations against 154855 and 539890). Their CPU times rose more,
+by 1.19 times for the gain records and 1.30 to 1.33 times for the others (table below). Part of
+that is the machine: the schematic gain record at typical cost 370.5 CPU-s at 23:17 that evening
+for the same 136802 iterations that cost 326.2 CPU-s in the run of 6f7e97f, 14% more. The run
+does not separate the two for the self-test records. The target of a third of the earlier
+schematic record is far away, so `simulation_cost` stays in `signoff/pending`.
 
 The two clean-clone runs of 0c7b528 and 6f7e97f ran alone on the same machine and differ only in
 the solver of the whole-circuit decks. With KLU the records took the same timepoints and Newton iterations within 0.1% (the
 self-test at typical 154855 timepoints and 539890 iterations against 154861 and 540040), so the
 saving lies in factoring and solving alone, and the figures agree as said under "Results".
 
-| records (CPU-s each) | SPARSE 1.3, 0c7b528 | KLU, 6f7e97f |
-|---|---|---|
-| gain, 15 of 80 us | 354 to 404 | 306 to 342 |
-| self-test, 13 of 320 us | 1437 to 1556 | 1211 to 1273 |
-| wake-up, 3 of 170 us | 838 to 873 | 634 to 655 |
-| power, 2 of 80 us | 312 to 337 | 280 to 285 |
-| loop sign, 3 of 14.5 us | 82 to 87 | 69 to 73 |
-| model's transistor record, 3 of 80 us | 366 to 374 | 320 to 326 |
-| drawn core's gain (`coregain`), 3 of 80 us | 371 to 393 | 307 to 327 |
-| `make test`, CPU-min and wall minutes | 524.0, 69.3 | 435.2, 57.5 |
+| records (CPU-s each) | SPARSE 1.3, 0c7b528 | KLU, 6f7e97f | KLU, extracted core, aecd870 |
+|---|---|---|---|
+| gain, 15 of 80 us | 354 to 404 | 306 to 342 | 368 to 400 |
+| self-test, 13 of 320 us | 1437 to 1556 | 1211 to 1273 | 1528 to 1700 |
+| wake-up, 3 of 170 us | 838 to 873 | 634 to 655 | 838 to 855 |
+| power, 2 of 80 us | 312 to 337 | 280 to 285 | 372 to 379 |
+| loop sign, 3 of 14.5 us | 82 to 87 | 69 to 73 | 91 to 95 |
+| model's transistor record, 3 of 80 us | 366 to 374 | 320 to 326 | 412 to 432 |
+| drawn core's gain (`coregain`), 3 of 80 us | 371 to 393 | 307 to 327 | 245 to 267 |
+| `make test`, CPU-min and wall minutes | 524.0, 69.3 | 435.2, 57.5 | 550.7, 73.3 |
+
+In the first two runs the drawn core's gain bench ran on signoff's own extraction of the core, in
+the third on the reduced one.
 
 The records now
 last as long as their measurements need: the gain fit models the filter's natural response from
