@@ -360,7 +360,7 @@ one the `extracted` key as well):
 
 The reduction moved the gain by 0.0001 dB and saved 17% of the record. The extracted core costs
 1.12 times the schematic: 8% more timepoints and 6% more Newton iterations from its wiring, and
-about 5% more CPU time an iteration. Against the schematic core (clean-clone run of 6f7e97f) the
+about 6% more CPU time an iteration. Against the schematic core (clean-clone run of 6f7e97f) the
 sign-off figures move by -0.011 to +0.002 dB in DC gain and by +0.001 to +0.007 dB at 20 kHz at
 the corners and temperatures; the output offset at the corners is about 0.1 mV where the
 schematic's is a few microvolts, and the supply current while filtering is 1.5 uA higher. Over
@@ -383,7 +383,8 @@ shortened. The extracted core costs 1.12 times the schematic on the gain record 
 (above, "The drawn core in the whole circuit"), and in the clean-clone run its records took 4
 to 8% more timepoints and Newton iterations than in the run of 6f7e97f (the self-test at typical
 161057 timepoints and 570766 iterations against 154855 and 539890). Their CPU times rose more,
-by 1.19 times for the gain records and 1.30 to 1.33 times for the others (table below). Part of
+by 1.19 times for the gain records and 1.30 to 1.33 times for the others (midpoints of the
+ranges in the table below). Part of
 that is the machine: the schematic gain record at typical cost 370.5 CPU-s at 23:17 that evening
 for the same 136802 iterations that cost 326.2 CPU-s in the run of 6f7e97f, 14% more. The run
 does not separate the two for the self-test records. The target of a third of the earlier
