@@ -601,7 +601,9 @@ The extracted core in every record
    extraction within 0.0001 dB. The extracted core is therefore in every whole-circuit bench of
    CI. The clean-clone run of aecd870 met every row on it in 73.3 minutes (550.7 CPU-min)
    against 57.5 (435.2) for the schematic core at 6f7e97f, partly from the core and partly from
-   a machine that ran 14% slower an iteration that evening (README, "Simulation cost").
+   a machine that ran 14% slower an iteration that evening: two self-test records at typical,
+   run side by side, cost 1547.0 CPU-s on the extracted core against 1413.9 on the schematic,
+   whose same iterations had cost 1242.0 in the run of 6f7e97f (README, "Simulation cost").
 
 Records longer than their measurement
    The gain fit models the filter's natural response from the wake and from the DC step, so it

@@ -386,8 +386,13 @@ to 8% more timepoints and Newton iterations than in the run of 6f7e97f (the self
 by 1.19 times for the gain records and 1.30 to 1.33 times for the others (midpoints of the
 ranges in the table below). Part of
 that is the machine: the schematic gain record at typical cost 370.5 CPU-s at 23:17 that evening
-for the same 136802 iterations that cost 326.2 CPU-s in the run of 6f7e97f, 14% more. The run
-does not separate the two for the self-test records. The target of a third of the earlier
+for the same 136802 iterations that cost 326.2 CPU-s in the run of 6f7e97f, 14% more. Two
+self-test records at typical, one on each core, started together at 01:09 while eleven other
+records shared the machine, cost 1547.0 CPU-s on the extracted core against 1413.9 on the
+schematic (1.09 times, 570766 against 539890 iterations, the same figures); the schematic one had
+cost 1242.0 CPU-s for the same iterations in the run of 6f7e97f, 14% less. So about 1.1 of the
+rise comes from the core and about 1.14 from the machine, which together make the 1.27 times of
+`make test`'s CPU time. The target of a third of the earlier
 schematic record is far away, so `simulation_cost` stays in `signoff/pending`.
 
 The two clean-clone runs of 0c7b528 and 6f7e97f ran alone on the same machine and differ only in

@@ -115,13 +115,14 @@ model keeps the filter's charge equations in each phase, the OTA's finite gain, 
 and slewing in a phase and its gain loss with output swing. It does not model noise, clock
 feed-through, switch resistance or the OSC pin's gating before the forced reversal.
 
-The plots below were drawn by `make plots` on 2026-12-25 at 6f7e97f from transistor records at
-typical on the schematic core (`design/plots.toml`) and from the model with the typical corner
-file. The gain plot's line is the model (-2.9885 dB at 20 kHz) and its square the transistors at
-20 kHz (-2.9872 dB, from the 80 us gain record); at this size it came out the same, byte for
-byte, as the plot drawn at 4d5d255 from the 140 us record, which read -2.9885 dB. The self-test
-record passed with DONE at 309.5 us and 54 clocks a period, and the wake-up record read 56.99 us
-for both cases.
+The plots below were drawn by `make plots` on 2026-12-26 at aecd870 from transistor records at
+typical on the extracted core (`design/plots.toml`, the configuration of the sign-off) and from
+the model with the typical corner file. The gain plot's line is the model (-2.9885 dB at 20 kHz)
+and its square the transistors at 20 kHz (-2.9865 dB, from the 80 us gain record); at this size
+it came out the same, byte for byte, as the plot drawn at 6f7e97f from the schematic core's
+record, which read -2.9872 dB. The self-test record passed with DONE at 309.5 us and 54 clocks a
+period, and the wake-up record read 56.99 us for both cases. Other simulations shared the
+machine, so these records' CPU times (1600, 873 and 424 CPU-s) are not cost figures.
 
 ![Gain relative to DC, model and transistors at typical](magnitude.png)
 
