@@ -290,8 +290,8 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        ngspice retries the kit's Verilog-A devices from the diverged iterate
        (Design failures, "Simulation cost and stops").
      - Every whole-circuit record of `make test`; `make selftest-seeds` on ten more seeds, run
-       at 62125a1 and again with KLU at 6f7e97f: all ten and the nominal record ran to their
-       end and passed both times.
+       at 62125a1, again with KLU at 6f7e97f and on the extracted core at aecd870: all ten and
+       the nominal record ran to their end and passed each time.
    * - The gain bench mixes the output offset into the DC gain.
      - blocks the gain rows under mismatch
      - The input holds +0.15 V differential and steps to -0.15 V at 46.75 us, so one fit of the

@@ -65,3 +65,35 @@ sample 20010              1       309.503   54              -1.8423%         156
 Again every record ran to its end at 320 us, none stopped, and each passed with four periods of
 54 clocks and DONE at 309.5 us; there is no listed miss. Each record took nearly the same
 timepoints it took with SPARSE 1.3 (at most 0.03% apart).
+
+Run again on the extracted core
+-------------------------------
+
+The whole-circuit benches then took the drawn core, extracted by signoff and reduced by
+`layout/reduce.py` (aecd870), so the ten samples were run again on it. Run: a clean clone of
+aecd870, started on 2026-12-26 at 00:56 on the 8-core machine, tt, 1.20 V, 27 C. It ended at
+about 02:15. `make plots`, two self-test records for a cost comparison and, from 01:45, a
+clean-clone `.ci/run` shared the machine, so the CPU times below (17716 CPU-s in all) are not
+cost figures. The draw is the same (`--seed 2`), but the extracted netlist names and orders its
+devices otherwise than the schematic, so a sample need not give each device the mismatch it had
+on the schematic core.
+
+========================  ======  ========  ==============  ===============  ==========  ======
+record                    `pass`  DONE, us  period, clocks  frequency error  timepoints  CPU-s
+========================  ======  ========  ==============  ===============  ==========  ======
+typical, no mismatch      1       309.503   54              -1.8423%         161057      1582.1
+sample 20001              1       309.503   54              -1.8423%         160259      1598.3
+sample 20002              1       309.503   54              -1.8423%         163018      1625.2
+sample 20003              1       309.503   54              -1.8423%         166159      1676.1
+sample 20004              1       309.503   54              -1.8423%         163792      1637.9
+sample 20005              1       309.503   54              -1.8423%         163360      1634.9
+sample 20006              1       309.503   54              -1.8423%         163205      1619.8
+sample 20007              1       309.503   54              -1.8423%         162659      1607.6
+sample 20008              1       309.503   54              -1.8423%         166348      1592.9
+sample 20009              1       309.503   54              -1.8423%         165189      1571.4
+sample 20010              1       309.503   54              -1.8423%         163066      1569.7
+========================  ======  ========  ==============  ===============  ==========  ======
+
+Every record ran to its end at 320 us, none stopped with "timestep too small", and each passed
+with four periods of 54 clocks and DONE at 309.5 us; there is no listed miss. The records took 2 to
+8% more timepoints than on the schematic core with KLU, as the sign-off's self-test records did.

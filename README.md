@@ -269,7 +269,7 @@ D and B meet at 32 unit edges a side, and their top plates couple 16 fF.
 - `make selftest-seeds` runs the self-test at typical on ten mismatch samples drawn apart from the
   sign-off's (`--seed 2`), outside CI; its last run is written up in `doc/` under "Self-test on
   further mismatch samples": all ten ran to their end and passed with 54 clocks, with SPARSE 1.3
-  at 62125a1 and with KLU at 6f7e97f.
+  at 62125a1, with KLU at 6f7e97f and on the extracted core at aecd870.
 - `make model` runs the model alone at typical on the committed corner file (about 2 s);
   `make model-corners` remakes `model/corners/*.svh` from the block benches (about 2 minutes).
 - `make flow` takes the controller through the stock OpenROAD flow and times it (about 100 s).
