@@ -577,7 +577,7 @@ KLU in every whole-circuit record
    Newton iterations against 26263.
 
 Planted relay fault under the extracted core
-   `make extracted` (c3caebf, 2026-12-25) met all 23 rows with the drawn core extracted, but
+   `make extracted` (c3caebf, 2026-12-25; a target since removed) met all 23 rows with the drawn core extracted, but
    signoff ended `SIGNOFF FAIL` on the faults: `relay_drive_uncrossed` patches `spice/core.sp`,
    and with the core's layout key the whole circuit takes the core from its layout, which the
    patch does not touch, so the loop-sign row stayed met. The fault is caught on the schematic

@@ -368,9 +368,9 @@ the seeds the gain at 20 kHz moved by -0.009 to +0.016 dB and the offset reached
 1.85 mV. The extracted netlist lists its devices under other names and in another order than the
 schematic, so a seed need not draw the same mismatch for a device in both; these are other
 samples more than a shift. The self-test, wake-up and loop-sign figures read the same as on the
-schematic. Earlier runs with
-signoff's own extraction (`make extracted` at c3caebf, whose last whole run met all 23 rows) are
-under "Design failures".
+schematic. A whole sign-off on signoff's own extraction, by a target since removed (`make
+extracted` at c3caebf), had met all 23 rows too (Design failures, "Planted relay fault under the
+extracted core").
 
 ### Simulation cost
 
