@@ -306,7 +306,11 @@ circuit: every row passed (`spec` took 69.8 minutes), and the three planted faul
 circuit that CI runs were caught (`faults`, 3.0 minutes). The model's planted fault runs with
 `--release` only: in the clean-clone run of 0a999bc it was caught, and its rerun of the model
 bench at three corners kept `faults` going for 13.5 of that run's 89.3 minutes
-(`fault_circuit_model` in `signoff/pending`).
+(`fault_circuit_model` in `signoff/pending`). A second clean-clone `.ci/run`, of 39d5945 (the
+commits after aecd870 change documents, plots, the pending text and configurations outside CI),
+started at 01:45 while the last records of `make selftest-seeds` shared the machine for half an
+hour; it ended `SIGNOFF PASS` for both configurations with every figure identical to the first,
+in 75.1 minutes and 528.8 CPU-min.
 In `signoff/ermot.toml` every whole-circuit bench simulates the drawn core, extracted by signoff
 (capacitance only) and reduced by `layout/reduce.py` (below, "The drawn core in the whole
 circuit"); the bias block, clock generator and comparator are schematics, and so are the OTA and
