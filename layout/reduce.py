@@ -1,6 +1,6 @@
 """Reduces the drawn core's extracted netlist for the whole circuit's records.
 
-Magic's extraction (`signoff extract signoff/core.toml core`) gives one MOS device a finger and
+Magic's extraction (`signoff extract design/extract.toml core`) gives one MOS device a finger and
 keeps every dummy MIM unit of the array's ring. This script writes the same circuit with
 
 - the parallel fingers of one transistor merged into one device: same model, gate, bulk and
@@ -60,7 +60,7 @@ def merge(fingers):
     """One device for fingers that share model, gate, bulk, length and the drain-source pair."""
     name, (d, g, s, b), model, first = fingers[0]
     total = {key: 0.0 for key in SUMMED}
-    for where, (fd, fg, fs, fb), _, params in fingers:
+    for where, (fd, _, fs, _), _, params in fingers:
         sizes = {key: value(params[key], where) for key in SUMMED}
         if (fd, fs) != (d, s):   # drawn the other way round: its drain area sits on s
             sizes["as"], sizes["ad"] = sizes["ad"], sizes["as"]
@@ -99,7 +99,7 @@ def reduce(lines):
             raise NetlistError(f"{where}: continuation lines are not read")
         elif head[0] == "x" and len(fields) > 5 and fields[5] in MOS_MODELS:
             finger = mos(fields, where)
-            name, (d, g, s, b), model, params = finger
+            _, (d, g, s, b), model, params = finger
             key = (model, g, b, params["l"], tuple(sorted((d, s))))
             if key not in groups:
                 groups[key] = []
