@@ -30,7 +30,7 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | input | differential input, common mode at VREF |
-| OUTP, OUTN | output | differential output V2 |
+| OUTP, OUTN | output | differential output V2, valid at the end of p2 (sample just before CLK rises). It steps at the start of each phase and settles within the phase |
 | VREF | input | 0.55 V from the system, signal and output common mode, relay level in test |
 | CLK | input | 1 MHz, 50% duty; p1 while high |
 | PD | input | 1 = power-down: no current, filter state reset |

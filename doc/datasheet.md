@@ -13,7 +13,7 @@ controller that reports DONE and PASS.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | input | differential input, common mode at VREF |
-| OUTP, OUTN | output | differential output, loaded by 2 pF a side in the benches |
+| OUTP, OUTN | output | differential output V2, loaded by 2 pF a side in the benches, valid at the end of p2 (sample just before CLK rises). It steps at the start of each phase and settles within the phase |
 | VREF | input | 0.55 V, signal and output common mode and relay level in test; driven through 1 kOhm in the benches |
 | CLK | input | 1 MHz, 50% duty; p1 while high |
 | PD | input | 1 = power-down |
@@ -56,6 +56,7 @@ merged by `layout/reduce.py`), the bias block, clock generator and comparator as
 schematics, and the controller in Icarus; the drawn core's own rows run on the same extracted
 netlist. Block benches run the OTA and bias schematics. Model figures come from the
 real-number model with each corner's OTA figures from block benches at that corner.
+The gain, offset and wake-up figures read OUTP and OUTN 10 ns before CLK rises, at the end of p2.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
