@@ -1,31 +1,43 @@
-ERMOT supply current: filtering a 5 kHz tone, then power-down
+ERMOT supply current: filtering a 5 kHz tone, then power-down at every level of CLK and TEST
 .include spice/ermot.sp
 .include benches/powerup.inc
 .include benches/fixture.inc
 xdut vdd 0 inp inn outp outn vref clk pd test osc done pass ermot
 
 * STIMULUS
+* PD falls at 2 us and rises at 60 us. In power-down TEST rises at 80.25 us, CLK stops high after
+* its rising edge at 86 us, and TEST falls at 92.25 us.
 vpdsrc pds 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0 60u 0 60.001u {vdd})
-vtestsrc tests 0 0
+vtestsrc tests 0 pwl(0 0 80.25u 0 80.251u {vdd} 92.25u {vdd} 92.251u 0)
 vinpsrc inps 0 sin(0.55 0.1 5k)
 vinnsrc inns 0 sin(0.55 -0.1 5k)
+.csparam clock_high={vdd}
 
 .control
 set num_threads=1
 * The controller is an XSPICE device, and ngspice would cut trtol to 1 for the whole circuit.
 set xtrtol=30
+* The fixture's clock, inverted and counted, so that it rests high after its last pulse. It sits
+* high for the first 500 ns, while the supply ramps, in place of rising at zero.
+alter @vclk[pulse] = [ $&clock_high 0 500n 1n 1n 499n 1u 86 ]
 save i(vdd) v(outp)
-tran 10n 80u 0 20n uic
+tran 10n 98u 0 20n uic
 meas tran iactive avg i(vdd) from=30u to=60u
 meas tran ipowerdown avg i(vdd) from=70u to=80u
-* The OTA bias diodes still discharge after PD rises, so the last 2 us are printed too,
-* nearer the settled floor.
+* The OTA bias diodes still discharge after PD rises, so the last 2 us before TEST rises are
+* printed too, nearer the settled floor.
 meas tran ipdfloor avg i(vdd) from=78u to=80u
-if iactive < 0 & ipowerdown <= 0 & ipdfloor <= 0
+meas tran ipdtest avg i(vdd) from=83u to=86u
+meas tran ipdclockhigh avg i(vdd) from=89u to=92u
+meas tran ipdclockhighlow avg i(vdd) from=95u to=98u
+if iactive < 0 & ipowerdown <= 0 & ipdfloor <= 0 & ipdtest <= 0 & ipdclockhigh <= 0 & ipdclockhighlow <= 0
   let idd_ua = -iactive*1e6
   let ipd_ua = -ipowerdown*1e6
   let ipd_floor_ua = -ipdfloor*1e6
-  print idd_ua ipd_ua ipd_floor_ua
+  let ipd_test_ua = -ipdtest*1e6
+  let ipd_clock_high_test_ua = -ipdclockhigh*1e6
+  let ipd_clock_high_ua = -ipdclockhighlow*1e6
+  print idd_ua ipd_ua ipd_floor_ua ipd_test_ua ipd_clock_high_test_ua ipd_clock_high_ua
 end
 rusage tranTime tranpoints traniter
 shell sh $ROOT/benches/cputime.sh
