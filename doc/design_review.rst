@@ -320,3 +320,7 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        when there is none.
      - `tests/test_measure.py` (too few edges with a known verdict, OSC stuck, half a period,
        no OSC column, no log).
+   * - TEST high in power-down: the TEST samplers' master fights their clear, 69 to 137 uA at fast.
+     - blocks the power-down row
+     - The master's inverter is a NAND with the clear.
+     - `power` bench, TEST high with CLK running and stopped high.

@@ -4,11 +4,11 @@ xn y a vss vss sg13_lv_nmos w={wn} l={l}
 xp y a vdd vdd sg13_lv_pmos w={wp} l={l}
 .ends clkgen_inv
 
-.subckt clkgen_nand2 a b y vdd vss
-xna y a mid vss sg13_lv_nmos w=0.8u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=0.8u l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+.subckt clkgen_nand2 a b y vdd vss wn=0.8u wp=1u
+xna y a mid vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends clkgen_nand2
 
 .subckt clkgen_nand3 a b c y vdd vss
@@ -51,9 +51,11 @@ xk q n vdd vss clkgen_inv wn=0.3u wp=0.3u l=1u $ keeper, overridden by the stack
 
 * Rising-edge master-slave flip-flop; clearb low sets q low. The master holds
 * for half a clock at most, so only the slave has a keeper.
+* The clear holds the master's output high as well as the slave, so a clock stopped high
+* does not pass the master's data into the cleared slave.
 .subckt clkgen_dff d ck ckb q qb clearb vdd vss
 xt1 d m ckb ck vdd vss clkgen_tg
-xm1 m mb vdd vss clkgen_inv wn=0.3u wp=0.6u
+xm1 m clearb mb vdd vss clkgen_nand2 wn=0.6u wp=0.6u $ stack at twice the inverter's width
 xt2 mb qb ck ckb vdd vss clkgen_tg
 xs1 qb q vdd vss clkgen_inv wn=0.3u wp=0.6u
 xs2 q qb vdd vss clkgen_inv wn=0.3u wp=0.3u l=1u $ keeper
