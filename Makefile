@@ -83,8 +83,9 @@ test: ratios rtl core-netlist
 	awk '/^[0-9.]+ [0-9.]+$$/ {printf "CPU time of make test: %.1f CPU-min\n", ($$1 + $$2) / 60; read = 1} \
 	  END {if (!read) print "CPU time of make test: not read from build/test.cpu"}' build/test.cpu; exit $$status
 
-# Self-test cases of the design review, outside CI: TEST entry at three more clock phases and a DC
-# error at the sense point, four whole self-test records at typical, about 25 CPU-min each
+# Self-test cases of the design review, outside CI: TEST set in power-down, TEST entry at three more
+# clock phases and a DC error at the sense point, five whole self-test records at typical, about
+# 30 CPU-min each
 selftest-cases: ratios rtl core-netlist
 	$(SIGNOFF) sim design/selftest_cases.toml selftest_entry selftest_dc --out build/selftest_cases
 

@@ -71,7 +71,7 @@ covers it. Where a cover is not built yet, its key stands in `signoff/pending`.
      - The relay register is set during reset and its first update after release is forced low,
        a full reversal, before the comparator takes over.
      - Calculator start-from-reset cases (stuck without the reversal, 216 clocks with it);
-       `selftest` bench wakes from power-down with TEST already high.
+       `selftest_entry` case with TEST set in power-down (`make selftest-cases`).
    * - The counter's time-out runs during power-down and reports a failure before the channel
        wakes.
      - blocks self-test pass

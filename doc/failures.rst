@@ -78,17 +78,17 @@ Self-test sense polarity
    capacitors are no longer crossed and are 82 fF against 511 fF.
 
 TEST samplers fight their clear in power-down
-   With TEST high in power-down the whole circuit drew 69.2 uA at fast with CLK running and
-   137.2 uA with CLK stopped high, against 1 uA (power bench at fast on the extracted core,
-   `signoff sim` at 5c93e1f). The power-down clear of the TEST samplers pulled only the slave
-   node up, and while CLK was high the slave's transmission gate let the master, which had taken
-   TEST, pull the same node down. With TEST low again and CLK still high the master's floating
-   node kept part of the fight, 5.46 uA. The power bench had held TEST low through power-down.
-   The master's inverter is now a NAND with the clear, so the clear also holds the master's output
-   at the level the slave is cleared to. The same bench on the mended generator read 0.445, 0.435, 0.411 and
-   0.410 uA for TEST low, TEST high, CLK stopped high with TEST high, and with TEST low again. The
-   clock generator alone, in a deck outside the project, drew 28 to 45 nA at fast at every level of
-   CLK and TEST, CLK stopped low included.
+   With TEST high in power-down the whole circuit drew 69.2 uA at fast with CLK running and 137.2
+   uA with CLK stopped high, against 1 uA (power bench at fast on the extracted core, `signoff
+   sim` at 5c93e1f). The power-down clear of the TEST samplers pulled only the slave node up, and
+   while CLK was high the slave's transmission gate let the master, which had taken TEST, pull
+   the same node down. With TEST low again and CLK still high the master's floating node kept
+   part of the fight, 5.46 uA. The power bench had held TEST low through power-down. The master's
+   inverter is now a NAND with the clear, so the clear also holds the master's output at the
+   level the slave is cleared to. The same bench on the mended generator read 0.445, 0.435, 0.411
+   and 0.410 uA for TEST low, TEST high, CLK stopped high with TEST high, and with TEST low
+   again. The clock generator alone, in a deck outside the project, drew 28 to 45 nA at fast at
+   every level of CLK and TEST, CLK stopped low included.
 
 Whole circuit
 -------------

@@ -92,14 +92,17 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   with "timestep too small", and the drawn core's own gain record, which kept 3e-4, stopped at
   slow once its stimulus changed, so both went back to 1e-4 (Design failures, "Simulation cost and stops").
 - Besides the self-test records of the sign-off, which enter TEST in a p2, `make selftest-cases`
-  (`design/selftest_cases.toml`, outside CI) runs four more at typical. Three enter TEST 5 ns
-  before the CLK rising edge that samples it, 12 ns after that edge where p1 begins, and in the
-  middle of p1 (bench parameter `test_us`). The fourth (`selftest_dc`) adds a DC error at the
+  (`design/selftest_cases.toml`, outside CI) runs five more at typical. One sets TEST at 1.5 us,
+  in power-down, half a microsecond before PD falls. Three enter TEST 5 ns before the CLK rising
+  edge that samples it, 12 ns after that edge where p1 begins, and in the middle of p1 (bench
+  parameter `test_us`). The fourth (`selftest_dc`) adds a DC error at the
   sense point from the forced reversal on, once the trim is held: 2.53 nA into the p side's
   sense top plate, which moved the comparator bench's trip point by 1.650 mV at V1, 0.3% of the
   relay's 0.55 V step. The self-test benches share `benches/selftest.inc`. In `make
-  selftest-cases` at 038ab4a (schematic, 1739 to 1766 CPU-s each) all four passed with -1.84%
-  (54 clocks), DONE at 309.5 and 310.5 us for the entries and 308.5 us with the DC error.
+  selftest-cases` at 038ab4a (schematic, 1739 to 1766 CPU-s each) the last four passed with -1.84%
+  (54 clocks), DONE at 309.5 and 310.5 us for the entries and 308.5 us with the DC error. The
+  power-down case alone, with `signoff sim` on the clock generator of 01fdacf and the extracted
+  core, passed with -1.84% and DONE at 296.5 us (1963 CPU-s).
 - The planted circuit fault `relay_drive_uncrossed` wires the relay switches of G's bottom plates
   uncrossed, so a relay step moves V1 against the decision; the loop-sign row must fail on it.
   It makes the same slip in the core's schematic and in its layout script, and its rerun draws
@@ -281,8 +284,9 @@ D and B meet at 32 unit edges a side, and their top plates couple 16 fF.
   `build/extracted/core_reduced.spice`, the core that every whole-circuit bench and the core's own
   gain bench simulate. `make`, `make test` and the other simulation targets run it first.
 - `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`).
-- `make selftest-cases` runs the four self-test cases of the design review outside CI (entry at
-  three more clock phases, and a DC error at the sense point), about 25 CPU-min each.
+- `make selftest-cases` runs the five self-test cases of the design review outside CI (TEST set in
+  power-down, entry at three more clock phases, and a DC error at the sense point), about 30
+  CPU-min each.
 - `make sweep` runs the calculator's offset-seed sweep of the self-test sequence (about 70 s) and
   keeps its output in `build/sweep.txt`.
 
