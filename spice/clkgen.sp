@@ -50,17 +50,28 @@ xk q n vdd vss clkgen_inv wn=0.3u wp=0.3u l=1u $ keeper, overridden by the stack
 .ends clkgen_set_latch
 
 * Rising-edge master-slave flip-flop; clearb low sets q low. The master holds
-* for half a clock at most, so only the slave has a keeper.
-* The clear holds the master's output high as well as the slave, so a clock stopped high
-* does not pass the master's data into the cleared slave.
+* for half a clock at most, so only the slave has a keeper. The clear acts on the
+* slave alone, so the clock must stay low while it is held.
 .subckt clkgen_dff d ck ckb q qb clearb vdd vss
+xt1 d m ckb ck vdd vss clkgen_tg
+xm1 m mb vdd vss clkgen_inv wn=0.3u wp=0.6u
+xt2 mb qb ck ckb vdd vss clkgen_tg
+xs1 qb q vdd vss clkgen_inv wn=0.3u wp=0.6u
+xs2 q qb vdd vss clkgen_inv wn=0.3u wp=0.3u l=1u $ keeper
+xpc qb clearb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+.ends clkgen_dff
+
+* The same flip-flop with a clear that holds at either level of the clock. The clear also
+* holds the master's output high, so a clock stopped high does not pass the master's data
+* into the cleared slave.
+.subckt clkgen_dff_clear d ck ckb q qb clearb vdd vss
 xt1 d m ckb ck vdd vss clkgen_tg
 xm1 m clearb mb vdd vss clkgen_nand2 wn=0.6u wp=0.6u $ stack at twice the inverter's width
 xt2 mb qb ck ckb vdd vss clkgen_tg
 xs1 qb q vdd vss clkgen_inv wn=0.3u wp=0.6u
 xs2 q qb vdd vss clkgen_inv wn=0.3u wp=0.3u l=1u $ keeper
 xpc qb clearb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-.ends clkgen_dff
+.ends clkgen_dff_clear
 
 .subckt clkgen clk pd test biasok dec run
 + p1 p1b p1e p2 p2b p2e gs gsb gse gx gxb gxe rp rpb rn rnb rst rstb en decision osc vdd vss
@@ -73,9 +84,10 @@ xpdb pd pdb vdd vss clkgen_inv
 * TEST SAMPLING
 * TEST is taken at CLK rising, the end of p2, and again a clock later. While the two
 * samples differ the reset is cleared, so either TEST edge resets the integrators and the
-* decode below moves with the second sample, inside that reset.
-xts1 test clk clkb ts1 ts1b pdb vdd vss clkgen_dff
-xts2 ts1 clk clkb ts2 testb pdb vdd vss clkgen_dff
+* decode below moves with the second sample, inside that reset. CLK runs, or rests at
+* either level, through power-down, so the samplers' clear holds at any clock level.
+xts1 test clk clkb ts1 ts1b pdb vdd vss clkgen_dff_clear
+xts2 ts1 clk clkb ts2 testb pdb vdd vss clkgen_dff_clear
 xsame1 ts2 same ts1 ts1b vdd vss clkgen_tg $ same = ts1 xnor ts2, both polarities from the samplers
 xsame2 testb same ts1b ts1 vdd vss clkgen_tg
 
