@@ -322,5 +322,5 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        no OSC column, no log).
    * - TEST high in power-down: the TEST samplers' master fights their clear, 69 to 137 uA at fast.
      - blocks the power-down row
-     - The master's inverter is a NAND with the clear.
+     - The samplers' master inverter is a NAND with the clear.
      - `power` bench, TEST high with CLK running and stopped high.

@@ -83,12 +83,13 @@ TEST samplers fight their clear in power-down
    sim` at 5c93e1f). The power-down clear of the TEST samplers pulled only the slave node up, and
    while CLK was high the slave's transmission gate let the master, which had taken TEST, pull
    the same node down. With TEST low again and CLK still high the master's floating node kept
-   part of the fight, 5.46 uA. The power bench had held TEST low through power-down. The master's
-   inverter is now a NAND with the clear, so the clear also holds the master's output at the
-   level the slave is cleared to. The same bench on the mended generator read 0.445, 0.435, 0.411
-   and 0.410 uA for TEST low, TEST high, CLK stopped high with TEST high, and with TEST low
-   again. The clock generator alone, in a deck outside the project, drew 28 to 45 nA at fast at
-   every level of CLK and TEST, CLK stopped low included.
+   part of the fight, 5.46 uA. The power bench had held TEST low through power-down. The samplers
+   now use a flip-flop whose master inverter is a NAND with the clear, so the clear also holds
+   the master's output at the level the slave is cleared to. The relay register keeps the
+   original flip-flop, because its clock is gated low through its reset. The clock generator
+   alone, in a deck outside the project, drew 29 to 46 nA at fast at every level of CLK and TEST,
+   CLK stopped low included, against 29 nA to 139 uA before. The power bench's figures are in the
+   README's results.
 
 Whole circuit
 -------------
@@ -617,6 +618,23 @@ The extracted core in every record
    a machine that ran 14% slower an iteration that evening: two self-test records at typical,
    run side by side, cost 1547.0 CPU-s on the extracted core against 1413.9 on the schematic,
    whose same iterations had cost 1242.0 in the run of 6f7e97f (README, "Simulation cost").
+
+Self-test stop under a new mismatch draw
+   The first mended clock generator gave the relay register the new flip-flop as well. In its
+   clean-clone run (44cdc6a) every other row was met, but the self-test record of mismatch sample
+   9 at typical stopped with "timestep too small" at 243.007 us, about 7 ns after a CLK rising
+   edge, at the comparator's strobe, so `selftest_freq_mismatch` had no value. The kit draws
+   mismatch per device in netlist order, so the six devices that the three flip-flops gained gave
+   every device after them, in the core and the comparator, a new draw, and sample 9 was another
+   sample than the one that had passed. Copies of the record cut at 60, 130, 160, 180, 200, 220
+   and 243.006 us took 3.4 to 3.6 Newton iterations a timepoint over every stretch between them,
+   as records that run through do, and the last copy, which saved every node from 120 us, showed
+   that clock's state matching the clocks before it. The full record spent about 447000
+   iterations in its last nanosecond. The relay register went back to its own flip-flop, whose
+   clear never fights, and a copy of the stopped record with that netlist ran through 320 us
+   (165610 timepoints, 592280 iterations), as did one with the clock generator from before the
+   fix (163646 and 578831). Which records stop remains chance (above, "Why a stop never
+   recovers").
 
 Records longer than their measurement
    The gain fit models the filter's natural response from the wake and from the DC step, so it
