@@ -101,8 +101,8 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
   relay's 0.55 V step. The self-test benches share `benches/selftest.inc`. In `make
   selftest-cases` at 038ab4a (schematic, 1739 to 1766 CPU-s each) the last four passed with -1.84%
   (54 clocks), DONE at 309.5 and 310.5 us for the entries and 308.5 us with the DC error. The
-  power-down case alone, with `signoff sim` on the clock generator of 01fdacf and the extracted
-  core, passed with -1.84% and DONE at 296.5 us (1963 CPU-s).
+  power-down case alone, with `signoff sim` at 253971f on the extracted core, passed with -1.84%
+  and DONE at 296.5 us (1915 CPU-s).
 - The planted circuit fault `relay_drive_uncrossed` wires the relay switches of G's bottom plates
   uncrossed, so a relay step moves V1 against the decision; the loop-sign row must fail on it.
   It makes the same slip in the core's schematic and in its layout script, and its rerun draws
