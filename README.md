@@ -63,7 +63,8 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices and cap_cm
 - TEST is sampled at CLK rising and again one clock later. While the two samples differ the
   reset is cleared, so both TEST edges reset the integrators for about two and a half clocks,
   and the second sample, not the pin, drives the comparator enable, G's and C's switch modes and
-  the relay inside that reset. The relay register's clock is p2 gated by en and by the
+  the relay inside that reset. Power-down clears both samples, and that clear holds whether CLK
+  runs or rests at either level. The relay register's clock is p2 gated by en and by the
   controller's run, and OSC is held low until the forced reversal.
 - Power-down and reset tie the virtual grounds to VSS and short each output pair, so every wake
   starts from zero. The relay register is set during reset and its first update is forced low, so
@@ -302,19 +303,16 @@ with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplo
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of aecd870, started on 2026-12-25 at 23:40
-on an 8-core machine with no other simulation running on it. It took 73.3 minutes of wall time,
-nearly all of it `make test`, which printed 550.7 CPU-min, children included. The 223 unit tests
-passed. `signoff run` ended `SIGNOFF PASS` for the drawn core and `SIGNOFF PASS` for the whole
-circuit: every row passed (`spec` took 69.8 minutes), and the three planted faults of the whole
-circuit that CI runs were caught (`faults`, 3.0 minutes). The model's planted fault runs with
+The figures below come from one clean-clone `.ci/run` of 253971f, started on 2026-12-26 at 20:12
+on an 8-core machine; for its first 32 minutes one more self-test record and the clock
+generator's block bench ran beside it. It took 98.1 minutes of wall time, nearly all of it
+`make test`, which printed 665.3 CPU-min, children included. The 223 unit tests passed.
+`signoff run` ended `SIGNOFF PASS` for the drawn core and `SIGNOFF PASS` for the whole circuit:
+every row passed (`spec` took 91.7 minutes), and the three planted faults of the whole circuit
+that CI runs were caught (`faults`, 6.0 minutes). The model's planted fault runs with
 `--release` only: in the clean-clone run of 0a999bc it was caught, and its rerun of the model
 bench at three corners kept `faults` going for 13.5 of that run's 89.3 minutes
-(`fault_circuit_model` in `signoff/pending`). A second clean-clone `.ci/run`, of 39d5945 (the
-commits after aecd870 change documents, plots, the pending text and configurations outside CI),
-started at 01:45 while the last records of `make selftest-seeds` shared the machine for half an
-hour; it ended `SIGNOFF PASS` for both configurations with every figure identical to the first,
-in 75.1 minutes and 528.8 CPU-min.
+(`fault_circuit_model` in `signoff/pending`). The commits after 253971f change documents only.
 In `signoff/ermot.toml` every whole-circuit bench simulates the drawn core, extracted by signoff
 (capacitance only) and reduced by `layout/reduce.py` (below, "The drawn core in the whole
 circuit"); the bias block, clock generator and comparator are schematics, and so are the OTA and
@@ -326,30 +324,31 @@ the same figures by corner.
 
 | figure | limit | result | source | records, CPU-s each |
 |---|---|---|---|---|
-| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0184 to -0.0023 dB at -40, 27 and 85 C at each corner; -0.0198 to -0.0042 dB over seeds 1 to 5 | extracted core | 15 of 80 us, 368 to 400 |
-| output offset (`gain.offset_mv`) | none | +0.040 to +0.146 mV at the corners; -1.56 to +4.98 mV over seeds 1 to 5 | extracted core | the same |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9917 to -2.9819 dB at the corners and temperatures; -2.9969 to -2.9720 dB over seeds 1 to 5 | extracted core | the same |
-| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 10 | extracted core | 13 of 320 us, 1528 to 1700 |
-| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | extracted core | 3 of 170 us, 838 to 855 |
-| supply current while filtering | at most 200 uA | 84.0 uA at typical | extracted core | 2 of 80 us, 372 to 379 |
-| supply current in power-down | at most 1 uA | 0.453 uA at fast | extracted core | the same |
-| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | extracted core | 3 of 14.5 us, 91 to 95 |
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0184 to -0.0023 dB at -40, 27 and 85 C at each corner; -0.0129 to -0.0036 dB over seeds 1 to 5 | extracted core | 15 of 80 us, 418 to 537 |
+| output offset (`gain.offset_mv`) | none | +0.040 to +0.143 mV at the corners; -5.21 to +3.09 mV over seeds 1 to 5 | extracted core | the same |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9917 to -2.9819 dB at the corners and temperatures; -2.9899 to -2.9793 dB over seeds 1 to 5 | extracted core | the same |
+| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 8 and 10, 310.5 us at seed 9 | extracted core | 13 of 320 us, 1886 to 2049 |
+| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | extracted core | 3 of 170 us, 927 to 967 |
+| supply current while filtering | at most 200 uA | 84.0 uA at typical | extracted core | 2 of 98 us, 436 to 464 |
+| supply current in power-down, TEST low, CLK running (`power.ipd_ua`) | at most 1 uA | 0.452 uA at fast | extracted core | the same |
+| supply current in power-down: TEST high with CLK running, CLK stopped high with TEST high, and with TEST low again | at most 1 uA each | 0.442, 0.418 and 0.417 uA at fast | extracted core | the same |
+| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | extracted core | 3 of 14.5 us, 100 to 105 |
 | THD at 5 kHz, 0.4 Vpp differential (`model.thd_db`) | at most -60 dB | -120.8, -107.6 and -101.7 dB at typical, slow and fast | model | block benches |
-| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0020, -0.0062 and +0.0006 dB at typical, slow and fast | model and extracted core | 3 of 80 us, 412 to 432 (transistor record) |
+| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0019, -0.0062 and +0.0006 dB at typical, slow and fast | model and extracted core | 3 of 80 us, 490 to 536 (transistor record) |
 | phase margins of OTA1, OTA2 and the common-mode loop | 60, 60 and 50 deg | 75.9, 83.6 and 76.0 deg at the worst corner | schematic | block benches |
 | output noise (estimate) | at most 300 uVrms | 144.5 to 158.0 uVrms | schematic | block bench |
 | bias start-up | at most 20 us | 0.85 to 1.04 us | schematic | block bench |
 | controller bench (`logic.failures`, `logic.reset_unknowns`) | 0 and 0 | 0 and 0 (25 cases) | model and RTL | Icarus, seconds |
 | routed controller: setup, hold slack, route violations (`flow`) | at least 0, 0, at most 0 | 4.087 ns, 0.180 ns, 0 | routed layout | about 100 s on two cores |
-| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9900 to -2.9819 dB; DC -0.0184 to -0.0023 dB | extracted core, filter path without the comparator | 3 of 80 us, 245 to 267 |
+| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9900 to -2.9820 dB; DC -0.0184 to -0.0023 dB | extracted core, filter path without the comparator | 3 of 80 us, 281 to 289 |
 
 Three planted faults of the whole circuit were caught in this run (the bias start-up kick, the
 uncrossed relay drive, drawn in the core's layout as in its schematic, and the count band one
 clock off in the controller), and the drawn core's layout fault in its own configuration. The
 fourth, the OTA's fold reference resistor twice its length, runs with `--release` only; in the
 clean-clone run of 0a999bc it failed the model's THD row at fast with -30.6 dB, the other corners
-reading -93.8 and -109.9 dB. Over the five mismatch seeds the output offset reaches 4.98 mV while
-the offset-cancelled DC gain stays within 0.02 dB of unity.
+reading -93.8 and -109.9 dB. Over the five mismatch seeds the output offset reaches 5.21 mV while
+the offset-cancelled DC gain stays within 0.013 dB of unity.
 
 ### The drawn core in the whole circuit
 
@@ -368,8 +367,8 @@ one the `extracted` key as well):
 
 The reduction moved the gain by 0.0001 dB and saved 17% of the record. The extracted core costs
 1.12 times the schematic: 8% more timepoints and 6% more Newton iterations from its wiring, and
-about 6% more CPU time an iteration. Against the schematic core (clean-clone run of 6f7e97f) the
-sign-off figures move by -0.011 to +0.002 dB in DC gain and by +0.001 to +0.007 dB at 20 kHz at
+about 6% more CPU time an iteration. In the clean-clone run of aecd870, the first on the extracted
+core, the sign-off figures moved against the schematic core (clean-clone run of 6f7e97f) by -0.011 to +0.002 dB in DC gain and by +0.001 to +0.007 dB at 20 kHz at
 the corners and temperatures; the output offset at the corners is about 0.1 mV where the
 schematic's is a few microvolts, and the supply current while filtering is 1.5 uA higher. Over
 the seeds the gain at 20 kHz moved by -0.009 to +0.016 dB and the offset reached 4.98 mV against
@@ -382,13 +381,19 @@ extracted core").
 
 ### Simulation cost
 
-The clean-clone `.ci/run` above, the first with the extracted core in every whole-circuit
-record, took 73.3 minutes on 8 cores and `make test` printed 550.7 CPU-min, against a target of
-40 minutes. On the same machine `.ci/run` took 57.5 minutes and 435.2 CPU-min at 6f7e97f on the
+The clean-clone `.ci/run` above took 98.1 minutes on 8 cores and `make test` printed 665.3
+CPU-min, against a target of 40 minutes. The first with the extracted core in every whole-circuit
+record, at aecd870, took 73.3 minutes and 550.7 CPU-min. Its records did nearly the same work:
+the self-test at typical took 162181 timepoints and 574892 Newton iterations against 161057 and
+570766 at aecd870, but the thirteen self-test records cost 1886 to 2049 CPU-s against 1528 to
+1700, about 1.2 times at the midpoints. So most of the rise is the machine, which two more
+simulations shared for the first 32 minutes. The power records, 18 us longer for the power-down
+cases with TEST high and CLK stopped high, cost 436 and 464 CPU-s against 372 and 379. On the
+same machine `.ci/run` took 57.5 minutes and 435.2 CPU-min at 6f7e97f on the
 schematic core, 69.3 and 524.0 at 0c7b528 with SPARSE 1.3, 89.3 and 614.9 at 0a999bc with the
 model's planted fault in CI as well, and 109.2 and 739.0 at ac0a528, before the records were
 shortened. The extracted core costs 1.12 times the schematic on the gain record side by side
-(above, "The drawn core in the whole circuit"), and in the clean-clone run its records took 4
+(above, "The drawn core in the whole circuit"), and in the clean-clone run of aecd870 its records took 4
 to 8% more timepoints and Newton iterations than in the run of 6f7e97f (the self-test at typical
 161057 timepoints and 570766 iterations against 154855 and 539890). Their CPU times rose more,
 by 1.19 times for the gain records and 1.30 to 1.33 times for the others (midpoints of the
@@ -408,19 +413,19 @@ the solver of the whole-circuit decks. With KLU the records took the same timepo
 self-test at typical 154855 timepoints and 539890 iterations against 154861 and 540040), so the
 saving lies in factoring and solving alone, and the figures agree as said under "Results".
 
-| records (CPU-s each) | SPARSE 1.3, 0c7b528 | KLU, 6f7e97f | KLU, extracted core, aecd870 |
-|---|---|---|---|
-| gain, 15 of 80 us | 354 to 404 | 306 to 342 | 368 to 400 |
-| self-test, 13 of 320 us | 1437 to 1556 | 1211 to 1273 | 1528 to 1700 |
-| wake-up, 3 of 170 us | 838 to 873 | 634 to 655 | 838 to 855 |
-| power, 2 of 80 us | 312 to 337 | 280 to 285 | 372 to 379 |
-| loop sign, 3 of 14.5 us | 82 to 87 | 69 to 73 | 91 to 95 |
-| model's transistor record, 3 of 80 us | 366 to 374 | 320 to 326 | 412 to 432 |
-| drawn core's gain (`coregain`), 3 of 80 us | 371 to 393 | 307 to 327 | 245 to 267 |
-| `make test`, CPU-min and wall minutes | 524.0, 69.3 | 435.2, 57.5 | 550.7, 73.3 |
+| records (CPU-s each) | SPARSE 1.3, 0c7b528 | KLU, 6f7e97f | KLU, extracted core, aecd870 | the same, 253971f |
+|---|---|---|---|---|
+| gain, 15 of 80 us | 354 to 404 | 306 to 342 | 368 to 400 | 418 to 537 |
+| self-test, 13 of 320 us | 1437 to 1556 | 1211 to 1273 | 1528 to 1700 | 1886 to 2049 |
+| wake-up, 3 of 170 us | 838 to 873 | 634 to 655 | 838 to 855 | 927 to 967 |
+| power, 2 of 80 us | 312 to 337 | 280 to 285 | 372 to 379 | 436 to 464 (98 us) |
+| loop sign, 3 of 14.5 us | 82 to 87 | 69 to 73 | 91 to 95 | 100 to 105 |
+| model's transistor record, 3 of 80 us | 366 to 374 | 320 to 326 | 412 to 432 | 490 to 536 |
+| drawn core's gain (`coregain`), 3 of 80 us | 371 to 393 | 307 to 327 | 245 to 267 | 281 to 289 |
+| `make test`, CPU-min and wall minutes | 524.0, 69.3 | 435.2, 57.5 | 550.7, 73.3 | 665.3, 98.1 |
 
 In the first two runs the drawn core's gain bench ran on signoff's own extraction of the core, in
-the third on the reduced one.
+the last two on the reduced one.
 
 The records now
 last as long as their measurements need: the gain fit models the filter's natural response from
