@@ -1,4 +1,4 @@
-ERMOT supply current: filtering a 5 kHz tone, then power-down at every level of CLK and TEST
+ERMOT supply current: filtering a 5 kHz tone, then power-down with CLK running and stopped high and TEST low and high
 .include spice/ermot.sp
 .include benches/powerup.inc
 .include benches/fixture.inc

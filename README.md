@@ -312,7 +312,8 @@ every row passed (`spec` took 91.7 minutes), and the three planted faults of the
 that CI runs were caught (`faults`, 6.0 minutes). The model's planted fault runs with
 `--release` only: in the clean-clone run of 0a999bc it was caught, and its rerun of the model
 bench at three corners kept `faults` going for 13.5 of that run's 89.3 minutes
-(`fault_circuit_model` in `signoff/pending`). The commits after 253971f change documents only.
+(`fault_circuit_model` in `signoff/pending`). The commits after 253971f change documents and the
+power deck's title line only.
 In `signoff/ermot.toml` every whole-circuit bench simulates the drawn core, extracted by signoff
 (capacitance only) and reduced by `layout/reduce.py` (below, "The drawn core in the whole
 circuit"); the bias block, clock generator and comparator are schematics, and so are the OTA and
