@@ -368,9 +368,10 @@ one the `extracted` key as well):
 
 The reduction moved the gain by 0.0001 dB and saved 17% of the record. The extracted core costs
 1.12 times the schematic: 8% more timepoints and 6% more Newton iterations from its wiring, and
-about 6% more CPU time an iteration. In the clean-clone run of aecd870, the first on the extracted
-core, the sign-off figures moved against the schematic core (clean-clone run of 6f7e97f) by -0.011 to +0.002 dB in DC gain and by +0.001 to +0.007 dB at 20 kHz at
-the corners and temperatures; the output offset at the corners is about 0.1 mV where the
+about 6% more CPU time an iteration. In the clean-clone run of aecd870, the first on the
+extracted core, the sign-off figures moved against the schematic core (clean-clone run of
+6f7e97f) by -0.011 to +0.002 dB in DC gain and by +0.001 to +0.007 dB at 20 kHz at the corners
+and temperatures; the output offset at the corners is about 0.1 mV where the
 schematic's is a few microvolts, and the supply current while filtering is 1.5 uA higher. Over
 the seeds the gain at 20 kHz moved by -0.009 to +0.016 dB and the offset reached 4.98 mV against
 1.85 mV. The extracted netlist lists its devices under other names and in another order than the
@@ -383,19 +384,19 @@ extracted core").
 ### Simulation cost
 
 The clean-clone `.ci/run` above took 98.1 minutes on 8 cores and `make test` printed 665.3
-CPU-min, against a target of 40 minutes. The first with the extracted core in every whole-circuit
-record, at aecd870, took 73.3 minutes and 550.7 CPU-min. Its records did nearly the same work:
-the self-test at typical took 162181 timepoints and 574892 Newton iterations against 161057 and
-570766 at aecd870, but the thirteen self-test records cost 1886 to 2049 CPU-s against 1528 to
-1700, about 1.2 times at the midpoints. So most of the rise is the machine, which two more
-simulations shared for the first 32 minutes. The power records, 18 us longer for the power-down
-cases with TEST high and CLK stopped high, cost 436 and 464 CPU-s against 372 and 379. On the
-same machine `.ci/run` took 57.5 minutes and 435.2 CPU-min at 6f7e97f on the
+CPU-min, against a target of 40 minutes. The first run with the extracted core in every
+whole-circuit record, at aecd870, took 73.3 minutes and 550.7 CPU-min. This run's records did
+nearly the same work as that run's: the self-test at typical took 162181 timepoints and 574892
+Newton iterations against 161057 and 570766, but the thirteen self-test records cost 1886 to
+2049 CPU-s against 1528 to 1700, about 1.2 times at the midpoints. So most of the rise is the
+cost of an iteration on the machine, which two more simulations shared for this run's first
+32 minutes. The power records, 18 us longer for the power-down cases with TEST high and CLK
+stopped high, cost 436 and 464 CPU-s against 372 to 379. On the same machine `.ci/run` took 57.5 minutes and 435.2 CPU-min at 6f7e97f on the
 schematic core, 69.3 and 524.0 at 0c7b528 with SPARSE 1.3, 89.3 and 614.9 at 0a999bc with the
 model's planted fault in CI as well, and 109.2 and 739.0 at ac0a528, before the records were
 shortened. The extracted core costs 1.12 times the schematic on the gain record side by side
-(above, "The drawn core in the whole circuit"), and in the clean-clone run of aecd870 its records took 4
-to 8% more timepoints and Newton iterations than in the run of 6f7e97f (the self-test at typical
+(above, "The drawn core in the whole circuit"), and in the clean-clone run of aecd870 its
+records took 4 to 8% more timepoints and Newton iterations than in the run of 6f7e97f (the self-test at typical
 161057 timepoints and 570766 iterations against 154855 and 539890). Their CPU times rose more,
 by 1.19 times for the gain records and 1.30 to 1.33 times for the others (midpoints of the
 ranges in the table below). Part of
