@@ -398,15 +398,17 @@ def comparator_figures(waves, timing):
 # between two samples, under a 20 kHz tone. The fit models the natural response from the wake,
 # so its window opens at 15 us, once the bias and the common-mode loops have started.
 GAIN_TIMING = {
-    "window": (15e-6, 80e-6),
+    "window": (15e-6, 65e-6),
     "wake": 2e-6,
     "step": 46.75e-6,
     "frequency": 20e3,
-    "residue_window": (50e-6, 80e-6),
+    "residue_window": (50e-6, 65e-6),
 }
-# A misfit of 0.2 % of the signal, 0.017 dB, is a sixth of the DC gain limit. A record that
-# leaves more holds something the model lacks, so its figures are not trusted.
-GAIN_MISFIT = 0.002
+# A misfit of 0.05 % of the signal, 0.0043 dB, is a twenty-third of the DC gain limit. A record
+# that leaves more holds something the model lacks, so its figures are not trusted. Over the 50
+# samples from 15 to 65 us the pole search absorbs more of what the model lacks than over 65, so a
+# 1 mV harmonic at 60 kHz left 0.19 % there; the whole-circuit records leave at most 0.0014 %.
+GAIN_MISFIT = 0.0005
 SELFTEST_START = 10e-6
 # Clock numbers of the comparator deck: codes count +0 to +31 and -0 to -31 at a sense of
 # -7.25 and +7.25 mV, then codes 0, +31 and -31 each see a sense ramp of 0.15 mV a clock.

@@ -1,7 +1,9 @@
 * SELF-TEST RECORD
 * The tone and the analysis of the self-test benches. Each bench includes the whole circuit and
-* the fixture, then sets PD and TEST, then this. 320 us hold the reset, the hold and trim, the
-* forced reversal and four periods. The filter carries a 10 kHz tone, 0.3 V peak differential.
+* the fixture, then sets PD and TEST, then this. 315 us hold the reset, the hold and trim, the
+* forced reversal, four periods and DONE of a count at the band's upper edge, about 312 us with
+* TEST entered by 15.25 us. A time-out would end after the record, with DONE still low, which
+* reads as a fail. The filter carries a 10 kHz tone, 0.3 V peak differential.
 vinpsrc inps 0 sin(0.55 0.15 10k)
 vinnsrc inns 0 sin(0.55 -0.15 10k)
 
@@ -12,7 +14,7 @@ set xtrtol=30
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(done) v(pass)
-tran 10n 320u 0 20n uic
+tran 10n 315u 0 20n uic
 wrdata waves v(osc) v(done) v(pass)
 rusage tranTime tranpoints traniter
 shell sh $ROOT/benches/cputime.sh

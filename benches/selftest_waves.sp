@@ -1,4 +1,4 @@
-ERMOT self-test waveforms for the datasheet: the sign-off self-test record with V1, V2 and OSC kept
+ERMOT self-test waveforms for the datasheet: the sign-off self-test stimulus, run to 320 us (the sign-off record ends at 315 us), with V1, V2 and OSC kept
 .include spice/ermot.sp
 .include benches/powerup.inc
 .include benches/fixture.inc

@@ -210,8 +210,8 @@ same form.
    * - Reset, hold, a skipped period and four periods need about 375 us against a 270 us cap.
      - blocks self-test pass and CI time
      - Hold of 40 clocks, 2 clocks a trim bit, count from the loop's first crossing after the
-       reversal with no skipped period; done by clock 300 from the reset release; the run is
-       320 us.
+       reversal with no skipped period; done by clock 300 from the reset release; the record
+       runs to 315 us, past the latest DONE of a count in the band.
      - `selftest` bench (`selftest.done_us`); CPU times in the README.
    * - The counter is released before the loop starts, so decisions in the reset, hold and trim
        reach it (188, 223 or 250 clocks on good dice).
@@ -295,7 +295,7 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
    * - The gain bench mixes the output offset into the DC gain.
      - blocks the gain rows under mismatch
      - The input holds +0.15 V differential and steps to -0.15 V at 46.75 us, so one fit of the
-       filter's natural modes from 15 to 80 us gives the DC gain with the offset cancelled
+       filter's natural modes from 15 to 65 us gives the DC gain with the offset cancelled
        (`gain.dc_db`) and the output offset on its own (`gain.offset_mv`).
      - `tests/test_measure.py` (a known biquad with and without offset, a factor of two, an
        inverted filter, one DC level only); `gain` bench at every corner and seed.
