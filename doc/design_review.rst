@@ -277,7 +277,9 @@ it. The findings are listed in the same form. Rows marked open are in `signoff/p
        `make test` at 6f7e97f, alone on the machine, took 57.5 minutes and 435.2 CPU-min
        against 69.3 and 524.0 at 0c7b528. With the extracted core in every whole-circuit record
        (aecd870) it took 73.3 minutes and 550.7 CPU-min, on a machine that ran 14% slower an
-       iteration that evening.
+       iteration that evening. With the gain record cut to 65 us, the self-test to 315 us and
+       the power record to 78 us, a clean-clone run at 35b54e2 took 76.6 minutes and
+       575.9 CPU-min.
      - CPU time of every record in its log (`cpu_s`) and in the README; `make test` prints its
        total. Open (`simulation_cost`).
    * - The simulator stop moves with every change, so no record is safe.

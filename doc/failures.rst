@@ -657,3 +657,35 @@ Records longer than their measurement
    gain records read within 0.0015 dB of the run at ac0a528 in both figures and cost 443 to
    498 CPU-s each against 751 to 853, the wake-up records 834 to 912 CPU-s against 929 to 947,
    and `make test` took 81.9 minutes and 588 CPU-min against 109.2 minutes and 739 CPU-min.
+
+Whole run past CI's time limit
+   The clean-clone run of 253971f took 98.1 minutes on the development machine, but CI, on a
+   machine that ran the unit tests in 17 s against 9 s here, did not finish within its 120
+   minutes. In that run signoff started the records in the order of the locked rows, eight at a
+   time: the fifteen gain records first, then the thirteen self-test records, about 1950 CPU-s
+   each and 63% of all CPU time, the last of which ended at 91.6 minutes; the faults took 6.0
+   more. Each record now ends where its measurement needs: the gain record at 65 us (fit from 15
+   to 65 us), the self-test at 315 us, past DONE of a count at the band's upper edge (about
+   312 us; a time-out, at 317 us, leaves DONE low at the record's end, which reads as a fail), and
+   the power record at 78 us with every case and averaging window kept. Cut at 65 us, the typical
+   gain record matched that run's 80 us record bit for bit up to 65 us (36672 timepoints, 119237
+   Newton iterations, 559 CPU-s on 2026-12-26). Refitted over 15 to 65 us, that run's fifteen
+   gain records moved by at most 0.0036 dB in `dc_db` and 0.0016 dB in `rel_20k_db` (slow,
+   -40 C: -2.98031 against -2.98189 dB); a window ending at 60 us moved `dc_db` at slow, -40 C by
+   0.025 dB and one ending at 63 us by 0.009 dB, so the record ends at 65 us. Over the shorter
+   window the fit's pole search absorbs more of what its model lacks: the measure's test with a
+   1 mV harmonic at 60 kHz left a misfit of 0.19%, under the former bar of 0.2%, so the bar is
+   now 0.05%; the whole-circuit records leave at most 0.0014%. Three changes to the step forcing
+   were run on 30 us copies of the typical self-test record (18151 timepoints, 58913
+   iterations): a maximum step of 100 ns saved 2% of the iterations, no breakpoint grid from 2 to
+   12 ns after each edge 5%, and a grid at 2 ns spacing 3%. None was taken: each changes the
+   steps of every record for little, and records that changed their steps have stopped before
+   ("Self-test stop under a new mismatch draw"). A profile of such a copy put 59% of the time in
+   the PSP model, 11% in the maths library and 27% in ngspice itself. Entering TEST earlier would
+   save 11 us of each self-test record and was not taken for the same reason.
+   The clean-clone `.ci/run` of 35b54e2 with the shorter records took 76.6 minutes and
+   575.9 CPU-min on 2026-12-27, alone on the machine, and signed off both configurations with
+   every figure as refitted above (DC gain -0.0190 to -0.0013 dB at the corners, the self-test
+   DONE at 309.5 us and 310.5 us at seed 9). On the same machine that day the loop-sign record at
+   typical cost 84.5 CPU-s against 100 to 105 in the run of 253971f and 136 the evening before,
+   so how far this run stands from CI's limit on another machine was not measured.

@@ -303,17 +303,16 @@ with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplo
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of 253971f, started on 2026-12-26 at 20:12
-on an 8-core machine; for its first 32 minutes one more self-test record and the clock
-generator's block bench ran beside it. It took 98.1 minutes of wall time, nearly all of it
-`make test`, which printed 665.3 CPU-min, children included. The 223 unit tests passed.
+The figures below come from one clean-clone `.ci/run` of 35b54e2, started on 2026-12-27 at 00:52
+on an 8-core machine with no other simulation on it (another sign-off run was started for 25 s
+at 00:53 and stopped while it wrote its netlists). It took 76.6 minutes of wall time, nearly all
+of it `make test`, which printed 575.9 CPU-min, children included. The 223 unit tests passed.
 `signoff run` ended `SIGNOFF PASS` for the drawn core and `SIGNOFF PASS` for the whole circuit:
-every row passed (`spec` took 91.7 minutes), and the three planted faults of the whole circuit
-that CI runs were caught (`faults`, 6.0 minutes). The model's planted fault runs with
+every row passed (`spec` took 73.2 minutes), and the three planted faults of the whole circuit
+that CI runs were caught (`faults`, 2.9 minutes). The model's planted fault runs with
 `--release` only: in the clean-clone run of 0a999bc it was caught, and its rerun of the model
 bench at three corners kept `faults` going for 13.5 of that run's 89.3 minutes
-(`fault_circuit_model` in `signoff/pending`). The commits after 253971f change documents and the
-power deck's title line only.
+(`fault_circuit_model` in `signoff/pending`). The commits after 35b54e2 change documents only.
 In `signoff/ermot.toml` every whole-circuit bench simulates the drawn core, extracted by signoff
 (capacitance only) and reduced by `layout/reduce.py` (below, "The drawn core in the whole
 circuit"); the bias block, clock generator and comparator are schematics, and so are the OTA and
@@ -325,23 +324,23 @@ the same figures by corner.
 
 | figure | limit | result | source | records, CPU-s each |
 |---|---|---|---|---|
-| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0184 to -0.0023 dB at -40, 27 and 85 C at each corner; -0.0129 to -0.0036 dB over seeds 1 to 5 | extracted core | 15 of 80 us, 418 to 537 |
-| output offset (`gain.offset_mv`) | none | +0.040 to +0.143 mV at the corners; -5.21 to +3.09 mV over seeds 1 to 5 | extracted core | the same |
-| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9917 to -2.9819 dB at the corners and temperatures; -2.9899 to -2.9793 dB over seeds 1 to 5 | extracted core | the same |
-| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 8 and 10, 310.5 us at seed 9 | extracted core | 13 of 320 us, 1886 to 2049 |
-| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | extracted core | 3 of 170 us, 927 to 967 |
-| supply current while filtering | at most 200 uA | 84.0 uA at typical | extracted core | 2 of 98 us, 436 to 464 |
+| DC gain, offset cancelled (`gain.dc_db`) | -0.1 to 0.1 dB | -0.0190 to -0.0013 dB at -40, 27 and 85 C at each corner; -0.0131 to -0.0041 dB over seeds 1 to 5 | extracted core | 15 of 65 us, 359 to 396 |
+| output offset (`gain.offset_mv`) | none | +0.044 to +0.147 mV at the corners; -5.21 to +3.10 mV over seeds 1 to 5 | extracted core | the same |
+| gain at 20 kHz relative to DC (`gain.rel_20k_db`) | -3.35 to -2.65 dB | -2.9917 to -2.9803 dB at the corners and temperatures; -2.9898 to -2.9793 dB over seeds 1 to 5 | extracted core | the same |
+| self-test (`selftest.pass`, `selftest.fosc_err_pct`) | pass 1, -3 to 3% | pass 1, -1.84% (54 clocks a period), DONE at 309.5 us at typical, slow and fast and at seeds 1 to 8 and 10, 310.5 us at seed 9 | extracted core | 13 of 315 us, 1663 to 1833 |
+| wake-up (`wakeup.t_us`) | at most 100 us | 57.0 us at typical and fast, 58.0 us at slow | extracted core | 3 of 170 us, 906 to 929 |
+| supply current while filtering | at most 200 uA | 84.0 uA at typical | extracted core | 2 of 78 us, 274 to 284 |
 | supply current in power-down, TEST low, CLK running (`power.ipd_ua`) | at most 1 uA | 0.452 uA at fast | extracted core | the same |
 | supply current in power-down: TEST high with CLK running, CLK stopped high with TEST high, and with TEST low again | at most 1 uA each | 0.442, 0.418 and 0.417 uA at fast | extracted core | the same |
-| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | extracted core | 3 of 14.5 us, 100 to 105 |
+| loop sign (`loopsign.sense_sign`, `calculator_agrees`) | 1 | 1 and 1 at each corner | extracted core | 3 of 14.5 us, 86 to 93 |
 | THD at 5 kHz, 0.4 Vpp differential (`model.thd_db`) | at most -60 dB | -120.8, -107.6 and -101.7 dB at typical, slow and fast | model | block benches |
-| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0019, -0.0062 and +0.0006 dB at typical, slow and fast | model and extracted core | 3 of 80 us, 490 to 536 (transistor record) |
+| model minus transistors at 20 kHz (`model.gain_err_db`) | -0.2 to 0.2 dB | -0.0019, -0.0078 and +0.0006 dB at typical, slow and fast | model and extracted core | 3 of 65 us, 326 to 342 (transistor record) |
 | phase margins of OTA1, OTA2 and the common-mode loop | 60, 60 and 50 deg | 75.9, 83.6 and 76.0 deg at the worst corner | schematic | block benches |
 | output noise (estimate) | at most 300 uVrms | 144.5 to 158.0 uVrms | schematic | block bench |
 | bias start-up | at most 20 us | 0.85 to 1.04 us | schematic | block bench |
 | controller bench (`logic.failures`, `logic.reset_unknowns`) | 0 and 0 | 0 and 0 (25 cases) | model and RTL | Icarus, seconds |
 | routed controller: setup, hold slack, route violations (`flow`) | at least 0, 0, at most 0 | 4.087 ns, 0.180 ns, 0 | routed layout | about 100 s on two cores |
-| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9900 to -2.9820 dB; DC -0.0184 to -0.0023 dB | extracted core, filter path without the comparator | 3 of 80 us, 281 to 289 |
+| drawn core's gain at 20 kHz (`coregain`) | -3.35 to -2.65 dB | -2.9899 to -2.9804 dB; DC -0.0191 to -0.0013 dB | extracted core, filter path without the comparator | 3 of 65 us, 232 to 261 |
 
 Three planted faults of the whole circuit were caught in this run (the bias start-up kick, the
 uncrossed relay drive, drawn in the core's layout as in its schematic, and the count band one
@@ -349,7 +348,7 @@ clock off in the controller), and the drawn core's layout fault in its own confi
 fourth, the OTA's fold reference resistor twice its length, runs with `--release` only; in the
 clean-clone run of 0a999bc it failed the model's THD row at fast with -30.6 dB, the other corners
 reading -93.8 and -109.9 dB. Over the five mismatch seeds the output offset reaches 5.21 mV while
-the offset-cancelled DC gain stays within 0.013 dB of unity.
+the offset-cancelled DC gain stays within 0.014 dB of unity.
 
 ### The drawn core in the whole circuit
 
@@ -383,16 +382,20 @@ extracted core").
 
 ### Simulation cost
 
-The clean-clone `.ci/run` above took 98.1 minutes on 8 cores and `make test` printed 665.3
-CPU-min, against a target of 40 minutes. The first run with the extracted core in every
-whole-circuit record, at aecd870, took 73.3 minutes and 550.7 CPU-min. This run's records did
-nearly the same work as that run's: the self-test at typical took 162181 timepoints and 574892
-Newton iterations against 161057 and 570766, but the thirteen self-test records cost 1886 to
-2049 CPU-s against 1528 to 1700, about 1.2 times at the midpoints. So most of the rise is the
-cost of an iteration on the machine, which two more simulations shared for this run's first
-32 minutes. The power records, 18 us longer for the power-down cases with TEST high and CLK
-stopped high, cost 436 and 464 CPU-s against 372 to 379. On the same machine `.ci/run` took 57.5 minutes and 435.2 CPU-min at 6f7e97f on the
-schematic core, 69.3 and 524.0 at 0c7b528 with SPARSE 1.3, 89.3 and 614.9 at 0a999bc with the
+The clean-clone `.ci/run` above took 76.6 minutes on 8 cores and `make test` printed 575.9
+CPU-min, against a target of 40 minutes. The run before it, of 253971f with 80 us gain, 320 us
+self-test and 98 us power records, took 98.1 minutes and 665.3 CPU-min with two more
+simulations on the machine for its first 32 minutes, and CI did not finish it within its 120
+minutes. Each record now ends where its measurement needs (below), and this run's records did
+the same work as that run's up to their new ends: the self-test at typical took 159531
+timepoints and 566894 Newton iterations to 315 us against 162181 and 574892 to 320 us, and the
+typical gain record 36672 timepoints to 65 us, the same as that run's record up to 65 us. The
+thirteen self-test records, 63% of the CPU time then and 67% now, set the wall time: signoff
+starts records in the order of the locked rows, eight at a time, so the fifteen gain records
+run first (00:53 to 01:08 in this run) and the self-test records follow in two waves of about
+30 minutes each (01:01 to 02:06), with the faults after them.
+
+On the same machine `.ci/run` took 57.5 minutes and 435.2 CPU-min at 6f7e97f on the schematic core, 69.3 and 524.0 at 0c7b528 with SPARSE 1.3, 89.3 and 614.9 at 0a999bc with the
 model's planted fault in CI as well, and 109.2 and 739.0 at ac0a528, before the records were
 shortened. The extracted core costs 1.12 times the schematic on the gain record side by side
 (above, "The drawn core in the whole circuit"), and in the clean-clone run of aecd870 its
@@ -415,32 +418,35 @@ the solver of the whole-circuit decks. With KLU the records took the same timepo
 self-test at typical 154855 timepoints and 539890 iterations against 154861 and 540040), so the
 saving lies in factoring and solving alone, and the figures agree as said under "Results".
 
-| records (CPU-s each) | SPARSE 1.3, 0c7b528 | KLU, 6f7e97f | KLU, extracted core, aecd870 | the same, 253971f |
-|---|---|---|---|---|
-| gain, 15 of 80 us | 354 to 404 | 306 to 342 | 368 to 400 | 418 to 537 |
-| self-test, 13 of 320 us | 1437 to 1556 | 1211 to 1273 | 1528 to 1700 | 1886 to 2049 |
-| wake-up, 3 of 170 us | 838 to 873 | 634 to 655 | 838 to 855 | 927 to 967 |
-| power, 2 of 80 us | 312 to 337 | 280 to 285 | 372 to 379 | 436 to 464 (98 us) |
-| loop sign, 3 of 14.5 us | 82 to 87 | 69 to 73 | 91 to 95 | 100 to 105 |
-| model's transistor record, 3 of 80 us | 366 to 374 | 320 to 326 | 412 to 432 | 490 to 536 |
-| drawn core's gain (`coregain`), 3 of 80 us | 371 to 393 | 307 to 327 | 245 to 267 | 281 to 289 |
-| `make test`, CPU-min and wall minutes | 524.0, 69.3 | 435.2, 57.5 | 550.7, 73.3 | 665.3, 98.1 |
+| records (CPU-s each) | SPARSE 1.3, 0c7b528 | KLU, 6f7e97f | KLU, extracted core, aecd870 | the same, 253971f | records cut, 35b54e2 |
+|---|---|---|---|---|---|
+| gain, 15 of 80 us (65 us at 35b54e2) | 354 to 404 | 306 to 342 | 368 to 400 | 418 to 537 | 359 to 396 |
+| self-test, 13 of 320 us (315 us) | 1437 to 1556 | 1211 to 1273 | 1528 to 1700 | 1886 to 2049 | 1663 to 1833 |
+| wake-up, 3 of 170 us | 838 to 873 | 634 to 655 | 838 to 855 | 927 to 967 | 906 to 929 |
+| power, 2 of 80 us (98 us at 253971f, 78 us at 35b54e2) | 312 to 337 | 280 to 285 | 372 to 379 | 436 to 464 | 274 to 284 |
+| loop sign, 3 of 14.5 us | 82 to 87 | 69 to 73 | 91 to 95 | 100 to 105 | 86 to 93 |
+| model's transistor record, 3 of 80 us (65 us) | 366 to 374 | 320 to 326 | 412 to 432 | 490 to 536 | 326 to 342 |
+| drawn core's gain (`coregain`), 3 of 80 us (65 us) | 371 to 393 | 307 to 327 | 245 to 267 | 281 to 289 | 232 to 261 |
+| `make test`, CPU-min and wall minutes | 524.0, 69.3 | 435.2, 57.5 | 550.7, 73.3 | 665.3, 98.1 | 575.9, 76.6 |
 
 In the first two runs the drawn core's gain bench ran on signoff's own extraction of the core, in
-the last two on the reduced one.
+the last three on the reduced one. Part of each change between columns is the machine, whose cost
+an iteration has moved by 14% and more from one evening to the next (above).
 
 The records now
 last as long as their measurements need: the gain fit models the filter's natural response from
 the wake and from the DC step, so the gain record steps its DC level at 46.75 us and ends at
-80 us (140 us before), and the duty-cycled wake-up takes its final value 74 to 84 us after its
-release, as the power-up case does, so that record ends at 170 us (200 us before). The drawn
-core's gain bench runs the filter path, bias block, clock generator and core, without the
-comparator and controller that filtering holds disabled. The self-test records keep their
-320 us, because a faulty circuit's time-out falls at 317 us. Refitting the fifteen gain records
-of the run at ac0a528 over the shorter windows moved no figure by more than 0.002 dB, and the
-shorter records in the run above read within 0.0015 dB of that run at every corner, temperature
-and seed; the wake-up figure is unchanged, and the self-test records, whose deck did not change,
-read the same figures.
+65 us (140 us, then 80 us, before), and the duty-cycled wake-up takes its final value 74 to 84 us
+after its release, as the power-up case does, so that record ends at 170 us (200 us before). The
+drawn core's gain bench runs the filter path, bias block, clock generator and core, without the
+comparator and controller that filtering holds disabled. The self-test record ends at 315 us,
+past DONE of a count at the band's upper edge (218 clocks, DONE at 310.5 us in the controller
+bench); a time-out, at 317 us, leaves DONE low at the record's end, which reads as a fail. The
+power record keeps each of its power-down cases and averaging windows, 20 us shorter. The gain
+records of the run above read within 0.0036 dB in DC gain and 0.0016 dB at 20 kHz (at slow,
+-40 C) of the 80 us records of 253971f, and the fit's misfit bar is now 0.05% (Design
+failures, "Whole run past CI's time limit"); the self-test, wake-up and power figures read the
+same as in that run.
 
 The per-microsecond cost is unchanged. The table compares decks on records of the typical gain
 bench at 27 C, run on 2026-12-24 (140 us records). The first three ran beside each

@@ -60,9 +60,9 @@ The gain, offset and wake-up figures read OUTP and OUTN 10 ns before CLK rises, 
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| DC gain (offset cancelled), at -40, 27 and 85 C | -0.1 to 0.1 dB | -0.0122 to -0.0068 dB | -0.0139 to -0.0023 dB | -0.0184 to -0.0075 dB | extracted core |
-| gain at 20 kHz relative to DC, at -40, 27 and 85 C | -3.35 to -2.65 dB | -2.9878 to -2.9857 dB | -2.9917 to -2.9819 dB | -2.9897 to -2.9857 dB | extracted core |
-| gain at 20 kHz relative to DC, five mismatch samples | -3.35 to -2.65 dB | -2.9899 to -2.9793 dB | | | extracted core |
+| DC gain (offset cancelled), at -40, 27 and 85 C | -0.1 to 0.1 dB | -0.0126 to -0.0072 dB | -0.0152 to -0.0013 dB | -0.0190 to -0.0076 dB | extracted core |
+| gain at 20 kHz relative to DC, at -40, 27 and 85 C | -3.35 to -2.65 dB | -2.9877 to -2.9857 dB | -2.9917 to -2.9803 dB | -2.9897 to -2.9857 dB | extracted core |
+| gain at 20 kHz relative to DC, five mismatch samples | -3.35 to -2.65 dB | -2.9898 to -2.9793 dB | | | extracted core |
 | self-test frequency error (54 clocks a period) | -3 to 3% | -1.84% | -1.84% | -1.84% | extracted core |
 | self-test frequency error, ten mismatch samples | -3 to 3% | -1.84% in each | | | extracted core |
 | self-test verdict | PASS 1 | 1 | 1 | 1 | extracted core |
@@ -71,12 +71,12 @@ The gain, offset and wake-up figures read OUTP and OUTN 10 ns before CLK rises, 
 | supply current in power-down | at most 1 uA | | | 0.452 uA | extracted core |
 | supply current in power-down, TEST high or CLK stopped high | at most 1 uA | | | 0.417 to 0.442 uA | extracted core |
 | THD at 5 kHz, 0.4 Vpp differential | at most -60 dB | -120.8 dB | -107.6 dB | -101.7 dB | model |
-| model minus transistors, gain at 20 kHz | -0.2 to 0.2 dB | -0.0019 dB | -0.0062 dB | +0.0006 dB | model and extracted core |
+| model minus transistors, gain at 20 kHz | -0.2 to 0.2 dB | -0.0019 dB | -0.0078 dB | +0.0006 dB | model and extracted core |
 | output noise (estimate from kT/C and OTA .noise) | at most 300 uVrms (stretch) | 144.5 to 158.0 uVrms over the corners | | | schematic |
 | phase margin, OTA1 / OTA2 / common-mode loop | 60 / 60 / 50 deg | worst 75.9 / 83.6 / 76.0 deg over the corners | | | schematic |
 | bias start-up | at most 20 us | 0.85 to 1.04 us over the corners | | | schematic |
 | loop sign of the self-test relay | 1 | 1 | 1 | 1 | extracted core |
-| drawn core's gain at 20 kHz relative to DC | -3.35 to -2.65 dB | -2.9866 dB | -2.9820 dB | -2.9900 dB | extracted core |
+| drawn core's gain at 20 kHz relative to DC | -3.35 to -2.65 dB | -2.9866 dB | -2.9804 dB | -2.9899 dB | extracted core |
 | controller: failed cases of its bench, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | controller routed: setup and hold slack (kit's slow and fast, 5% derate), route violations | at least 0, at least 0, 0 | 4.087 ns, 0.180 ns, 0 | | | layout of the controller |
 
