@@ -141,12 +141,13 @@ below are listed in the same form. Rows marked open are in `signoff/pending`.
    * - Whole-circuit simulation costs 6.5 CPU-s per simulated us.
      - blocks CI time
      - Partly fixed. A clock generator whose edges end within 21 ns, so the step is held short
-       over 31 ns of each edge; the disabled comparator no longer conducts; a step limiter in
-       place of the breakpoint grid. The trim, the TEST samplers and the controller brought it
-       back, and it stands at 4.1 CPU-s per us for the self-test at typical with eight records
-       sharing the cores, against the target of 3 (pending). `reltol=3e-4` cut the Newton
-       iterations by 26%, but two self-test records stopped with it (Design failures, "Simulation cost and stops"), so
-       only the drawn core's configuration runs at 3e-4.
+       over 31 ns of each edge; the disabled comparator no longer conducts; a step limiter, with a
+       breakpoint grid over the first 12 ns of each edge. The trim, the TEST samplers and the controller brought it
+       back, and it stands at 5.8 CPU-s per us for the self-test at typical on the extracted core
+       (clean-clone run of 35b54e2, eight records sharing the cores), against the target of 3
+       (pending). `reltol=3e-4` cut the Newton
+       iterations by 26%, but two self-test records stopped with it (Design failures, "Simulation cost and stops"), and
+       so did the drawn core's gain record at slow, so both configurations run at 1e-4.
      - CPU time of every whole-circuit run, in its log and in the README.
    * - Non-overlap of 6.1 ns at slow against the budget of 10 ns; stale comments; the power-down
        current read while the OTA bias still decays.
