@@ -305,7 +305,7 @@ with numpy, and pytest, which `.ci/run` installs. `make plots` also needs matplo
 
 The figures below come from one clean-clone `.ci/run` of 35b54e2, started on 2026-12-27 at 00:52
 on an 8-core machine with no other simulation on it (another sign-off run was started for 25 s
-at 00:53 and stopped while it wrote its netlists). It took 76.6 minutes of wall time, nearly all
+at 00:53 and stopped with no simulation of its own running). It took 76.6 minutes of wall time, nearly all
 of it `make test`, which printed 575.9 CPU-min, children included. The 223 unit tests passed.
 `signoff run` ended `SIGNOFF PASS` for the drawn core and `SIGNOFF PASS` for the whole circuit:
 every row passed (`spec` took 73.2 minutes), and the three planted faults of the whole circuit
