@@ -312,7 +312,10 @@ every row passed (`spec` took 73.2 minutes), and the three planted faults of the
 that CI runs were caught (`faults`, 2.9 minutes). The model's planted fault runs with
 `--release` only: in the clean-clone run of 0a999bc it was caught, and its rerun of the model
 bench at three corners kept `faults` going for 13.5 of that run's 89.3 minutes
-(`fault_circuit_model` in `signoff/pending`). The commits after 35b54e2 change documents only.
+(`fault_circuit_model` in `signoff/pending`). The commits after 35b54e2 change documents only. A
+second clean-clone `.ci/run`, of f706f77 from 02:12 the same night, alone on the machine,
+ended `SIGNOFF PASS` for both configurations with every figure identical in 73.3 minutes and
+547.8 CPU-min.
 In `signoff/ermot.toml` every whole-circuit bench simulates the drawn core, extracted by signoff
 (capacitance only) and reduced by `layout/reduce.py` (below, "The drawn core in the whole
 circuit"); the bias block, clock generator and comparator are schematics, and so are the OTA and
