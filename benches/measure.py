@@ -405,9 +405,9 @@ GAIN_TIMING = {
     "residue_window": (50e-6, 65e-6),
 }
 # A misfit of 0.05 % of the signal, 0.0043 dB, is a twenty-third of the DC gain limit. A record
-# that leaves more holds something the model lacks, so its figures are not trusted. Over the 50
-# samples from 15 to 65 us the pole search absorbs more of what the model lacks than over 65, so a
-# 1 mV harmonic at 60 kHz left 0.19 % there; the whole-circuit records leave at most 0.0014 %.
+# that leaves more holds something the model lacks, so its figures are not trusted. Over these 50
+# samples the pole search absorbs part of what the model lacks (a 1 mV harmonic at 60 kHz leaves
+# 0.19 %), so the bar sits well below that; the whole-circuit records leave at most 0.0014 %.
 GAIN_MISFIT = 0.0005
 SELFTEST_START = 10e-6
 # Clock numbers of the comparator deck: codes count +0 to +31 and -0 to -31 at a sense of

@@ -1,8 +1,8 @@
 * SELF-TEST RECORD
 * The tone and the analysis of the self-test benches. Each bench includes the whole circuit and
 * the fixture, then sets PD and TEST, then this. 315 us hold the reset, the hold and trim, the
-* forced reversal, four periods and DONE of a count at the band's upper edge, about 312 us with
-* TEST entered by 15.25 us. A time-out would end after the record, with DONE still low, which
+* forced reversal, four periods and DONE of a count at the band's upper edge (218 clocks, DONE at
+* 310.5 us in the controller bench). A time-out would end after the record, with DONE still low, which
 * reads as a fail. The filter carries a 10 kHz tone, 0.3 V peak differential.
 vinpsrc inps 0 sin(0.55 0.15 10k)
 vinnsrc inns 0 sin(0.55 -0.15 10k)

@@ -660,13 +660,13 @@ Records longer than their measurement
 
 Whole run past CI's time limit
    The clean-clone run of 253971f took 98.1 minutes on the development machine, but CI, on a
-   machine that ran the unit tests in 17 s against 9 s here, did not finish within its 120
+   machine that ran the unit tests in 17 s against 9 s here that day, did not finish within its 120
    minutes. In that run signoff started the records in the order of the locked rows, eight at a
    time: the fifteen gain records first, then the thirteen self-test records, about 1950 CPU-s
    each and 63% of all CPU time, the last of which ended at 91.6 minutes; the faults took 6.0
    more. Each record now ends where its measurement needs: the gain record at 65 us (fit from 15
-   to 65 us), the self-test at 315 us, past DONE of a count at the band's upper edge (about
-   312 us; a time-out, at 317 us, leaves DONE low at the record's end, which reads as a fail), and
+   to 65 us), the self-test at 315 us, past DONE of a count at the band's upper edge (310.5 us
+   in the controller bench; a time-out, at 317 us, leaves DONE low at the record's end, which reads as a fail), and
    the power record at 78 us with every case and averaging window kept. Cut at 65 us, the typical
    gain record matched that run's 80 us record bit for bit up to 65 us (36672 timepoints, 119237
    Newton iterations, 559 CPU-s on 2026-12-26). Refitted over 15 to 65 us, that run's fifteen
